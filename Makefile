@@ -1,0 +1,28 @@
+# bight-relay: everyday commands (README.md). Every script is Tcl; every
+# simulation goes through signoff, which supplies the kit's models per corner.
+CORNER ?= typ
+TEMP   ?=
+CONFIG := signoff/pa.toml
+AT     := $(if $(TEMP),--at temp=$(TEMP),)
+
+.PHONY: sp p1db op dac trim test test-trim signoff layout lvs pex model evm
+
+sp p1db op dac:
+	signoff sim $(CONFIG) $@ --corner $(CORNER) $(AT)
+
+# make trim IDD0=17.7 IDD31=24.8 [TARGET=20] [IDDV=...]
+trim:
+	@tclsh trim/trim.tcl idd0=$(IDD0) idd31=$(IDD31) \
+	  $(if $(TARGET),target=$(TARGET),) $(if $(IDDV),iddv=$(IDDV),)
+
+test-trim:
+	tclsh tests/run_trim.tcl
+
+signoff:
+	tclsh tests/signoff.tcl $(CONFIG)
+
+# The README's test command, which .ci/run calls.
+test: test-trim signoff
+
+layout lvs pex model evm:
+	@echo "make $@: not built yet (signoff/pending lists it)" >&2; exit 1
