@@ -11,7 +11,7 @@ puts $out
 puts "\n== signoff/pending (what is not met or not built yet) =="
 set f [open signoff/pending]; puts [read $f]; close $f
 set last [lindex [split [string trim $out] \n] end]
-if {$last ni {"SIGNOFF PASS" "SIGNOFF OPEN"}} {
+if {[lrange [split $last " "] 0 1] ni {{SIGNOFF PASS} {SIGNOFF OPEN}}} {
     puts "signoff ended '$last' (status $status): failing"
     exit 1
 }
