@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# bight-relay production bias trim (architecture.md, "Trim procedure").
+# bight-relay production bias trim
 #
 #   tclsh trim/trim.tcl idd0=MA idd31=MA ?target=MA? ?iddv=MA?
 #
@@ -7,20 +7,21 @@
 # nominal supplies. target: the wanted current (20 mA). iddv: an optional
 # third reading taken at the programmed code, which catches a register whose
 # bit order is wrong and a part whose DAC is not the line through codes 0
-# and 31.
+# and 31. The rules are in doc/design.md, "Trim procedure".
 #
 # On success the code (0..31) is the only line on stdout, exit status 0.
 # On any error: one message on stderr, nothing on stdout, exit status 2.
 
-# The design's span IDD31 - IDD0 at 27 C: the nominal part gives about
-# 9.3 mA (LSB 0.30 mA); area mismatch and process scale it by -25..+30 %,
-# and the specification's own example has 7.1 mA. Outside this band the
-# reading belongs to a broken part or a broken bench, not to a trimmable one.
-set SPAN_MIN_MA 5.0
-set SPAN_MAX_MA 15.0
-# Integral non-linearity the DAC is designed to (architecture.md: within
-# 0.5 LSB of the line through codes 0 and 31).
-set INL_LSB 0.5
+# Span band idd31 - idd0 at 27 C: the nominal part spans 11.1 mA (15.3 to
+# 26.4 mA); area mismatch and process scale the whole line, to 8.6 mA at the
+# weak part (-22.6 %) and 13.9 mA at the strong one (+25.6 %), and the
+# specification's own example spans 7.1 mA. Outside the band the reading
+# belongs to a broken part or a broken bench, not to a trimmable one.
+set SPAN_MIN_MA 7.0
+set SPAN_MAX_MA 16.0
+# The DAC's integral non-linearity over mismatch (at most 0.15 LSB of the
+# line through codes 0 and 31).
+set INL_LSB 0.15
 
 proc fail {msg} {
     puts stderr "trim: $msg"

@@ -1,0 +1,55 @@
+* pa_pair: neutralised npn13G2 power pair
+* Ports: B_P B_N C_P C_N E_P E_N GND
+* 20 single-emitter npn13G2 a side, 0.5 mA each at class A: separate instances so the
+* kit's 10 % area spread averages to 2.2 % a side; Nx 20 in all keeps the knee near
+* 0.45 V at the 20 mA peak (rcx + rci + re about 0.6 ohm a side).
+* Cbc is about 1.8 fF an instance at VCE 1.2 V, 36 fF a side: the crossed cap_cmim
+* cancels it for the differential mode.
+.subckt pa_pair B_P B_N C_P C_N E_P E_N GND
+.param cn_w = 4.8u           $ neutralisation cap side: 4.8u x 4.8u cap_cmim, about 36 fF
+* P side: 20 units
+XQP1  C_P B_P E_P GND npn13G2 Nx=1
+XQP2  C_P B_P E_P GND npn13G2 Nx=1
+XQP3  C_P B_P E_P GND npn13G2 Nx=1
+XQP4  C_P B_P E_P GND npn13G2 Nx=1
+XQP5  C_P B_P E_P GND npn13G2 Nx=1
+XQP6  C_P B_P E_P GND npn13G2 Nx=1
+XQP7  C_P B_P E_P GND npn13G2 Nx=1
+XQP8  C_P B_P E_P GND npn13G2 Nx=1
+XQP9  C_P B_P E_P GND npn13G2 Nx=1
+XQP10 C_P B_P E_P GND npn13G2 Nx=1
+XQP11 C_P B_P E_P GND npn13G2 Nx=1
+XQP12 C_P B_P E_P GND npn13G2 Nx=1
+XQP13 C_P B_P E_P GND npn13G2 Nx=1
+XQP14 C_P B_P E_P GND npn13G2 Nx=1
+XQP15 C_P B_P E_P GND npn13G2 Nx=1
+XQP16 C_P B_P E_P GND npn13G2 Nx=1
+XQP17 C_P B_P E_P GND npn13G2 Nx=1
+XQP18 C_P B_P E_P GND npn13G2 Nx=1
+XQP19 C_P B_P E_P GND npn13G2 Nx=1
+XQP20 C_P B_P E_P GND npn13G2 Nx=1
+* N side: 20 units
+XQN1  C_N B_N E_N GND npn13G2 Nx=1
+XQN2  C_N B_N E_N GND npn13G2 Nx=1
+XQN3  C_N B_N E_N GND npn13G2 Nx=1
+XQN4  C_N B_N E_N GND npn13G2 Nx=1
+XQN5  C_N B_N E_N GND npn13G2 Nx=1
+XQN6  C_N B_N E_N GND npn13G2 Nx=1
+XQN7  C_N B_N E_N GND npn13G2 Nx=1
+XQN8  C_N B_N E_N GND npn13G2 Nx=1
+XQN9  C_N B_N E_N GND npn13G2 Nx=1
+XQN10 C_N B_N E_N GND npn13G2 Nx=1
+XQN11 C_N B_N E_N GND npn13G2 Nx=1
+XQN12 C_N B_N E_N GND npn13G2 Nx=1
+XQN13 C_N B_N E_N GND npn13G2 Nx=1
+XQN14 C_N B_N E_N GND npn13G2 Nx=1
+XQN15 C_N B_N E_N GND npn13G2 Nx=1
+XQN16 C_N B_N E_N GND npn13G2 Nx=1
+XQN17 C_N B_N E_N GND npn13G2 Nx=1
+XQN18 C_N B_N E_N GND npn13G2 Nx=1
+XQN19 C_N B_N E_N GND npn13G2 Nx=1
+XQN20 C_N B_N E_N GND npn13G2 Nx=1
+* crossed neutralisation
+XCNP  B_P C_N cap_cmim w={cn_w} l={cn_w}
+XCNN  B_N C_P cap_cmim w={cn_w} l={cn_w}
+.ends pa_pair
