@@ -1,0 +1,282 @@
+p1db bench: 30 GHz compression staircase of bight-relay
+.param code = 16
+.param rfon = 1
+.param b4 = {floor(code/16) - 2*floor(code/32)}
+.param b3 = {floor(code/8) - 2*floor(code/16)}
+.param b2 = {floor(code/4) - 2*floor(code/8)}
+.param b1 = {floor(code/2) - 2*floor(code/4)}
+.param b0 = {code - 2*floor(code/2)}
+.include cells/bight_relay.spice
+
+XDUT rfin_p rfin_n rfout_p rfout_n vcc vddb iref t4 t3 t2 t1 t0 0 bight_relay
+VCC  vcc  0 {vdd}
+VDDB vddb 0 {vddb}
+IREF vddb iref 10u
+VT4  t4 0 {vdd*b4}
+VT3  t3 0 {vdd*b3}
+VT2  t2 0 {vdd*b2}
+VT1  t1 0 {vdd*b1}
+VT0  t0 0 {vdd*b0}
+
+* staircase schedule, dBm available from the 100 ohm source
+.param f0 = 30e9
+.param dwell = 22n           $ two loop time constants (7-11 ns) a level
+.param pin_fine = -3         $ fine window centre: the estimated P1dB drive
+.param ncoarse = 13          $ 1 dB levels below the window
+.param nfine = 13            $ 0.25 dB levels over +-1.5 dB
+.param cstep = 1
+.param fstep = 0.25
+.param odb = 6               $ overdrive above the window centre
+.param strict = 1            $ 0: estimate run, settling reported, not enforced
+.param nwin = 30             $ RF periods a window (1 ns)
+.param tsep = {dwell/2}      $ settling windows one time constant apart
+.param tol_ie = 20u          $ settling tolerances: a side's emitter current,
+.param tol_vb = 0.5m         $ VB_P and VB_N,
+.param tol_tk = 0.05         $ a pair device's junction rise (K)
+.param nlev = {ncoarse + nfine + 1}
+.param hw = {(nfine - 1)*fstep/2}
+.func lev(k) {k < ncoarse ? pin_fine - hw - (ncoarse - k)*cstep : (k < ncoarse + nfine ? pin_fine - hw + (k - ncoarse)*fstep : pin_fine + odb)}
+.csparam f0 = {f0}
+.csparam dwell = {dwell}
+.csparam ncoarse = {ncoarse}
+.csparam nfine = {nfine}
+.csparam nlev = {nlev}
+.csparam strict = {strict}
+.csparam nwin = {nwin}
+.csparam tsep = {tsep}
+.csparam tol_ie = {tol_ie}
+.csparam tol_vb = {tol_vb}
+.csparam tol_tk = {tol_tk}
+.csparam vcc_v = {vdd}
+.csparam vddb_v = {vddb}
+.csparam rfon = {rfon}
+
+* drive: 50 ohm a pin, antiphase; EMF amplitude sqrt(8 R P), 0 V at rfon = 0
+BSP esp 0 V = {rfon} * 0.5 * sqrt(0.8 * pow(10, lev(floor(time/dwell))/10)) * sin(2*pi*f0*time)
+ESN esn 0 esp 0 -1
+RSP esp rfin_p 50
+RSN esn rfin_n 50
+* load: 50 ohm a pin
+RLP rfout_p 0 50
+RLN rfout_n 0 50
+
+.control
+set num_threads=1
+* probes: pair collector and emitter nodes, VB, junction rise, emitter straps
+save v(esp) v(esn) v(rfout_p) v(rfout_n)
+save v(xdut.c_p) v(xdut.e_p) v(xdut.c_n) v(xdut.e_n) v(xdut.vb_p) v(xdut.vb_n)
+save v(xdut.xcore.xpair.xqp1.t) v(xdut.xcore.xpair.xqn1.t)
+save i(vcc) i(vddb) l.xdut.xlead.lsp#branch l.xdut.xlead.lsn#branch
+save @l.xdut.xlead.lsp[i]
+
+* one continuous staircase
+let tper = 1/f0
+let tstep = tper/64
+let tlast = nlev*dwell
+let tstop = tlast + 2*tstep
+tran $&tstep $&tstop 0 $&tstep
+let points = length(time)
+let tend = time[points - 1]
+let done = 0
+if tend > tlast
+  let done = 1
+end
+if done = 0
+  echo "p1db error: the transient stopped before the last level ended"
+  quit 1
+end
+print points
+
+* uniform grid, 64 points a period
+linearize v(esp) v(esn) v(rfout_p) v(rfout_n) v(xdut.c_p) v(xdut.e_p) v(xdut.c_n) v(xdut.e_n) v(xdut.vb_p) v(xdut.vb_n) v(xdut.xcore.xpair.xqp1.t) v(xdut.xcore.xpair.xqn1.t) i(vcc) i(vddb) l.xdut.xlead.lsp#branch l.xdut.xlead.lsn#branch
+let dt = time[1] - time[0]
+let w1 = 2*pi*f0
+let ed = v(esp) - v(esn)
+let vo = v(rfout_p) - v(rfout_n)
+let vcep = v(xdut.c_p) - v(xdut.e_p)
+let vcen = v(xdut.c_n) - v(xdut.e_n)
+let vbp = v(xdut.vb_p)
+let vbn = v(xdut.vb_n)
+let tkp = v(xdut.xcore.xpair.xqp1.t)
+let tkn = v(xdut.xcore.xpair.xqn1.t)
+let iep = l.xdut.xlead.lsp#branch
+let ien = l.xdut.xlead.lsn#branch
+let idd = -i(vcc)
+let pdc = vcc_v*idd - vddb_v*i(vddb)
+
+* per level: last window, and one tsep earlier
+let nw = nwin*64
+let lv_pin = vector(nlev)
+let lv_pout = vector(nlev)
+let lv_gain = vector(nlev)
+let lv_phase = vector(nlev)
+let lv_h3 = vector(nlev)
+let lv_vce = vector(nlev)
+let lv_pdc = vector(nlev)
+let lv_idd = vector(nlev)
+let lv_vb = vector(nlev)
+let lv_vbn = vector(nlev)
+let lv_rie = vector(nlev)
+let lv_rvb = vector(nlev)
+let lv_rtk = vector(nlev)
+let res_max = 0
+let tolv = vector(6)
+let tolv[0] = tol_ie
+let tolv[1] = tol_ie
+let tolv[2] = tol_vb
+let tolv[3] = tol_vb
+let tolv[4] = tol_tk
+let tolv[5] = tol_tk
+let res_lev = -1
+let k = 0
+while k < nlev
+  let i1 = floor((k + 1)*dwell/dt) - 1
+  let i0 = i1 - nw + 1
+  let ia1 = floor(((k + 1)*dwell - tsep)/dt) - 1
+  let ia0 = ia1 - nw + 1
+  let tw = time[i0,i1]
+  let cw = cos(w1*tw)
+  let sw = sin(w1*tw)
+  let e1 = 2*mean(ed[i0,i1]*cw) - j(2*mean(ed[i0,i1]*sw))
+  let o1 = 2*mean(vo[i0,i1]*cw) - j(2*mean(vo[i0,i1]*sw))
+  let o3 = 2*mean(vo[i0,i1]*cos(3*w1*tw)) - j(2*mean(vo[i0,i1]*sin(3*w1*tw)))
+  if k = 0
+    let rat0 = o1/e1
+  end
+  let x_pin = 10*log10(mag(e1)*mag(e1)/800/1m)
+  let x_gain = 10*log10(mag(o1)*mag(o1)/200/1m) - x_pin
+  let x_phase = 180/pi*ph(o1/e1/rat0)
+  let x_h3 = 20*log10(mag(o3)/mag(o1))
+  let lv_pin[k] = x_pin
+  let lv_gain[k] = x_gain
+  let lv_phase[k] = x_phase
+  let lv_h3[k] = x_h3
+  let vcx = vecmax(vcep[i0,i1])
+  let vcy = vecmax(vcen[i0,i1])
+  let x_vce = (vcx + vcy + abs(vcx - vcy))/2
+  let lv_vce[k] = x_vce
+  let lv_pdc[k] = mean(pdc[i0,i1])
+  let x_idd = 1e3*mean(idd[i0,i1])
+  let lv_idd[k] = x_idd/1e3
+  let lv_vb[k] = mean(vbp[i0,i1])
+  let lv_vbn[k] = mean(vbn[i0,i1])
+  * settling on DC quantities, window against window
+  let dq = vector(6)
+  let dq[0] = abs(mean(iep[i0,i1]) - mean(iep[ia0,ia1]))
+  let dq[1] = abs(mean(ien[i0,i1]) - mean(ien[ia0,ia1]))
+  let dq[2] = abs(mean(vbp[i0,i1]) - mean(vbp[ia0,ia1]))
+  let dq[3] = abs(mean(vbn[i0,i1]) - mean(vbn[ia0,ia1]))
+  let dq[4] = abs(mean(tkp[i0,i1]) - mean(tkp[ia0,ia1]))
+  let dq[5] = abs(mean(tkn[i0,i1]) - mean(tkn[ia0,ia1]))
+  let lv_rie[k] = vecmax(dq[0,1])
+  let lv_rvb[k] = vecmax(dq[2,3])
+  let lv_rtk[k] = vecmax(dq[4,5])
+  let r = vecmax(dq/tolv)
+  if r > res_max
+    let res_max = r
+    let res_lev = k
+  end
+  echo "level $&k pin $&x_pin gain $&x_gain phase $&x_phase h3 $&x_h3 vce $&x_vce idd_ma $&x_idd residue $&r"
+  let k = k + 1
+end
+
+* settled levels only
+let settled = 0
+if res_max < 1
+  let settled = 1
+end
+if settled = 0
+  if strict > 0
+    echo "p1db error: level $&res_lev has not settled (residue $&res_max of its tolerance)"
+    quit 1
+  end
+end
+
+* first level 1 dB below the lowest level's gain
+let g1 = lv_gain[0] - 1
+let kx = 0
+let k = 1
+while k < nlev
+  if kx = 0
+    if lv_gain[k] < g1
+      let kx = k
+    end
+  end
+  let k = k + 1
+end
+if kx = 0
+  echo "p1db error: the sweep never reaches 1 dB of compression"
+  quit 1
+end
+let ka = kx - 1
+let ko = nlev - 1
+let window_ok = 0
+if ka >= ncoarse
+  if kx < ko
+    let window_ok = 1
+  end
+end
+
+* at the P1dB drive, interpolated between the levels around it
+let fr = (g1 - lv_gain[ka])/(lv_gain[kx] - lv_gain[ka])
+let pin1db_dbm = lv_pin[ka] + fr*(lv_pin[kx] - lv_pin[ka])
+let p1db_dbm = pin1db_dbm + g1
+let gain_db = lv_gain[0]
+let ampm_deg = abs(lv_phase[ka] + fr*(lv_phase[kx] - lv_phase[ka]))
+let vce_peak_v = lv_vce[ka] + fr*(lv_vce[kx] - lv_vce[ka])
+let h3_dbc = lv_h3[ka] + fr*(lv_h3[kx] - lv_h3[ka])
+let idd_p1db_ma = 1e3*(lv_idd[ka] + fr*(lv_idd[kx] - lv_idd[ka]))
+let pdc1 = lv_pdc[ka] + fr*(lv_pdc[kx] - lv_pdc[ka])
+let pae_pct = 100*(10^((p1db_dbm - 30)/10) - 10^((pin1db_dbm - 30)/10))/pdc1
+
+* overdrive level
+let od_db = lv_pin[ko] - pin1db_dbm
+let vce_peak_od_v = lv_vce[ko]
+let vbsp = lv_vb[ko] - lv_vb[0]
+let vbsn = lv_vbn[ko] - lv_vbn[0]
+let vb_shift_mv = 1e3*vbsp
+if abs(vbsn) > abs(vbsp)
+  let vb_shift_mv = 1e3*vbsn
+end
+
+* schedule and settling
+let levels = nlev
+let dwell_ns = 1e9*dwell
+let settle_ratio = res_max
+let settle_level = res_lev
+let settle_ie_ua = 1e6*vecmax(lv_rie)
+let settle_vb_mv = 1e3*vecmax(lv_rvb)
+let settle_tk = vecmax(lv_rtk)
+
+* every figure a finite number
+foreach fig p1db_dbm pin1db_dbm gain_db ampm_deg vce_peak_v pae_pct h3_dbc idd_p1db_ma vce_peak_od_v vb_shift_mv od_db settle_ratio settle_ie_ua settle_vb_mv settle_tk
+  let finite = 0
+  if abs($fig) < 1e30
+    let finite = 1
+  end
+  if finite = 0
+    echo "p1db error: $fig is not a number"
+    quit 1
+  end
+end
+print p1db_dbm
+print pin1db_dbm
+print gain_db
+print ampm_deg
+print vce_peak_v
+print pae_pct
+print h3_dbc
+print idd_p1db_ma
+print vce_peak_od_v
+print vb_shift_mv
+print od_db
+print window_ok
+print levels
+print dwell_ns
+print settle_ratio
+print settle_level
+print settle_ie_ua
+print settle_vb_mv
+print settle_tk
+.endc
+.end

@@ -1,0 +1,126 @@
+# bight-relay: design facts
+
+The facts the cells, benches and trim procedure are built to. Limits are the
+specification's (signoff/pa.limits.toml, a locked copy); the budgets below are this
+design's own split of them. Figures measured on this design name the run that made them
+(README, doc/design_review.rst); figures here without a run are hand estimates.
+
+## Blocks and ports
+
+| cell | ports, in this order | content |
+|---|---|---|
+| bight_relay | RFIN_P RFIN_N RFOUT_P RFOUT_N VCC VDDB IREF T4 T3 T2 T1 T0 GND | pa_match_in, pa_core, pa_leads, pa_match_out |
+| pa_core | B_P B_N C_P C_N E_P E_N VB_P VB_N VDDB IREF T4 T3 T2 T1 T0 GND | pa_pair, pa_bias, pa_dac; the drawn block (pa_wires holds its wire loads until then) |
+| pa_pair | B_P B_N C_P C_N E_P E_N GND | 20 separate single-emitter npn13G2 a side, crossed cap_cmim neutralisation |
+| pa_bias | IB VB_P VB_N VDDB GND | one replica stack shared by both sides, a follower and rppd a side |
+| pa_dac | IREF T4 T3 T2 T1 T0 IB_P IB_N VDDB GND | 5-bit binary-weighted sg13_hv current DAC, cascoded outputs |
+| pa_match_in | RFIN_P RFIN_N B_P B_N VB_P VB_N GND | DC block, a shunt inductor from each base to its decoupled VB |
+| pa_match_out | C_P C_N RFOUT_P RFOUT_N VCC GND | collector feed from VCC, load-line transform to 100 ohm |
+| pa_leads | E_P E_N GND | emitter strap and ground lead L and R, by hand from geometry |
+| ind_q15, tline_q15 | A B (GND) | the only inductor and line models: Q = 15 at 30 GHz, stated DC resistance |
+
+IREF is 10 uA flowing into the pin, ideal and temperature-flat in every bench: the
+quiescent current follows IREF's own drift. T4..T0 are 1.2 V CMOS levels, T4 the MSB.
+Devices that must mismatch apart are separate instances (copies made with m share one
+draw). The matching networks, leads and inductor models stay outside the drawn core.
+
+## Operating point and load line (a side, worst case slow: 1.14 V)
+
+| quantity | value | reason |
+|---|---|---|
+| Ic | 10 mA a side, 20 mA on VCC | class A |
+| knee | <= 0.45 V at the 20 mA peak | rcx + rci + re of 20 single-emitter devices a side |
+| Vamp | 1.14 - 0.45 = 0.69 V | |
+| Ropt | Vamp / Ic = 69 ohm, 138 ohm differential | re-derived at slow from the knee |
+| Psat of the core | 6.9 mW both sides, 8.4 dBm | P = V I / 2 a side |
+| VCE peak | VCC + Vamp + common-mode second harmonic <= 2.3 V at fast | the kit's model is fitted to VCE 2.0 V |
+
+## Budgets (targets at the worst corner)
+
+| row | limit | target | chain |
+|---|---|---|---|
+| s21 | >= 6 dB | >= 7.2 dB (typ >= 9) | input network <= 1.0 dB, neutralised core >= 11 dB at typ, output network <= 1.0 dB, bias feed <= 0.3 dB, corners -1.5 dB |
+| s11 | <= -8 dB | <= -10 dB | loaded Q of the input network <= 3.5, leads included |
+| p1db | >= 5 dBm | >= 5.8 dBm (typ >= 7) | core 8.4 dBm - 1.5 dB compression - 0.8 dB output network - 0.2 dB (Iq -5 %) |
+| vce_peak | < 2.4 V | <= 2.3 V | above |
+| ampm | <= 6 deg | <= 4 deg | VB held within 5 mV, neutralisation tracks Cbc |
+| k, delta | > 1, < 1 | K >= 1.2, abs(Delta) <= 0.9 in both modes, 1-60 GHz; the core alone K >= 1 over 10-60 GHz | differential: neutralisation, checked across cjc +-13 %; low frequency and common mode: resistive loss in the bias feed and supply path |
+| idd_trim | 5 % | 4.5 % | quantisation and INL 1.5 at the strong part, supply 1.0, temperature 1.0, mismatch drift 1.0 |
+| dc_power | <= 54 mW | <= 45 mW | VCC 24 mW, VDDB <= 6 mA |
+
+## Trim and mismatch
+
+The kit gives every npn13G2 instance a 10 % area spread (1 sigma) whatever its size, and
+a constant-VBE copy passes it straight into the quiescent current. So the pair has 20
+single-emitter instances a side; one replica stack of k >= 4 single-emitter instances at
+the pair's density (0.5 mA each) serves both sides through joined follower gates, each
+side keeping its own follower and rppd; the DAC feeds that stack k x 0.5 mA near code 16.
+The diode NMOS and each follower are at least 1000 um2 (L <= 10 um, the model's fitted
+range) so that their threshold mismatch stays near 1 % of Iq, with the followers at the
+diode's current density and W/L large enough that the stack at code 31 leaves the DAC's
+outputs in saturation at slow (3.135 V, -40 C) with 0.3 V to spare. The pair's base
+current drops a little in each follower's 1/gm and rppd; the replica's diode connection
+goes through an rppd scaled by the pair-to-replica area ratio, so the drop is copied and
+tracks beta and the resistor's coefficient over temperature.
+
+Range: the untrimmed IDD at the mid code has sigma <= 4.5 % over mismatch and the corners
+at 27 C move it -5 to +8 %. The range must hold the corners plus 1.3 x 3 sigma (the 95 %
+bound on sigma from 30 samples) plus 2 LSB, and mismatch scales the whole line, so the weak
+part's code 31 and the strong part's LSB set it: at typ, code 0 at or below 15.3 mA and
+code 31 at or above 26.4 mA, an LSB of about 1.8 % of 20 mA, quantisation and INL counted at
+the strong part's LSB (DAC INL <= 0.15 LSB over 30 samples). After trim the two sides differ
+by at most 12 % at 3 sigma over 30 samples (a P1dB cost of at most 0.5 dB).
+
+Supply and self-heating: Iq moves by LG / (1 - LG) x dVCC/VCC through the pair's own
+heating, LG = Rth VCE dIc/dT being the electro-thermal loop gain; LG <= 0.15 keeps the supply
+term near 1 %. VDDB reaches Iq only through the follower's and the DAC's output resistance:
+both are cascoded.
+
+Bias, each side: DC resistance from a base to its source (inductor, rppd, follower) at most
+500 ohm, so avalanche current past BVCEO leaves through the bias (Silicon-based
+Microwave/Millimeter-wave Monolithic Power Amplifiers, T. I. Haque, section 1.2.4). The
+follower's standing current is at least 0.3 mA, so it still sinks when the net base current
+reverses in overdrive. VB moves at most 5 mV from idle to the P1dB drive. No npn in the bias
+sees more than VBE; the hv devices keep VDS and VGS at or below 3.6 V.
+
+## Trim procedure
+
+trim/trim.tcl is product code. Input: IDD0 and IDD31 in mA, read at codes 0 and 31, 27 C,
+nominal supplies; optional TARGET (20 mA) and IDDV, a third reading at the programmed code.
+code = round(31 (TARGET - IDD0) / (IDD31 - IDD0)), computed once; only 0 to 31 is accepted.
+17.7 and 24.8 give 10. Each error is a message on stderr, exit status 2 and nothing on
+stdout: a missing or garbled reading (not a plain decimal, not finite, not positive), IDD31
+not above IDD0 (a swapped pair, a dead DAC), a span outside the design's band (7.0 to 16.0
+mA: the weak part spans 8.6 mA, the strong one 13.9 mA, the specification's example 7.1
+mA), a code outside 0 to 31 (untrimmable), an IDDV further than 0.5 LSB + INL (0.15 LSB)
+from TARGET (a wrong bit order, a bad part).
+
+## Benches
+
+RF and trim benches first trim as a tester would (benches/tester.tcl): IDD at codes 0 and
+31 at 27 C and nominal supplies, with the corner's models and mismatch sample, from the
+bench's own deck text with its .control block swapped for the quiescent block of
+benches/trim.sp; trim/trim.tcl gives the code; the deck then runs at that code at the
+corner's own supplies and temperature. Same deck text and seed, so a mismatch sample sees
+one draw throughout. Quiescent values come from a short transient started at the operating
+point.
+
+| bench | kind | figures |
+|---|---|---|
+| op | deck, code 16 | idd_ma, iddb_ma, pdc_mw, vbe_v, vce_v, vb_v, dtj_k, loop_gain, vknee_v, vb_drop_mv |
+| dac | deck, all 32 codes, outputs loaded by the real stack | lsb_pct, range_lo_pct, range_hi_pct, inl_lsb, dnl_lsb |
+| sp | command | s21_db, s11_max_db, s22_db, k_min_dm, delta_max_dm, k_min_cm, delta_max_cm, s21_cm_db, k_min_core, code |
+| p1db | command | p1db_dbm, pin1db_dbm, gain_db, ampm_deg, vce_peak_v, pae_pct, h3_dbc, idd_p1db_ma; at P1dB + 6 dB: vce_peak_od_v, ifollow_min_ua, vb_shift_mv |
+| trim | command | idd0_ma, idd31_ma, code, idd_trimmed_ma, idd_error_pct, idd_untrimmed_ma, imbalance_pct, didd_dvcc_pct, didd_dvddb_pct, pdc_mw |
+
+sp: four 50 ohm ports (100 ohm differential, 25 ohm common mode), 1 to 60 GHz and dense over
+28.5-31.5 GHz; mixed-mode Sdd and Scc from the 4-port matrix; K = (1 - |S11|^2 - |S22|^2 +
+|Delta|^2) / (2 |S12 S21|), Delta = S11 S22 - S12 S21, for each mode.
+
+p1db: differential 30 GHz drive from 100 ohm, one continuous staircase a corner, 1 dB steps
+up to about P1dB - 5 dB, 0.25 dB steps over +-1.5 dB around it, then P1dB + 6 dB. Each level
+dwells at least two effective thermal time constants (the device's rth cth is about 5.5 ns,
+7-11 ns with the loop) and is judged settled on DC quantities to an absolute tolerance over
+windows a time constant apart. Fundamental and third harmonic by Fourier of the differential
+output, at least 64 points a period. An unsettled level, or a sweep that never reaches 1 dB
+of compression, is an error and never a figure.
