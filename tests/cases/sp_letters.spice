@@ -1,0 +1,35 @@
+* sp_letters: the resistive network with a value in letters
+.subckt bight_relay RFIN_P RFIN_N RFOUT_P RFOUT_N VCC VDDB IREF T4 T3 T2 T1 T0 GND
+RSP RFIN_P RFOUT_P ten
+RSN RFIN_N RFOUT_N 10
+RX  RFOUT_P RFOUT_N 200
+RV  VCC GND 1k
+RB  VDDB GND 1k
+RI  IREF GND 1k
+R4  T4 GND 1k
+R3  T3 GND 1k
+R2  T2 GND 1k
+R1  T1 GND 1k
+R0  T0 GND 1k
+.ends bight_relay
+* the same network between bases and collectors, so the core's K is 1.200 too
+.subckt pa_core B_P B_N C_P C_N E_P E_N VB_P VB_N VDDB IREF T4 T3 T2 T1 T0 GND
+RSP B_P C_P 10
+RSN B_N C_N 10
+RX  C_P C_N 200
+RVP VB_P GND 1k
+RVN VB_N GND 1k
+REP E_P GND 1k
+REN E_N GND 1k
+RB  VDDB GND 1k
+RI  IREF GND 1k
+R4  T4 GND 1k
+R3  T3 GND 1k
+R2  T2 GND 1k
+R1  T1 GND 1k
+R0  T0 GND 1k
+.ends pa_core
+.subckt pa_leads E_P E_N GND
+RLP E_P GND 1
+RLN E_N GND 1
+.ends pa_leads
