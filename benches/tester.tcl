@@ -1,10 +1,4 @@
 # tester: trim as a tester would, then run a deck
-#
-# Sourced by the command benches. signoff starts them in the project root with
-# SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD, SIGNOFF_VDDB and
-# SIGNOFF_TEMP set. Every ngspice run is the bench's own deck text with only
-# parameters changed (and, for the trim readings, its .control block), so a
-# mismatch sample sees one draw throughout.
 
 namespace eval tester {
     variable root [pwd]
@@ -35,7 +29,7 @@ proc tester::spit {path text} {
     set f [open $path w]; puts -nonewline $f $text; close $f
 }
 
-# The corner's header with its temperature and supplies replaced.
+# header at given conditions
 proc tester::header {temp vdd vddb} {
     set lines {}
     set seen {}
@@ -57,13 +51,12 @@ proc tester::header {temp vdd vddb} {
     return $path
 }
 
-# The corner's own conditions.
+# header at the corner
 proc tester::corner_header {} {
     header [need SIGNOFF_TEMP] [need SIGNOFF_VDD] [need SIGNOFF_VDDB]
 }
 
-# The deck's text with parameters set, includes made absolute, the header
-# and the served netlist first, and (optionally) another .control block.
+# deck text: header, netlist, parameters
 proc tester::compose {deck header params control} {
     variable root
     set text [slurp [file join $root $deck]]
@@ -97,7 +90,7 @@ proc tester::compose {deck header params control} {
     return [join $out \n]
 }
 
-# Runs ngspice on a composed deck; returns the dict of `name = number` lines.
+# ngspice run, printed figures
 proc tester::ngspice {tag text} {
     set dir [need SIGNOFF_DIR]
     set cir [file join $dir $tag.cir]
@@ -122,7 +115,7 @@ proc tester::ngspice {tag text} {
     return $figs
 }
 
-# The kit's OSDI models, as signoff's own start-up file loads them.
+# OSDI start-up file
 proc tester::spiceinit {dir} {
     set path [file join $dir .spiceinit]
     if {[file exists $path]} return
@@ -134,14 +127,14 @@ proc tester::spiceinit {dir} {
     spit $path [join $lines \n]\n
 }
 
-# Figures that must be there.
+# figures that must be there
 proc tester::want {figs tag names} {
     foreach name $names {
         if {![dict exists $figs $name]} { fail "$tag: the deck printed no $name" }
     }
 }
 
-# The deck at the corner's conditions, with parameters (code and others).
+# deck at the corner
 proc tester::run {deck args} {
     variable runs
     incr runs
@@ -149,7 +142,7 @@ proc tester::run {deck args} {
     ngspice $tag [compose $deck [corner_header] $args ""]
 }
 
-# The deck at given conditions, with its .control swapped for the quiescent one.
+# quiescent run at given conditions
 proc tester::quiescent {deck temp vdd vddb args} {
     variable runs
     variable root
@@ -165,7 +158,7 @@ proc tester::quiescent {deck temp vdd vddb args} {
     return $figs
 }
 
-# The .control ... .endc block of a deck, both lines included.
+# a deck's control block
 proc tester::control_of {deck} {
     variable root
     set text [slurp [file join $root $deck]]
@@ -175,9 +168,7 @@ proc tester::control_of {deck} {
     return $block
 }
 
-# Codes 0 and 31 at 27 C and nominal supplies, then the production procedure.
-# Returns {code idd0 idd31}; an untrimmable part returns code -1 with the
-# procedure's message in tester::refusal.
+# readings at codes 0 and 31
 proc tester::readings {deck} {
     variable trim_temp; variable trim_vdd; variable trim_vddb
     set idd0 [dict get [quiescent $deck $trim_temp $trim_vdd $trim_vddb code 0] idd_ma]
@@ -194,7 +185,7 @@ proc tester::procedure {args} {
     fail "trim/trim.tcl failed: $out"
 }
 
-# The code a tester programs; fails the bench on an untrimmable part.
+# tester's code
 proc tester::trim {deck} {
     lassign [readings $deck] idd0 idd31
     lassign [procedure idd0=$idd0 idd31=$idd31] status out

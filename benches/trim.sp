@@ -1,7 +1,4 @@
-bight-relay quiescent currents at one code
-* Both rails and each side's emitter current, from a short transient started
-* at the operating point, RF ports in 50 ohm. The tester's trim readings use
-* this deck's .control block on every bench's own netlist.
+* trim: quiescent currents at one code
 .param code = 16
 .include cells/bight_relay.spice
 

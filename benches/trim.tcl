@@ -1,9 +1,5 @@
-# trim: the production trim, then the quiescent current at the corner
-#
-# Codes 0 and 31 at 27 C and nominal supplies, trim/trim.tcl for the code and
-# again with the third reading at that code, then the deck at that code at the
-# corner's temperature and supplies. An untrimmable part is a failed figure:
-# it gets the nearest end code and trimmable = 0.
+# trim: production trim, then Iq at the corner
+
 source [file join [file dirname [info script]] tester.tcl]
 set deck benches/trim.sp
 set target 20.0

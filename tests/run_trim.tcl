@@ -1,7 +1,6 @@
 #!/usr/bin/env tclsh
-# Runs trim/trim.tcl on every line of tests/cases/trim.cases and checks its
-# stdout, stderr and exit status. Ends with "N passed, N failed"; exits 1 on
-# any failure, and on a case file that cannot be read or parsed.
+# trim procedure cases
+
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases trim.cases]
 set proc  [file join $root trim trim.tcl]

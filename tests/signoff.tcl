@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
-# Runs `signoff run CONFIG`, prints signoff/pending, and fails unless the
-# last line is SIGNOFF PASS or SIGNOFF OPEN (OPEN: all that failed is pending).
+# signoff run and the pending list
+
 set config [lindex $argv 0]
 if {$config eq ""} { puts stderr "usage: signoff.tcl CONFIG"; exit 2 }
 set status 0

@@ -1,35 +1,17 @@
 #!/usr/bin/env tclsh
 # bight-relay production bias trim
-#
-#   tclsh trim/trim.tcl idd0=MA idd31=MA ?target=MA? ?iddv=MA?
-#
-# idd0, idd31: 1.2 V rail quiescent current read at codes 0 and 31, 27 C,
-# nominal supplies. target: the wanted current (20 mA). iddv: an optional
-# third reading taken at the programmed code, which catches a register whose
-# bit order is wrong and a part whose DAC is not the line through codes 0
-# and 31. The rules are in doc/design.md, "Trim procedure".
-#
-# On success the code (0..31) is the only line on stdout, exit status 0.
-# On any error: one message on stderr, nothing on stdout, exit status 2.
 
-# Span band idd31 - idd0 at 27 C: the nominal part spans 11.1 mA (15.3 to
-# 26.4 mA); area mismatch and process scale the whole line, to 8.6 mA at the
-# weak part (-22.6 %) and 13.9 mA at the strong one (+25.6 %), and the
-# specification's own example spans 7.1 mA. Outside the band the reading
-# belongs to a broken part or a broken bench, not to a trimmable one.
-set SPAN_MIN_MA 7.0
-set SPAN_MAX_MA 16.0
-# The DAC's integral non-linearity over mismatch (at most 0.15 LSB of the
-# line through codes 0 and 31).
-set INL_LSB 0.15
+# span band, mA
+set SPAN_MIN_MA 7.0     ;# weak part spans 8.6, the specification's example 7.1
+set SPAN_MAX_MA 16.0    ;# strong part spans 13.9
+set INL_LSB 0.15        ;# the DAC's INL over 30 mismatch samples
 
 proc fail {msg} {
     puts stderr "trim: $msg"
     exit 2
 }
 
-# A reading is a plain positive decimal in mA: digits with at most one point.
-# No sign, exponent, unit, comma, nan or inf.
+# a plain positive decimal
 proc reading {name value} {
     if {$value eq ""} { fail "$name: missing reading" }
     if {![regexp {^([0-9]+(\.[0-9]*)?|\.[0-9]+)$} $value]} {
@@ -66,8 +48,7 @@ if {$span < $SPAN_MIN_MA || $span > $SPAN_MAX_MA} {
               $span $SPAN_MIN_MA $SPAN_MAX_MA]
 }
 
-# The code is computed once. Tcl's round() takes halves away from zero, so
-# 31.5 gives 32, which is refused here rather than wrapped by a 5-bit register.
+# code, computed once (31.5 rounds to 32: refused)
 set lsb  [expr {$span / 31.0}]
 set code [expr {round(($target - $idd0) / $lsb)}]
 if {$code < 0 || $code > 31} {

@@ -124,3 +124,25 @@ dwells at least two effective thermal time constants (the device's rth cth is ab
 windows a time constant apart. Fundamental and third harmonic by Fourier of the differential
 output, at least 64 points a period. An unsettled level, or a sweep that never reaches 1 dB
 of compression, is an error and never a figure.
+
+## Inductor and line models
+
+The kit has no inductor model, so ind_q15 and tline_q15 are this design's own, and the
+matching networks use no other. ind_q15 is a series branch (the inductance and its stated
+DC resistance rdc) in parallel with a loss resistor rp. With Y = 1/rp + 1/(rdc + jwL) and
+Q = -Im(Y)/Re(Y), Q(w0) = 15 at 30 GHz gives rp = (rdc^2 + (w0 L)^2) / (w0 L/15 - rdc).
+The loss sits mainly in rp, whose own Q, rp/(wL), rises as the frequency falls, so Q is no
+lower than 15 anywhere below 30 GHz and the networks' loss does not flatter Rollett K at low
+frequency; above 30 GHz Q falls as 30 GHz/f (7.5 at 60 GHz), as a real spiral's does towards
+its self-resonance. The default rdc, 0.4 ohm/nH, keeps the series Q, wL/rdc, at 15.7 at
+1 GHz. An rdc of w0 L/15 or more cannot reach Q = 15 at all; rp then becomes a 1 mohm short
+so that the fault is loud.
+
+tline_q15 is four symmetric pi sections, C/2 - L - C/2, with L from ind_q15 and ideal C: a
+TopMetal2 microstrip over Metal1 on the back-end oxide loses in its conductor, not its
+dielectric, so the line's Q, beta/(2 alpha) = wL/R, is the inductor's. Totals Lt = z0 td and
+Ct = td/z0 are split in four. A section's cutoff is 4/(pi td): 153 GHz for a 30 GHz quarter
+wave (td = 8.3 ps), and the phase of four sections stays within 2 degrees of the line's up
+to 60 GHz there. Lines longer than about 8 ps need more sections, or two instances in
+series, to hold to 60 GHz. Given len instead of td, td = len sqrt(eeff)/c with eeff 3.6
+(SG13G2's back-end oxide, er about 4.1).
