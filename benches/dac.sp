@@ -1,9 +1,13 @@
-pa_dac bench: all 32 codes, outputs into 1.8 V, figures of the transfer
-* The DAC alone, each output held at 1.8 V (stand-in for the bias stack), IREF an
-* ideal 10 uA into the pin, VDDB at {vddb}. The code is a DC sweep of VCODE over the
-* counts 0 to 31; B-sources split it into T4..T0 at the 1.2 V logic level {vdd}.
-.include cells/pa_dac.spice
+pa_dac bench: all 32 codes into the bias stack, figures of the transfer
+* The whole amplifier at DC, so the DAC's outputs drive the real replica stack and the
+* pair's base load; IREF an ideal 10 uA into the pin, VDDB at {vddb}, VCC at {vdd}.
+* The code is a DC sweep of VCODE over the counts 0 to 31; B-sources split it into
+* T4..T0 at the 1.2 V logic level {vdd}. Each output's current is its cascode's drain
+* current; the headroom is the least VSD - VDSAT of the output mirror and cascode.
+.include cells/bight_relay.spice
 
+XDUT rfin_p rfin_n rfout_p rfout_n vcc vddb iref t4 t3 t2 t1 t0 0 bight_relay
+VCC   vcc 0 {vdd}
 VDDB  vddb 0 {vddb}
 IREF  vddb iref 10u
 VCODE code 0 0
@@ -12,17 +16,23 @@ BT3 t3 0 V = {vdd} * (floor((v(code)+0.5)/8)  - 2*floor((v(code)+0.5)/16))
 BT2 t2 0 V = {vdd} * (floor((v(code)+0.5)/4)  - 2*floor((v(code)+0.5)/8))
 BT1 t1 0 V = {vdd} * (floor((v(code)+0.5)/2)  - 2*floor((v(code)+0.5)/4))
 BT0 t0 0 V = {vdd} * (floor((v(code)+0.5)/1)  - 2*floor((v(code)+0.5)/2))
-VLP   ibp 0 1.8
-VLN   ibn 0 1.8
-XDAC  iref t4 t3 t2 t1 t0 ibp ibn vddb 0 pa_dac
+RI1 rfin_p  0 50
+RI2 rfin_n  0 50
+RO1 rfout_p 0 50
+RO2 rfout_n 0 50
 
 .control
 set num_threads=1
-save i(vlp) i(vln) v(t4) v(t0)
+save vcc#branch @n.xdut.xcore.xdac.xmpcp.nsg13_hv_pmos[ids] @n.xdut.xcore.xdac.xmpcn.nsg13_hv_pmos[ids]
++ @n.xdut.xcore.xdac.xmpcp.nsg13_hv_pmos[vds] @n.xdut.xcore.xdac.xmpcp.nsg13_hv_pmos[vdss]
++ @n.xdut.xcore.xdac.xmpcn.nsg13_hv_pmos[vds] @n.xdut.xcore.xdac.xmpcn.nsg13_hv_pmos[vdss]
++ @n.xdut.xcore.xdac.xmpop.nsg13_hv_pmos[vds] @n.xdut.xcore.xdac.xmpop.nsg13_hv_pmos[vdss]
++ @n.xdut.xcore.xdac.xmpon.nsg13_hv_pmos[vds] @n.xdut.xcore.xdac.xmpon.nsg13_hv_pmos[vdss]
++ v(xdut.xcore.ib)
 dc vcode 0 31 1
-let ip = i(vlp)
-let in = i(vln)
-let n = length(ip)
+let ip = abs(@n.xdut.xcore.xdac.xmpcp.nsg13_hv_pmos[ids])
+let in = abs(@n.xdut.xcore.xdac.xmpcn.nsg13_hv_pmos[ids])
+let idd = -vcc#branch
 * per output: LSB from the line through codes 0 and 31, INL against it, DNL of each step
 let lp = (ip[31] - ip[0]) / 31
 let ln = (in[31] - in[0]) / 31
@@ -37,7 +47,7 @@ let i16 = (ip[16] + in[16]) / 2
 let lsb_pct = 100 * (lp + ln) / 2 / i16
 let range_lo_pct = 100 * ((ip[0] + in[0]) / 2 / i16 - 1)
 let range_hi_pct = 100 * ((ip[31] + in[31]) / 2 / i16 - 1)
-let inl_lsb = vecmax(inl_p) 
+let inl_lsb = inl_p
 if inl_n > inl_p
   let inl_lsb = inl_n
 end
@@ -53,6 +63,31 @@ let i16_ua = 1e6 * i16
 let i0_ua = 1e6 * (ip[0] + in[0]) / 2
 let i31_ua = 1e6 * (ip[31] + in[31]) / 2
 let pn_pct = 100 * (ip[16] - in[16]) / i16
+* the amplifier's IDD over the codes, against its own line through codes 0 and 31
+let li = (idd[31] - idd[0]) / 31
+let idd_inl_lsb = vecmax(abs(idd - (idd[0] + k*li))) / li
+let idd_lsb_pct = 100 * li / idd[16]
+let idd0_ma = 1e3 * idd[0]
+let idd16_ma = 1e3 * idd[16]
+let idd31_ma = 1e3 * idd[31]
+* headroom at code 31: least VSD - VDSAT of the output devices
+let mcp = @n.xdut.xcore.xdac.xmpcp.nsg13_hv_pmos[vds] - @n.xdut.xcore.xdac.xmpcp.nsg13_hv_pmos[vdss]
+let mcn = @n.xdut.xcore.xdac.xmpcn.nsg13_hv_pmos[vds] - @n.xdut.xcore.xdac.xmpcn.nsg13_hv_pmos[vdss]
+let mmp = @n.xdut.xcore.xdac.xmpop.nsg13_hv_pmos[vds] - @n.xdut.xcore.xdac.xmpop.nsg13_hv_pmos[vdss]
+let mmn = @n.xdut.xcore.xdac.xmpon.nsg13_hv_pmos[vds] - @n.xdut.xcore.xdac.xmpon.nsg13_hv_pmos[vdss]
+let dac_vsd_cascode_v = mcp[31]
+if mcn[31] < dac_vsd_cascode_v
+  let dac_vsd_cascode_v = mcn[31]
+end
+let dac_vsd_mirror_v = mmp[31]
+if mmn[31] < dac_vsd_mirror_v
+  let dac_vsd_mirror_v = mmn[31]
+end
+let dac_vsd_margin_v = dac_vsd_cascode_v
+if dac_vsd_mirror_v < dac_vsd_margin_v
+  let dac_vsd_margin_v = dac_vsd_mirror_v
+end
+let vib31_v = v(xdut.xcore.ib)[31]
 print lsb_pct
 print range_lo_pct
 print range_hi_pct
@@ -63,5 +98,14 @@ print i16_ua
 print i0_ua
 print i31_ua
 print pn_pct
+print idd_inl_lsb
+print idd_lsb_pct
+print idd0_ma
+print idd16_ma
+print idd31_ma
+print dac_vsd_margin_v
+print dac_vsd_cascode_v
+print dac_vsd_mirror_v
+print vib31_v
 .endc
 .end

@@ -21,7 +21,8 @@ VT0  t0 0 {vdd*b0}
 * staircase schedule, dBm available from the 100 ohm source
 .param f0 = 30e9
 .param dwell = 22n           $ two loop time constants (7-11 ns) a level
-.param pin_fine = -3         $ fine window centre: the estimated P1dB drive
+* fine window centre: the estimated P1dB drive
+.param pin_fine = -3
 .param ncoarse = 13          $ 1 dB levels below the window
 .param nfine = 13            $ 0.25 dB levels over +-1.5 dB
 .param cstep = 1
@@ -50,6 +51,7 @@ VT0  t0 0 {vdd*b0}
 .csparam vcc_v = {vdd}
 .csparam vddb_v = {vddb}
 .csparam rfon = {rfon}
+.csparam odb_v = {odb}
 
 * drive: 50 ohm a pin, antiphase; EMF amplitude sqrt(8 R P), 0 V at rfon = 0
 BSP esp 0 V = {rfon} * 0.5 * sqrt(0.8 * pow(10, lev(floor(time/dwell))/10)) * sin(2*pi*f0*time)
@@ -62,18 +64,26 @@ RLN rfout_n 0 50
 
 .control
 set num_threads=1
-* probes: pair collector and emitter nodes, VB, junction rise, emitter straps
+* probes: the pair's collector buses and emitters, VB, junction rise, emitter straps
 save v(esp) v(esn) v(rfout_p) v(rfout_n)
-save v(xdut.c_p) v(xdut.e_p) v(xdut.c_n) v(xdut.e_n) v(xdut.vb_p) v(xdut.vb_n)
+save v(xdut.xcore.ci_p) v(xdut.e_p) v(xdut.xcore.ci_n) v(xdut.e_n) v(xdut.vb_p) v(xdut.vb_n)
 save v(xdut.xcore.xpair.xqp1.t) v(xdut.xcore.xpair.xqn1.t)
 save i(vcc) i(vddb) l.xdut.xlead.lsp#branch l.xdut.xlead.lsn#branch
-save @l.xdut.xlead.lsp[i]
 
 * one continuous staircase
 let tper = 1/f0
 let tstep = tper/64
+let twin = nwin*tper
 let tlast = nlev*dwell
 let tstop = tlast + 2*tstep
+let short = 0
+if dwell < tsep + twin + tper
+  let short = 1
+end
+if short = 1
+  echo "p1db error: a level is shorter than its two settling windows"
+  quit 1
+end
 tran $&tstep $&tstop 0 $&tstep
 let points = length(time)
 let tend = time[points - 1]
@@ -87,14 +97,12 @@ if done = 0
 end
 print points
 
-* uniform grid, 64 points a period
-linearize v(esp) v(esn) v(rfout_p) v(rfout_n) v(xdut.c_p) v(xdut.e_p) v(xdut.c_n) v(xdut.e_n) v(xdut.vb_p) v(xdut.vb_n) v(xdut.xcore.xpair.xqp1.t) v(xdut.xcore.xpair.xqn1.t) i(vcc) i(vddb) l.xdut.xlead.lsp#branch l.xdut.xlead.lsn#branch
-let dt = time[1] - time[0]
+* the simulator's own points, each weighted by its spacing
 let w1 = 2*pi*f0
 let ed = v(esp) - v(esn)
 let vo = v(rfout_p) - v(rfout_n)
-let vcep = v(xdut.c_p) - v(xdut.e_p)
-let vcen = v(xdut.c_n) - v(xdut.e_n)
+let vcep = v(xdut.xcore.ci_p) - v(xdut.e_p)
+let vcen = v(xdut.xcore.ci_n) - v(xdut.e_n)
 let vbp = v(xdut.vb_p)
 let vbn = v(xdut.vb_n)
 let tkp = v(xdut.xcore.xpair.xqp1.t)
@@ -105,7 +113,6 @@ let idd = -i(vcc)
 let pdc = vcc_v*idd - vddb_v*i(vddb)
 
 * per level: last window, and one tsep earlier
-let nw = nwin*64
 let lv_pin = vector(nlev)
 let lv_pout = vector(nlev)
 let lv_gain = vector(nlev)
@@ -128,18 +135,31 @@ let tolv[3] = tol_vb
 let tolv[4] = tol_tk
 let tolv[5] = tol_tk
 let res_lev = -1
+let span_err = 0
 let k = 0
 while k < nlev
-  let i1 = floor((k + 1)*dwell/dt) - 1
-  let i0 = i1 - nw + 1
-  let ia1 = floor(((k + 1)*dwell - tsep)/dt) - 1
-  let ia0 = ia1 - nw + 1
-  let tw = time[i0,i1]
+  * windows: the points nearest their ends, samples i0 .. i1-1
+  let te = (k + 1)*dwell - tstep/2
+  let i1 = floor(points*mean(time lt te) + 0.5)
+  let i0 = floor(points*mean(time lt (te - twin)) + 0.5)
+  let ia1 = floor(points*mean(time lt (te - tsep)) + 0.5)
+  let ia0 = floor(points*mean(time lt (te - tsep - twin)) + 0.5)
+  let x_span = abs(time[i1] - time[i0] - twin)/tstep
+  if x_span > span_err
+    let span_err = x_span
+  end
+  let tw = time[i0,i1-1]
   let cw = cos(w1*tw)
   let sw = sin(w1*tw)
-  let e1 = 2*mean(ed[i0,i1]*cw) - j(2*mean(ed[i0,i1]*sw))
-  let o1 = 2*mean(vo[i0,i1]*cw) - j(2*mean(vo[i0,i1]*sw))
-  let o3 = 2*mean(vo[i0,i1]*cos(3*w1*tw)) - j(2*mean(vo[i0,i1]*sin(3*w1*tw)))
+  let c3 = cos(3*w1*tw)
+  let s3 = sin(3*w1*tw)
+  let wn = time[i0+1,i1] - time[i0-1,i1-2]
+  let wn = wn/mean(wn)
+  let edw = ed[i0,i1-1]
+  let vow = vo[i0,i1-1]
+  let e1 = 2*mean(edw*cw*wn) - j(2*mean(edw*sw*wn))
+  let o1 = 2*mean(vow*cw*wn) - j(2*mean(vow*sw*wn))
+  let o3 = 2*mean(vow*c3*wn) - j(2*mean(vow*s3*wn))
   if k = 0
     let rat0 = o1/e1
   end
@@ -151,23 +171,31 @@ while k < nlev
   let lv_gain[k] = x_gain
   let lv_phase[k] = x_phase
   let lv_h3[k] = x_h3
-  let vcx = vecmax(vcep[i0,i1])
-  let vcy = vecmax(vcen[i0,i1])
+  let vcx = vecmax(vcep[i0,i1-1])
+  let vcy = vecmax(vcen[i0,i1-1])
   let x_vce = (vcx + vcy + abs(vcx - vcy))/2
   let lv_vce[k] = x_vce
-  let lv_pdc[k] = mean(pdc[i0,i1])
-  let x_idd = 1e3*mean(idd[i0,i1])
+  let lv_pdc[k] = mean(pdc[i0,i1-1]*wn)
+  let x_idd = 1e3*mean(idd[i0,i1-1]*wn)
   let lv_idd[k] = x_idd/1e3
-  let lv_vb[k] = mean(vbp[i0,i1])
-  let lv_vbn[k] = mean(vbn[i0,i1])
+  let lv_vb[k] = mean(vbp[i0,i1-1]*wn)
+  let lv_vbn[k] = mean(vbn[i0,i1-1]*wn)
   * settling on DC quantities, window against window
   let dq = vector(6)
-  let dq[0] = abs(mean(iep[i0,i1]) - mean(iep[ia0,ia1]))
-  let dq[1] = abs(mean(ien[i0,i1]) - mean(ien[ia0,ia1]))
-  let dq[2] = abs(mean(vbp[i0,i1]) - mean(vbp[ia0,ia1]))
-  let dq[3] = abs(mean(vbn[i0,i1]) - mean(vbn[ia0,ia1]))
-  let dq[4] = abs(mean(tkp[i0,i1]) - mean(tkp[ia0,ia1]))
-  let dq[5] = abs(mean(tkn[i0,i1]) - mean(tkn[ia0,ia1]))
+  let dq[0] = mean(iep[i0,i1-1]*wn)
+  let dq[1] = mean(ien[i0,i1-1]*wn)
+  let dq[2] = lv_vb[k]
+  let dq[3] = lv_vbn[k]
+  let dq[4] = mean(tkp[i0,i1-1]*wn)
+  let dq[5] = mean(tkn[i0,i1-1]*wn)
+  let wn = time[ia0+1,ia1] - time[ia0-1,ia1-2]
+  let wn = wn/mean(wn)
+  let dq[0] = abs(dq[0] - mean(iep[ia0,ia1-1]*wn))
+  let dq[1] = abs(dq[1] - mean(ien[ia0,ia1-1]*wn))
+  let dq[2] = abs(dq[2] - mean(vbp[ia0,ia1-1]*wn))
+  let dq[3] = abs(dq[3] - mean(vbn[ia0,ia1-1]*wn))
+  let dq[4] = abs(dq[4] - mean(tkp[ia0,ia1-1]*wn))
+  let dq[5] = abs(dq[5] - mean(tkn[ia0,ia1-1]*wn))
   let lv_rie[k] = vecmax(dq[0,1])
   let lv_rvb[k] = vecmax(dq[2,3])
   let lv_rtk[k] = vecmax(dq[4,5])
@@ -238,6 +266,18 @@ let vb_shift_mv = 1e3*vbsp
 if abs(vbsn) > abs(vbsp)
   let vb_shift_mv = 1e3*vbsn
 end
+let od_ok = 0
+if abs(od_db - odb_v) < 0.5
+  let od_ok = 1
+end
+
+* VB at the P1dB drive, from the lowest level
+let vbqp = lv_vb[ka] + fr*(lv_vb[kx] - lv_vb[ka]) - lv_vb[0]
+let vbqn = lv_vbn[ka] + fr*(lv_vbn[kx] - lv_vbn[ka]) - lv_vbn[0]
+let vb_shift_p1db_mv = 1e3*vbqp
+if abs(vbqn) > abs(vbqp)
+  let vb_shift_p1db_mv = 1e3*vbqn
+end
 
 * schedule and settling
 let levels = nlev
@@ -247,9 +287,10 @@ let settle_level = res_lev
 let settle_ie_ua = 1e6*vecmax(lv_rie)
 let settle_vb_mv = 1e3*vecmax(lv_rvb)
 let settle_tk = vecmax(lv_rtk)
+let span_err_steps = span_err
 
 * every figure a finite number
-foreach fig p1db_dbm pin1db_dbm gain_db ampm_deg vce_peak_v pae_pct h3_dbc idd_p1db_ma vce_peak_od_v vb_shift_mv od_db settle_ratio settle_ie_ua settle_vb_mv settle_tk
+foreach fig p1db_dbm pin1db_dbm gain_db ampm_deg vce_peak_v pae_pct h3_dbc idd_p1db_ma vce_peak_od_v vb_shift_mv vb_shift_p1db_mv od_db settle_ratio settle_ie_ua settle_vb_mv settle_tk
   let finite = 0
   if abs($fig) < 1e30
     let finite = 1
@@ -269,8 +310,10 @@ print h3_dbc
 print idd_p1db_ma
 print vce_peak_od_v
 print vb_shift_mv
+print vb_shift_p1db_mv
 print od_db
 print window_ok
+print od_ok
 print levels
 print dwell_ns
 print settle_ratio
@@ -278,5 +321,6 @@ print settle_level
 print settle_ie_ua
 print settle_vb_mv
 print settle_tk
+print span_err_steps
 .endc
 .end

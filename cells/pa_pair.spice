@@ -6,7 +6,7 @@
 * Cbc is about 1.8 fF an instance at VCE 1.2 V, 36 fF a side: the crossed cap_cmim
 * cancels it for the differential mode.
 .subckt pa_pair B_P B_N C_P C_N E_P E_N GND
-.param cn_w = 4.8u           $ neutralisation cap side: 4.8u x 4.8u cap_cmim, about 36 fF
+.param cn_w = 4.47u          $ 30.7 fF cap_cmim + 3 fF wire crossing: K peak at typ, tracks Cbc with the kit corners
 * P side: 20 units
 XQP1  C_P B_P E_P GND npn13G2 Nx=1
 XQP2  C_P B_P E_P GND npn13G2 Nx=1
@@ -49,7 +49,12 @@ XQN17 C_N B_N E_N GND npn13G2 Nx=1
 XQN18 C_N B_N E_N GND npn13G2 Nx=1
 XQN19 C_N B_N E_N GND npn13G2 Nx=1
 XQN20 C_N B_N E_N GND npn13G2 Nx=1
-* crossed neutralisation
-XCNP  B_P C_N cap_cmim w={cn_w} l={cn_w}
-XCNN  B_N C_P cap_cmim w={cn_w} l={cn_w}
+* crossed neutralisation; its wires (not in pa_wires: they sit inside the pair)
+* wire a cap: caps in the gap between the mirrored halves, TopMetal1 4 um x 12 um in all
+XCNP  B_P NP1 cap_cmim w={cn_w} l={cn_w}
+LXNP  NP1 NP2 6p             $ 0.5 pH/um x 12 um
+RXNP  NP2 C_N 0.1            $ 3 sq x 0.021 ohm + vias
+XCNN  B_N NN1 cap_cmim w={cn_w} l={cn_w}
+LXNN  NN1 NN2 6p
+RXNN  NN2 C_P 0.1
 .ends pa_pair

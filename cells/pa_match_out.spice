@@ -1,0 +1,20 @@
+* pa_match_out: output match of bight-relay
+* Ports: C_P C_N RFOUT_P RFOUT_N VCC GND
+.include cells/ind_q15.spice
+.subckt pa_match_out C_P C_N RFOUT_P RFOUT_N VCC GND
+* collector feed from the centre tap
+XLCP  VCT C_P ind_q15 L=152p                   $ resonates 109 fF core + 25 fF tap + 51 fF series arm at 30 GHz
+XLCN  VCT C_N ind_q15 L=152p
+* DC blocks, series arm: 50 to 80 ohm
+XCOP  C_P RFOUT_P cap_cmim w=9.35u l=9.35u     $ 133 fF; with the feed's loss (430 ohm) 69 ohm at the collector
+XCON  C_N RFOUT_N cap_cmim w=9.35u l=9.35u
+* collector centre tap, damped for common mode
+XCYP  C_P Y cap_cmim w=4u l=4u                 $ 25 fF: a lossless shunt C for the differential mode
+XCYN  C_N Y cap_cmim w=4u l=4u
+XRY   Y GND GND rppd w=10u l=2u                $ 59 ohm: common-mode loss only
+* centre-tap choke, damped for common mode
+XLCH  VCC VCT ind_q15 L=400p                   $ carries 20 mA, 0.16 ohm
+XRCH  VCC VCT GND rppd w=10u l=0.5u            $ 20 ohm: common-mode loss, no differential current
+* VCC bypass: ideal, stands for the large on-chip decoupling
+CVCC  VCC GND 10p
+.ends pa_match_out
