@@ -6,7 +6,7 @@
 * Cbc is about 1.8 fF an instance at VCE 1.2 V, 36 fF a side: the crossed cap_cmim
 * cancels it for the differential mode.
 .subckt pa_pair B_P B_N C_P C_N E_P E_N GND
-.param cn_w = 4.47u          $ 30.7 fF cap_cmim + 3 fF wire crossing: K peak at typ, tracks Cbc with the kit corners
+.param cn_w = 4.49u          $ 31 fF cap_cmim + 3 fF wire crossing: balances K at cjc +-13 %; the kit moves cmim with cjc
 * P side: 20 units
 XQP1  C_P B_P E_P GND npn13G2 Nx=1
 XQP2  C_P B_P E_P GND npn13G2 Nx=1
