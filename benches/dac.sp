@@ -1,9 +1,6 @@
 pa_dac bench: all 32 codes into the bias stack, figures of the transfer
-* The whole amplifier at DC, so the DAC's outputs drive the real replica stack and the
-* pair's base load; IREF an ideal 10 uA into the pin, VDDB at {vddb}, VCC at {vdd}.
-* The code is a DC sweep of VCODE over the counts 0 to 31; B-sources split it into
-* T4..T0 at the 1.2 V logic level {vdd}. Each output's current is its cascode's drain
-* current; the headroom is the least VSD - VDSAT of the output mirror and cascode.
+* The whole amplifier at DC: the DAC drives the real replica stack and the pair's base
+* load. The code is a DC sweep of VCODE over 0 to 31, split into T4..T0 by B-sources.
 .include cells/bight_relay.spice
 
 XDUT rfin_p rfin_n rfout_p rfout_n vcc vddb iref t4 t3 t2 t1 t0 0 bight_relay
@@ -70,7 +67,7 @@ let idd_lsb_pct = 100 * li / idd[16]
 let idd0_ma = 1e3 * idd[0]
 let idd16_ma = 1e3 * idd[16]
 let idd31_ma = 1e3 * idd[31]
-* headroom at code 31: least VSD - VDSAT of the output devices
+* headroom at code 31: least VSD - VDSAT of the output mirrors and cascodes
 let mcp = @n.xdut.xcore.xdac.xmpcp.nsg13_hv_pmos[vds] - @n.xdut.xcore.xdac.xmpcp.nsg13_hv_pmos[vdss]
 let mcn = @n.xdut.xcore.xdac.xmpcn.nsg13_hv_pmos[vds] - @n.xdut.xcore.xdac.xmpcn.nsg13_hv_pmos[vdss]
 let mmp = @n.xdut.xcore.xdac.xmpop.nsg13_hv_pmos[vds] - @n.xdut.xcore.xdac.xmpop.nsg13_hv_pmos[vdss]

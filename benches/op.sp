@@ -98,7 +98,7 @@ let loop_gain = dtself_k/(1 + dtself_k)
 let didd_dt_pct = 100*(vcc#branch - $i0_a)/$i0_a
 print loop_gain
 print didd_dt_pct
-* knee (vknee_v): with the base current that gives 20 mA at VCE = VCC, the VCE at which Ic falls to 18 mA
+* knee (vknee_v): with the base current that gives 20 mA at VCE = VCC, the VCE at which Ic falls to 90 %
 set ibk = 50e-6
 foreach k 1 2 3 4 5
   op

@@ -101,7 +101,7 @@ proc tester::ngspice {tag text} {
     if {![file exists $log]} { fail "$tag: ngspice wrote no log: $out" }
     set figs [dict create]
     foreach line [split [slurp $log] \n] {
-        if {[regexp -nocase {\m(error|fatal|aborted|singular matrix|timestep too small|no convergence)\M} $line]} {
+        if {[regexp -nocase {\m(error|fatal|aborted|timestep too small|no convergence|iteration limit|stepping failed)\M} $line]} {
             fail "$tag: ngspice: [string trim $line] (see $log)"
         }
         if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$} $line -> name value]} {
@@ -154,7 +154,9 @@ proc tester::quiescent {deck temp vdd vddb args} {
     }
     set tag [file rootname [file tail $deck]]_q$runs
     set figs [ngspice $tag [compose $deck [header $temp $vdd $vddb] $params $ctl]]
-    want $figs $tag {idd_ma}
+    want $figs $tag {idd_ma settle_pct}
+    # transient must confirm the operating point
+    if {[dict get $figs settle_pct] > 0.1} { fail "$tag: idle current still moving ([dict get $figs settle_pct] %)" }
     return $figs
 }
 

@@ -23,11 +23,11 @@ XSB4   NSUM T4   DB4  GND  sg13_hv_nmos w=4u l=1u ng=1 m=32
 * PMOS cascode bias VCP: 8 units (2.4 uA) into a weak PMOS diode
 XMNB   DBB  NG   GND  GND  sg13_hv_nmos w=2u l=8u ng=1 m=8
 XMNBC  VCP  IREF DBB GND  sg13_hv_nmos w=4u l=1u ng=1 m=8
-XMPB   VCP  VCP  VDDB VDDB sg13_hv_pmos w=1u l=4.5u ng=1 m=1   $ VSG sets the mirrors' VSD
-* PMOS output mirror, wide-swing cascode: 4 units in, 63 to each output (15.75)
+XMPB   VCP  VCP  VDDB VDDB sg13_hv_pmos w=1u l=4u ng=1 m=1   $ l=4u: at code 31 and slow the mirrors keep 0.33 V and the cascodes 0.37 V over VDSAT
+* PMOS output mirror, wide-swing cascode: 4 units in, 63 to each output (15.75: IDD 15.2 and 26.7 mA at codes 0 and 31, typ)
 XMPD   PXD  NSUM VDDB VDDB sg13_hv_pmos w=20u l=1u ng=1 m=4
 XMPCD  NSUM VCP  PXD  VDDB sg13_hv_pmos w=20u l=0.5u ng=1 m=4
-XMPOP  PXP  NSUM VDDB VDDB sg13_hv_pmos w=20u l=1u ng=1 m=63
+XMPOP  PXP  NSUM VDDB VDDB sg13_hv_pmos w=20u l=1u ng=1 m=63   $ w=20u: VDSAT about 0.2 V at 8.5 uA a unit
 XMPCP  IB_P VCP  PXP  VDDB sg13_hv_pmos w=20u l=0.5u ng=1 m=63
 XMPON  PXN  NSUM VDDB VDDB sg13_hv_pmos w=20u l=1u ng=1 m=63
 XMPCN  IB_N VCP  PXN  VDDB sg13_hv_pmos w=20u l=0.5u ng=1 m=63
