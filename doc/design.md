@@ -12,7 +12,7 @@ design's own split of them. Figures measured on this design name the run that ma
 | bight_relay | RFIN_P RFIN_N RFOUT_P RFOUT_N VCC VDDB IREF T4 T3 T2 T1 T0 GND | pa_match_in, pa_core, pa_leads, pa_match_out |
 | pa_core | B_P B_N C_P C_N E_P E_N VB_P VB_N VDDB IREF T4 T3 T2 T1 T0 GND | pa_pair, pa_bias, pa_dac; the drawn block (pa_wires holds its wire loads until then) |
 | pa_pair | B_P B_N C_P C_N E_P E_N GND | 20 separate single-emitter npn13G2 a side, crossed cap_cmim neutralisation |
-| pa_bias | IB VB_P VB_N VDDB GND | one replica stack shared by both sides, a follower and rppd a side |
+| pa_bias | IB VB_P VB_N VDDB GND | one replica stack of six units shared by both sides; a diode NMOS and a follower a side, gates joined, sources on the replica; an rppd a side |
 | pa_dac | IREF T4 T3 T2 T1 T0 IB_P IB_N VDDB GND | 5-bit binary-weighted sg13_hv current DAC, cascoded outputs |
 | pa_match_in | RFIN_P RFIN_N B_P B_N VB_P VB_N GND | DC block, a shunt inductor from each base to its decoupled VB |
 | pa_match_out | C_P C_N RFOUT_P RFOUT_N VCC GND | collector feed from VCC, load-line transform to 100 ohm |
@@ -52,16 +52,11 @@ draw). The matching networks, leads and inductor models stay outside the drawn c
 
 The kit gives every npn13G2 instance a 10 % area spread (1 sigma) whatever its size, and
 a constant-VBE copy passes it straight into the quiescent current. So the pair has 20
-single-emitter instances a side; one replica stack of k >= 4 single-emitter instances at
-the pair's density (0.5 mA each) serves both sides through joined follower gates, each
-side keeping its own follower and rppd; the DAC feeds that stack k x 0.5 mA near code 16.
-The diode NMOS and each follower are at least 1000 um2 (L <= 10 um, the model's fitted
-range) so that their threshold mismatch stays near 1 % of Iq, with the followers at the
-diode's current density and W/L large enough that the stack at code 31 leaves the DAC's
-outputs in saturation at slow (3.135 V, -40 C) with 0.3 V to spare. The pair's base
-current drops a little in each follower's 1/gm and rppd; the replica's diode connection
-goes through an rppd scaled by the pair-to-replica area ratio, so the drop is copied and
-tracks beta and the resistor's coefficient over temperature.
+single-emitter instances a side, and one replica stack of six single-emitter instances at
+the pair's density serves both sides. The diode NMOS and each follower are at least 1000 um2
+(L <= 10 um, the model's fitted range) so that their threshold mismatch stays near 1 % of
+Iq, and W/L is large enough that the stack at code 31 leaves the DAC's outputs in saturation
+at slow (3.135 V, -40 C) with 0.3 V to spare.
 
 Range: the untrimmed IDD at the mid code has sigma <= 4.5 % over mismatch and the corners
 at 27 C move it -5 to +8 %. The range must hold the corners plus 1.3 x 3 sigma (the 95 %
@@ -82,6 +77,75 @@ Microwave/Millimeter-wave Monolithic Power Amplifiers, T. I. Haque, section 1.2.
 follower's standing current is at least 0.3 mA, so it still sinks when the net base current
 reverses in overdrive. VB moves at most 5 mV from idle to the P1dB drive. No npn in the bias
 sees more than VBE; the hv devices keep VDS and VGS at or below 3.6 V.
+
+## Bias stack
+
+The replica sinks the followers. A follower's VB error is about (I/gm) times the error in
+its current, at least n VT times the relative error, so a follower's standing current must
+follow the diode's current density to about 0.5 % at every code and temperature. An npn
+sink spreads 10 % a unit (about 3 mV of VB a side, 12 % of Iq); a fixed or resistor sink
+stops tracking the code, and IDD then goes as IB^(1+n), which ruins the DAC's line. The only
+current that precise is IB itself. So the diode NMOS and the two followers are identical
+(500u x 2u, 1000 um2), their gates joined and their sources meeting at the replica's
+collector X; each side reaches its VB through its own 296 ohm rppd. Equal VGS makes each
+follower carry IB, the replica takes 3 x IB (six units at 0.53 mA, 3.2 mA at code 16) and
+is itself the followers' sink. The DAC's code-16 output is therefore a third of the stack's
+current, 1.07 mA. A base current that reverses in overdrive flows into the replica, so no
+follower can cut off; each follower stands at IB, 0.75 mA at code 0 and slow, at least. Between
+the two sides only the pair's areas and the two rppd differ. Six replica units spread 4.1 %.
+
+Cascodes: each follower drain has a wide cascode (1000u x 0.5u) whose gate sits near
+2.65 V on two NMOS diodes fed from VDDB through 26 kohm; the gate moves about 10 mV per
+100 mV of VDDB.
+
+Base-current drop: the pair draws its base current from X through the side's rppd. The
+replica's diode connection is an rppd of (20/6) x 296 + VT (1 + 40/6) / 3 mA = 1067 ohm,
+which copies both the drop and the base current that the pair takes out of the replica; both
+terms scale with 1/beta, so the copy tracks over temperature. The 296 ohm also degenerates
+the pair's common heating, which holds the electro-thermal loop gain under 0.15. DC
+resistance from a base to its source is about 313 ohm (inductor 0.05, wires 0.4, rppd 296,
+node X 16).
+
+The DAC gives IB = (40 + code) LSB, an LSB being two NMOS mirror units (32 um2) for INL
+<= 0.15 LSB over 30 samples. The offset is 40 LSB, not 42, because IDD is slightly compressed
+against IB: 40 puts code 0 at 15.2 mA and code 31 at 26.7 mA at typ. The PMOS output mirror
+is 4 : 63 with 20u units, a wide-swing cascode whose bias (a 1u x 4u PMOS diode) splits the
+headroom at code 31 between mirror and cascode. In the bit legs the bit itself is the NMOS
+cascode's gate (1.2 V on, 0 V off), so the logic only steers and needs no level shifter.
+
+The self-heated stack does not always find its operating point from zero; pa_bias carries
+.nodeset hints for X, IB and the cascode gate.
+
+## Matching networks
+
+Input: each base has about 9 ohm in series with a capacitance. A 140 pH shunt inductor to VB
+raises this to 50 ohm, and a 219 fF series DC block cancels what reactance is left. The bias
+comes in through the inductor, whose cold end is decoupled by 1.35 pF to a centre tap;
+differential current cancels at the tap, so the 20 ohm from the tap to ground is loss that
+only the common mode sees. A 480 ohm rppd on each RF input holds abs(Delta) below 10 GHz,
+where the DC blocks open and both ports would otherwise reflect fully; it costs about
+0.45 dB of gain and no output power.
+
+Output and load line: Ropt is 69 ohm a side, from the knee at slow. The collector sees
+109 fF from the core and 25 fF from the tap cap, plus the 51 fF parallel equivalent of a
+133 fF series block into 50 ohm; a 152 pH feed resonates all of it, and its Q = 15 loss
+(about 430 ohm) in parallel with the transformed load gives 68.9 ohm at each collector. The
+network loses 0.76 dB. Two common-mode paths damp the output without touching the
+differential mode: 25 fF from each collector to a node with 59 ohm to ground, and a 400 pH
+supply choke shunted by 20 ohm.
+
+Neutralisation: crossed cap_cmim of 31 fF, plus the 3 fF wire crossing, cancels Cbc. The
+wires are short (6 pH), because series L raises the cap's effective value with frequency
+while the device's Cbc falls. The kit moves the MIM cap with its cap corner (+-10 %) and Cbc
+with its hbt corner (+-13 %), so at the five corners they move together.
+
+Bus parasitics: 20 instances a side in a row at a 3 um pitch make 60 um buses fed at their
+centre; taps spread along a bus see a third of each half's R and L, and the two halves are in
+parallel. Base: a Metal3 bus (3.5 pH) and a TopMetal1 strap (7.5 pH), 11 pH and 0.4 ohm in
+all. Collector: a TopMetal1 bus (2.3 pH) and a TopMetal2 strap (6 pH), 8 pH and 0.1 ohm. The
+crossed neutralisation wires: 6 pH and 0.1 ohm each, in series with their caps inside
+pa_pair. These are hand estimates; once the core is drawn, extraction replaces the shunt C
+but not the R and L, since it gives no inductance.
 
 ## Trim procedure
 
@@ -107,14 +171,25 @@ point.
 
 | bench | kind | figures |
 |---|---|---|
-| op | deck, code 16 | idd_ma, iddb_ma, pdc_mw, vbe_v, vce_v, vb_v, dtj_k, loop_gain, vknee_v, vb_drop_mv |
+| op | deck, code 16 | idd_ma, iddb_ma, pdc_mw, vbe_v, vce_v, vb_v, dtj_k, loop_gain, vknee_v, vb_drop_mv, ifollow_ma |
 | dac | deck, all 32 codes, outputs loaded by the real stack | lsb_pct, range_lo_pct, range_hi_pct, inl_lsb, dnl_lsb |
-| sp | command | s21_db, s11_max_db, s22_db, k_min_dm, delta_max_dm, k_min_cm, delta_max_cm, s21_cm_db, k_min_core, code |
+| sp | command | s21_db, s11_max_db, s22_db, k_min_dm, delta_max_dm, k_min_cm, delta_max_cm, s21_cm_db; k_min_core from the core alone; code |
 | p1db | command | p1db_dbm, pin1db_dbm, gain_db, ampm_deg, vce_peak_v, pae_pct, h3_dbc, idd_p1db_ma; at P1dB + 6 dB: vce_peak_od_v, ifollow_min_ua, vb_shift_mv |
 | trim | command | idd0_ma, idd31_ma, code, idd_trimmed_ma, idd_error_pct, idd_untrimmed_ma, imbalance_pct, didd_dvcc_pct, didd_dvddb_pct, pdc_mw |
 
+op: loop_gain forces every pair unit up 1 K (dtemp) and reads the self-heating added on a
+unit's thermal node, LG = dT_self / (1 + dT_self); vknee_v is the VCE at which a side's
+collector current falls to 90 % with the base current that gives 20 mA a side at VCE = VCC
+(a DC knee at constant base current). vb_drop_mv is VB minus the replica's VBE.
+
+dac: the whole amplifier in one 32-code DC sweep, so the DAC drives the real stack and the
+pair's base load; dac_vsd_margin_v is the least VSD - VDSAT of the output mirror and cascode
+at code 31.
+
 sp: four 50 ohm ports (100 ohm differential, 25 ohm common mode), 1 to 60 GHz and dense over
-28.5-31.5 GHz; mixed-mode Sdd and Scc from the 4-port matrix; K = (1 - |S11|^2 - |S22|^2 +
+28.5-31.5 GHz; the core alone (with its leads, ideal feeds) in a second four-port deck, since
+ngspice's sp analysis slows by about seven times a port past four (8 ports of plain
+resistors took 15 s, 4 ports 0.01 s); mixed-mode Sdd and Scc from the 4-port matrix; K = (1 - |S11|^2 - |S22|^2 +
 |Delta|^2) / (2 |S12 S21|), Delta = S11 S22 - S12 S21, for each mode.
 
 p1db: differential 30 GHz drive from 100 ohm, one continuous staircase a corner, 1 dB steps
