@@ -1,0 +1,117 @@
+Design review
+=============
+
+One line for each finding of the plan's review (R1-R15) and of its second review (cases
+1-3), with what shows it on this design and its status. Figures name the run that made
+them: ``signoff sim signoff/pa.toml BENCH --corner C`` (a single bench, this commit's
+cells; with ``--at temp=T`` where a temperature is given), or the whole sign-off,
+``signoff run signoff/pa.toml`` as ``make test`` runs it (README, "Status and results").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 42 20
+
+   * - finding
+     - case
+     - shown by
+     - status
+   * - R1
+     - the kit's 10 % area spread a device passes into Iq; the trim range must hold it
+     - trim at typ: code 0 15.195 mA, code 31 26.715 mA; untrimmed IDD at code 16 over 30
+       samples at slow 18.27 to 23.01 mA (mean -+ 3 sigma); imbalance after trim 3 sigma
+       9.05 % at typ, 9.02 % at slow (``trim``, typ and slow)
+     - fixed; the four extreme corners in the whole sign-off
+   * - R2
+     - nothing stabilises the differential mode from 10 to 60 GHz
+     - sp at all five corners: least K dm 1.66, K cm 1.22, largest abs(Delta) 0.89 dm,
+       0.82 cm (``sp``, each corner); core alone K 0.40-0.51 against the plan's 1.0
+       (``sp``, k_min_core); K dm 0.943-0.958 with the cap held and Cbc moved -+13 %
+       (a scratch run of the sp decks at typ with the kit's vbic_cjc scale at 0.87 and 1.13)
+     - locked rows met; the core-alone K and the -+13 % check are open (signoff/pending)
+   * - R3
+     - the knee is higher than planned, so P1dB fails at the low supply
+     - op at slow: vknee_v 0.180 V (a DC knee at constant base current, 20 mA a side);
+       20 units a side; load line 68.9 ohm a collector from the knee at slow; p1db at slow
+       and slow_hot in the whole sign-off
+     - fixed in the cells; P1dB figures in the sign-off table
+   * - R4
+     - supply and self-heating move Iq more than budgeted
+     - op loop_gain: typ 0.106, slow 0.089, slow_hot 0.072, fast 0.148, fast_hot 0.124
+       (``op``, each corner); trim at typ: didd_dvcc_pct 0.69, didd_dvddb_pct 0.23; follower
+       drains and DAC outputs cascoded
+     - met (fast by 0.002)
+   * - R5
+     - an rppd across the base costs 1.5 dB
+     - no resistor shunts a base: the bias enters through the input inductor, whose cold end
+       is decoupled; one run with the decoupling replaced by ideal 1 uF to ground moved S21 by
+       0.10 dB at typ, 0.04 dB at slow_hot, 0.24 dB at fast (scratch copy of the sp deck)
+     - fixed
+   * - R6
+     - C-only extraction drops the core's lead inductance
+     - pa_leads holds the emitter straps (5 pH, 0.05 ohm a side) and the ground lead outside
+       the core; sp and p1db with the leads at x0.5 and x2 come with the layout
+     - not built yet (signoff/pending: layout)
+   * - R7
+     - past P1dB the base current reverses and a follower cannot sink it
+     - the followers' sources sit on the replica, which sinks any reversed base current; each
+       follower stands at IB (1.05 mA at code 16, 0.75 mA at code 0 and slow: ``op``);
+       p1db at P1dB + 6 dB prints vce_peak_od_v, ifollow_min_ua and vb_shift_mv at every
+       corner in the whole sign-off
+     - fixed in the cell; overdrive figures in the sign-off table
+   * - R8
+     - the trim procedure cannot see bit order and has a rounding edge
+     - tests/cases/trim.cases (non-palindromic codes, a bit-reversed register caught by IDDV,
+       the 31.5 edge, swapped, missing and garbled readings, span band edges, the weak and
+       strong parts): 43 passed, 0 failed (``make test-trim``); the dac deck sweeps T4..T0 at
+       the core (``dac``)
+     - fixed
+   * - R9
+     - the P1dB sweep can pass its settling check while the bias still moves
+     - one staircase a corner, 1 dB then 0.25 dB steps, a dwell of two loop time constants,
+       settling judged on DC quantities over windows a time constant apart, an unsettled
+       level or a sweep without 1 dB of compression an error (p1db deck; its known-answer
+       test); the rerun with ten times the dwell is in doc/failures.md or signoff/pending
+     - see the p1db line of the sign-off table
+   * - R10
+     - the bias NMOS are too small to match
+     - diode NMOS and followers 500u x 2u (1000 um2) each; imbalance as in R1
+     - fixed
+   * - R11
+     - the DAC gives a tenth of the current the replicas need
+     - op at typ, code 16: idd_ma 21.16; the DAC's output is a third of the stack's current,
+       since each follower carries IB into the replica (doc/design.md, Bias stack)
+     - fixed
+   * - R12
+     - the bias stack does not fit under the DAC at slow
+     - dac at slow: dac_vsd_margin_v 0.326 V at code 31, the dac deck loading the real stack
+       (``dac``, slow); worst of 30 samples at slow 0.319 V
+     - fixed
+   * - R13
+     - the base current's drop drifts with temperature
+     - op at typ: vb_drop_mv 0.157 at -40 C, 0.264 at 27 C, 0.353 at 85 C (``op``,
+       ``--at temp=-40`` and ``85``); idd_trim at both ends in the sign-off
+     - fixed
+   * - R14
+     - the 5-bit range and its LSB do not both close
+     - trim at typ: code 0 15.195 mA (<= 15.3), code 31 26.715 mA (>= 26.4); dac_inl worst of
+       30 samples 0.096 LSB, dac_dnl 0.169 LSB at typ (``dac``); the procedure's span band
+       7.0-16.0 mA holds the weak part (8.6 mA) and the strong one (13.9 mA), with cases
+     - fixed
+   * - R15
+     - per-side replicas cannot hold the sides within 12 %
+     - one stack of six units shared by both sides; 20 units a side; imbalance as in R1
+     - fixed
+   * - second review 1
+     - the two sides cannot match within 12 %
+     - as R15
+     - fixed
+   * - second review 2
+     - the trim range is too short for weak parts
+     - as R14
+     - fixed
+   * - second review 3
+     - series R and L of the base, collector and neutralisation wiring are in no simulation
+     - pa_wires: base bus 11 pH and 0.4 ohm, collector bus 8 pH and 0.1 ohm a side; pa_pair:
+       6 pH and 0.1 ohm in series with each neutralisation cap; in every bench's netlist.
+       From the drawn geometry, and in the x0.5 and x2 reruns, with the layout
+     - fixed as hand estimates; the drawn values come with the layout (signoff/pending)
