@@ -29,6 +29,7 @@ VT0  t0 0 {vdd*b0}
 .param fstep = 0.25
 .param odb = 6               $ overdrive above the window centre
 .param strict = 1            $ 0: estimate run, settling reported, not enforced
+.param follower = 1          $ 0: a stand-in without the bias followers
 .param nwin = 30             $ RF periods a window (1 ns)
 .param tsep = {dwell/2}      $ settling windows one time constant apart
 .param tol_ie = 20u          $ settling tolerances: a side's emitter current,
@@ -43,6 +44,7 @@ VT0  t0 0 {vdd*b0}
 .csparam nfine = {nfine}
 .csparam nlev = {nlev}
 .csparam strict = {strict}
+.csparam follower = {follower}
 .csparam nwin = {nwin}
 .csparam tsep = {tsep}
 .csparam tol_ie = {tol_ie}
@@ -69,6 +71,10 @@ save v(esp) v(esn) v(rfout_p) v(rfout_n)
 save v(xdut.xcore.ci_p) v(xdut.e_p) v(xdut.xcore.ci_n) v(xdut.e_n) v(xdut.vb_p) v(xdut.vb_n)
 save v(xdut.xcore.xpair.xqp1.t) v(xdut.xcore.xpair.xqn1.t)
 save i(vcc) i(vddb) l.xdut.xlead.lsp#branch l.xdut.xlead.lsn#branch
+* follower channel currents
+if follower > 0
+  save @n.xdut.xcore.xbias.xmfp.nsg13_hv_nmos[ids] @n.xdut.xcore.xbias.xmfn.nsg13_hv_nmos[ids]
+end
 
 * one continuous staircase
 let tper = 1/f0
@@ -111,6 +117,10 @@ let iep = l.xdut.xlead.lsp#branch
 let ien = l.xdut.xlead.lsn#branch
 let idd = -i(vcc)
 let pdc = vcc_v*idd - vddb_v*i(vddb)
+if follower > 0
+  let ifp = @n.xdut.xcore.xbias.xmfp.nsg13_hv_nmos[ids]
+  let ifn = @n.xdut.xcore.xbias.xmfn.nsg13_hv_nmos[ids]
+end
 
 * per level: last window, and one tsep earlier
 let lv_pin = vector(nlev)
@@ -126,6 +136,7 @@ let lv_vbn = vector(nlev)
 let lv_rie = vector(nlev)
 let lv_rvb = vector(nlev)
 let lv_rtk = vector(nlev)
+let lv_ifol = vector(nlev)
 let res_max = 0
 let tolv = vector(6)
 let tolv[0] = tol_ie
@@ -180,6 +191,13 @@ while k < nlev
   let lv_idd[k] = x_idd/1e3
   let lv_vb[k] = mean(vbp[i0,i1-1]*wn)
   let lv_vbn[k] = mean(vbn[i0,i1-1]*wn)
+  if follower > 0
+    let lv_ifol[k] = vecmin(ifp[i0,i1-1])
+    let x_ifn = vecmin(ifn[i0,i1-1])
+    if x_ifn < lv_ifol[k]
+      let lv_ifol[k] = x_ifn
+    end
+  end
   * settling on DC quantities, window against window
   let dq = vector(6)
   let dq[0] = mean(iep[i0,i1-1]*wn)
@@ -260,6 +278,7 @@ let pae_pct = 100*(10^((p1db_dbm - 30)/10) - 10^((pin1db_dbm - 30)/10))/pdc1
 * overdrive level
 let od_db = lv_pin[ko] - pin1db_dbm
 let vce_peak_od_v = lv_vce[ko]
+let ifollow_min_ua = 1e6*lv_ifol[ko]
 let vbsp = lv_vb[ko] - lv_vb[0]
 let vbsn = lv_vbn[ko] - lv_vbn[0]
 let vb_shift_mv = 1e3*vbsp
@@ -290,7 +309,7 @@ let settle_tk = vecmax(lv_rtk)
 let span_err_steps = span_err
 
 * every figure a finite number
-foreach fig p1db_dbm pin1db_dbm gain_db ampm_deg vce_peak_v pae_pct h3_dbc idd_p1db_ma vce_peak_od_v vb_shift_mv vb_shift_p1db_mv od_db settle_ratio settle_ie_ua settle_vb_mv settle_tk
+foreach fig p1db_dbm pin1db_dbm gain_db ampm_deg vce_peak_v pae_pct h3_dbc idd_p1db_ma vce_peak_od_v ifollow_min_ua vb_shift_mv vb_shift_p1db_mv od_db settle_ratio settle_ie_ua settle_vb_mv settle_tk
   let finite = 0
   if abs($fig) < 1e30
     let finite = 1
@@ -309,6 +328,9 @@ print pae_pct
 print h3_dbc
 print idd_p1db_ma
 print vce_peak_od_v
+if follower > 0
+  print ifollow_min_ua
+end
 print vb_shift_mv
 print vb_shift_p1db_mv
 print od_db

@@ -22,7 +22,9 @@ proc verdict {ok what} {
 # Returns {status figures log-text}; status is 1 on an ngspice error or exit.
 proc run {tag netlist args} {
     global root work deck
-    spit [file join $work header.spice] ".param vdd=1.2 vddb=3.3\n.temp 27\n"
+    # no bias followers in a stand-in
+    dict set args follower 0
+    spit [file join $work header.spice] ".param vdd=1.2\n.param vddb=3.3\n.temp 27\n"
     set out {}
     set seen {}
     foreach line [split [slurp $deck] \n] {

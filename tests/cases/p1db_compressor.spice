@@ -44,9 +44,9 @@ RIN RFIN_N GND 50
 XLAW RFIN_P RFIN_N op on GND p1db_law
 ROP op RFOUT_P 50             $ 50 ohm source a pin
 RON on RFOUT_N 50
-* DC: 10 mA a side through the straps, 1 mA from VDDB
-IEP VCC E_P 10m
-IEN VCC E_N 10m
+* DC: 10 mA a side through the straps at code 16, 8 mA a side over the codes; 1 mA from VDDB
+BIEP VCC E_P I = 10m + 4m*(16*v(T4) + 8*v(T3) + 4*v(T2) + 2*v(T1) + v(T0) - 16*v(VCC))/(31*v(VCC))
+BIEN VCC E_N I = 10m + 4m*(16*v(T4) + 8*v(T3) + 4*v(T2) + 2*v(T1) + v(T0) - 16*v(VCC))/(31*v(VCC))
 IDB VDDB GND 1m
 RREF IREF GND 10k
 EVBP VB_P GND VDDB GND 0.25
