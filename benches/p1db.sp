@@ -20,14 +20,15 @@ VT0  t0 0 {vdd*b0}
 
 * staircase schedule, dBm available from the 100 ohm source
 .param f0 = 30e9
-.param dwell = 22n           $ two loop time constants (7-11 ns) a level
+.param dwell = 12n           $ two loop time constants: rth cth 4.9 ns at Nx 1, loop gain <= 0.15
 * fine window centre: the estimated P1dB drive
-.param pin_fine = -3
-.param ncoarse = 13          $ 1 dB levels below the window
+.param pin_fine = -10
+.param ncoarse = 11          $ 1 dB levels below the window
 .param nfine = 13            $ 0.25 dB levels over +-1.5 dB
 .param cstep = 1
 .param fstep = 0.25
 .param odb = 6               $ overdrive above the window centre
+.param nod = 3               $ dwells of the overdrive level: its step is the largest
 .param strict = 1            $ 0: estimate run, settling reported, not enforced
 .param follower = 1          $ 0: a stand-in without the bias followers
 .param nwin = 30             $ RF periods a window (1 ns)
@@ -54,9 +55,12 @@ VT0  t0 0 {vdd*b0}
 .csparam vddb_v = {vddb}
 .csparam rfon = {rfon}
 .csparam odb_v = {odb}
+.csparam nod = {nod}
 
 * drive: 50 ohm a pin, antiphase; EMF amplitude sqrt(8 R P), 0 V at rfon = 0
-BSP esp 0 V = {rfon} * 0.5 * sqrt(0.8 * pow(10, lev(floor(time/dwell))/10)) * sin(2*pi*f0*time)
+BSP esp0 0 V = {rfon} * 0.5 * sqrt(0.8 * pow(10, lev(floor(time/dwell))/10)) * sin(2*pi*f0*time)
+* small-signal estimate of the window: ac 1 on each pin, antiphase
+VAC esp esp0 dc 0 ac 1
 ESN esn 0 esp 0 -1
 RSP esp rfin_p 50
 RSN esn rfin_n 50
@@ -80,7 +84,7 @@ end
 let tper = 1/f0
 let tstep = tper/64
 let twin = nwin*tper
-let tlast = nlev*dwell
+let tlast = (nlev - 1 + nod)*dwell
 let tstop = tlast + 2*tstep
 let short = 0
 if dwell < tsep + twin + tper
@@ -151,6 +155,9 @@ let k = 0
 while k < nlev
   * windows: the points nearest their ends, samples i0 .. i1-1
   let te = (k + 1)*dwell - tstep/2
+  if k = nlev - 1
+    let te = tlast - tstep/2
+  end
   let i1 = floor(points*mean(time lt te) + 0.5)
   let i0 = floor(points*mean(time lt (te - twin)) + 0.5)
   let ia1 = floor(points*mean(time lt (te - tsep)) + 0.5)

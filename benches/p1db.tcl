@@ -1,9 +1,5 @@
 # p1db: compression staircase at the tester's code
-#
-# The tester's code (benches/tester.tcl), then benches/p1db.sp at that code at the
-# corner. The fine window must hold the P1dB drive and the overdrive level land within
-# 0.5 dB of P1dB + 6 dB; if not, the window moves to the found drive and the deck runs
-# again, at most twice more.
+
 source [file join [file dirname [info script]] tester.tcl]
 set deck benches/p1db.sp
 set reruns 2
@@ -11,7 +7,22 @@ set names {p1db_dbm pin1db_dbm gain_db ampm_deg vce_peak_v pae_pct h3_dbc idd_p1
            vce_peak_od_v ifollow_min_ua vb_shift_mv window_ok od_ok}
 
 set code [tester::trim $deck]
-set params [list code $code]
+
+# fine window from the small-signal gain
+set acctl {.control
+set num_threads=1
+op
+ac lin 1 30e9 30e9
+let e = v(esp) - v(esn)
+let vo = v(rfout_p) - v(rfout_n)
+let g_ss_db = 10*log10(mag(vo)^2/200) - 10*log10(mag(e)^2/800)
+print g_ss_db
+.endc}
+set ac [tester::ngspice p1db_ac [tester::compose $deck [tester::corner_header] [list code $code] $acctl]]
+tester::want $ac p1db_ac {g_ss_db}
+set vdd [tester::need SIGNOFF_VDD]
+set p1db_est [expr {10.0 + 20*log10(($vdd - 0.45)/0.75)}]   ;# 10 dBm at 1.2 V, knee 0.45 V
+set params [list code $code pin_fine [format %.2f [expr {$p1db_est - [dict get $ac g_ss_db] + 1}]]]
 set figs [tester::run $deck {*}$params]
 tester::want $figs p1db $names
 for {set n 0} {![dict get $figs window_ok] || ![dict get $figs od_ok]} {incr n} {
@@ -25,4 +36,5 @@ for {set n 0} {![dict get $figs window_ok] || ![dict get $figs od_ok]} {incr n} 
 
 tester::relay $figs
 tester::figure reruns $n
+tester::figure g_ss_db [dict get $ac g_ss_db]
 tester::figure code $code

@@ -108,10 +108,11 @@ proc expected {pin0} {
 }
 
 # --- known answer: the deck as it stands ---
-set short {dwell 4n}
+set window {pin_fine -3 ncoarse 13 dwell 22n}
+set short [concat $window {dwell 4n}]
 set pin0 [expr {-3 - 1.5 - 13}]
 set want [expected $pin0]
-lassign [run known [file join $cases p1db_compressor.spice]] status figs text
+lassign [run known [file join $cases p1db_compressor.spice] {*}$window] status figs text
 verdict [expr {$status == 0}] "known: the deck runs on the compressor"
 foreach {name tol} {p1db_dbm 0.05 pin1db_dbm 0.05 gain_db 0.02 ampm_deg 0.1 h3_dbc 0.1
                     vce_peak_v 0.005 idd_p1db_ma 0.001 pae_pct 0.1 vb_shift_mv 0.001} {
@@ -144,7 +145,7 @@ refused linear "a part that never compresses 1 dB" [file join $cases p1db_linear
 refused unsettled "a junction rise still moving" [file join $cases p1db_unsettled.spice] \
     {^p1db error: level \d+ has not settled} {*}$short
 refused window "windows longer than the level" [file join $cases p1db_compressor.spice] \
-    {^p1db error: a level is shorter} dwell 1n
+    {^p1db error: a level is shorter} {*}$window dwell 1n
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
