@@ -1,5 +1,4 @@
 * bight_relay: 30 GHz differential class-A PA
-* Ports: RFIN_P RFIN_N RFOUT_P RFOUT_N VCC VDDB IREF T4 T3 T2 T1 T0 GND
 .include cells/pa_core.spice
 .include cells/pa_match_in.spice
 .include cells/pa_match_out.spice

@@ -1,5 +1,4 @@
 * pa_bias: shared replica bias of the power pair
-* Ports: IB VB_P VB_N VDDB GND
 .subckt pa_bias IB VB_P VB_N VDDB GND
 .param wn = 500u lg = 2u   $ diode and followers alike: 1000 um2, L 2 um keeps the follower flat above 0.5 V of VDS
 * replica: six single-emitter units at the pair's density (3.2 mA at code 16: 3 x IB)

@@ -1,5 +1,4 @@
 * pa_dac: 5-bit bias current DAC
-* Ports: IREF T4 T3 T2 T1 T0 IB_P IB_N VDDB GND
 .subckt pa_dac IREF T4 T3 T2 T1 T0 IB_P IB_N VDDB GND
 * IB_P = IB_N = (40 + code) LSB; code 16 = 56 LSB = 0.53 mA an output
 * NMOS unit w=2u l=8u at 0.303 uA; an LSB is two units (32 um2) for INL

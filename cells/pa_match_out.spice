@@ -1,5 +1,4 @@
 * pa_match_out: output match of bight-relay
-* Ports: C_P C_N RFOUT_P RFOUT_N VCC GND
 .include cells/ind_q15.spice
 .subckt pa_match_out C_P C_N RFOUT_P RFOUT_N VCC GND
 * collector feed from the centre tap

@@ -1,14 +1,8 @@
 * pa_pair: neutralised npn13G2 power pair
-* Ports: B_P B_N C_P C_N E_P E_N GND
-* 20 single-emitter npn13G2 a side, 0.5 mA each at class A: separate instances so the
-* kit's 10 % area spread averages to 2.2 % a side; Nx 20 in all keeps the knee near
-* 0.45 V at the 20 mA peak (rcx + rci + re about 0.6 ohm a side).
-* Cbc is about 1.8 fF an instance at VCE 1.2 V, 36 fF a side: the crossed cap_cmim
-* cancels it for the differential mode.
 .subckt pa_pair B_P B_N C_P C_N E_P E_N GND
 .param cn_w = 4.49u          $ 31 fF cap_cmim + 3 fF wire crossing: balances K at cjc +-13 %; the kit moves cmim with cjc
 * P side: 20 units
-XQP1  C_P B_P E_P GND npn13G2 Nx=1
+XQP1  C_P B_P E_P GND npn13G2 Nx=1  $ separate units: 10 % area spread averages to 2.2 % a side; Nx 20 keeps the knee near 0.45 V
 XQP2  C_P B_P E_P GND npn13G2 Nx=1
 XQP3  C_P B_P E_P GND npn13G2 Nx=1
 XQP4  C_P B_P E_P GND npn13G2 Nx=1
@@ -49,7 +43,7 @@ XQN17 C_N B_N E_N GND npn13G2 Nx=1
 XQN18 C_N B_N E_N GND npn13G2 Nx=1
 XQN19 C_N B_N E_N GND npn13G2 Nx=1
 XQN20 C_N B_N E_N GND npn13G2 Nx=1
-* crossed neutralisation; its wires (not in pa_wires: they sit inside the pair)
+* crossed neutralisation, Cbc 1.8 fF a unit, 36 fF a side; its wires (not in pa_wires: they sit inside the pair)
 * wire a cap: caps in the gap between the mirrored halves, TopMetal1 4 um x 12 um in all
 XCNP  B_P NP1 cap_cmim w={cn_w} l={cn_w}
 LXNP  NP1 NP2 6p             $ 0.5 pH/um x 12 um

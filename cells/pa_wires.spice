@@ -1,6 +1,4 @@
 * pa_wires: estimated wire loads of pa_core
-* Ports: B_P B_N C_P C_N BI_P BI_N CI_P CI_N GND
-* Pins B_, C_ to the pair's buses BI_, CI_: hand estimates until the core is drawn.
 .subckt pa_wires B_P B_N C_P C_N BI_P BI_N CI_P CI_N GND
 * base bus: Metal3 2 um x 60 um fed at its centre, TopMetal1 strap 4 um x 15 um from the pin
 LWBP  B_P  WBP  11p          $ bus 0.7 pH/um, halves in parallel, taps a third: 3.5 pH; strap 0.5 pH/um: 7.5 pH

@@ -23,11 +23,12 @@ cells; with ``--at temp=T`` where a temperature is given), or the whole sign-off
      - fixed; the four extreme corners in the whole sign-off
    * - R2
      - nothing stabilises the differential mode from 10 to 60 GHz
-     - sp at all five corners: least K dm 1.66, K cm 1.22, largest abs(Delta) 0.89 dm,
-       0.82 cm (``sp``, each corner); core alone K 0.40-0.51 against the plan's 1.0
-       (``sp``, k_min_core); K dm 0.943-0.958 with the cap held and Cbc moved -+13 %
-       (a scratch run of the sp decks at typ with the kit's vbic_cjc scale at 0.87 and 1.13)
-     - locked rows met; the core-alone K and the -+13 % check are open (signoff/pending)
+     - a series trap across the bases in pa_core, resonant at 10 GHz (doc/design.md,
+       Stabiliser); sp at all five corners: least K dm 2.05, K cm 1.14, largest abs(Delta)
+       0.89 dm, 0.80 cm; core alone K 1.08 (fast) to 1.32 (slow) (``sp``, each corner,
+       k_min_core); K dm 1.02 and 1.42 with the cap held and Cbc moved -13 % and +13 % (a
+       scratch run of the sp decks at typ, code 13, with the kit's vbic_cjc at 0.87 and 1.13)
+     - fixed; k_core is a row of the project's own
    * - R3
      - the knee is higher than planned, so P1dB fails at the low supply
      - op at slow: vknee_v 0.180 V (a DC knee at constant base current, 20 mA a side);
@@ -44,7 +45,8 @@ cells; with ``--at temp=T`` where a temperature is given), or the whole sign-off
      - an rppd across the base costs 1.5 dB
      - no resistor shunts a base: the bias enters through the input inductor, whose cold end
        is decoupled; one run with the decoupling replaced by ideal 1 uF to ground moved S21 by
-       0.10 dB at typ, 0.04 dB at slow_hot, 0.24 dB at fast (scratch copy of the sp deck)
+       0.02 dB at typ, 0.01 dB at slow_hot, 0.04 dB at fast (scratch copy of the sp deck,
+       code 13)
      - fixed
    * - R6
      - C-only extraction drops the core's lead inductance
@@ -94,7 +96,7 @@ cells; with ``--at temp=T`` where a temperature is given), or the whole sign-off
    * - R14
      - the 5-bit range and its LSB do not both close
      - trim at typ: code 0 15.195 mA (<= 15.3), code 31 26.715 mA (>= 26.4); dac_inl worst of
-       30 samples 0.096 LSB, dac_dnl 0.169 LSB at typ (``dac``); the procedure's span band
+       30 samples 0.097 LSB, dac_dnl 0.181 LSB at typ (``dac``); the procedure's span band
        7.0-16.0 mA holds the weak part (8.6 mA) and the strong one (13.9 mA), with cases
      - fixed
    * - R15

@@ -10,7 +10,7 @@ design's own split of them. Figures measured on this design name the run that ma
 | cell | ports, in this order | content |
 |---|---|---|
 | bight_relay | RFIN_P RFIN_N RFOUT_P RFOUT_N VCC VDDB IREF T4 T3 T2 T1 T0 GND | pa_match_in, pa_core, pa_leads, pa_match_out |
-| pa_core | B_P B_N C_P C_N E_P E_N VB_P VB_N VDDB IREF T4 T3 T2 T1 T0 GND | pa_pair, pa_bias, pa_dac; the drawn block (pa_wires holds its wire loads until then) |
+| pa_core | B_P B_N C_P C_N E_P E_N VB_P VB_N VDDB IREF T4 T3 T2 T1 T0 GND | pa_pair, pa_bias, pa_dac, the stabilising trap across the bases; the drawn block (pa_wires holds its wire loads until then) |
 | pa_pair | B_P B_N C_P C_N E_P E_N GND | 20 separate single-emitter npn13G2 a side, crossed cap_cmim neutralisation |
 | pa_bias | IB VB_P VB_N VDDB GND | one replica stack of six units shared by both sides; a diode NMOS and a follower a side, gates joined, sources on the replica; an rppd a side |
 | pa_dac | IREF T4 T3 T2 T1 T0 IB_P IB_N VDDB GND | 5-bit binary-weighted sg13_hv current DAC, cascoded outputs |
@@ -118,8 +118,10 @@ The self-heated stack does not always find its operating point from zero; pa_bia
 
 ## Matching networks
 
-Input: each base has about 9 ohm in series with a capacitance. A 140 pH shunt inductor to VB
-raises this to 50 ohm, and a 219 fF series DC block cancels what reactance is left. The bias
+Input: each base has about 9 ohm in series with a capacitance, and the core's trap (below)
+puts about 10 + j42 ohm from each base to the differential ground at 30 GHz. A 340 pH shunt
+inductor to VB raises this to 50 ohm, and a 430 fF series DC block cancels what reactance is
+left. The bias
 comes in through the inductor, whose cold end is decoupled by 1.35 pF to a centre tap;
 differential current cancels at the tap, so the 20 ohm from the tap to ground is loss that
 only the common mode sees. A 480 ohm rppd on each RF input holds abs(Delta) below 10 GHz,
@@ -146,6 +148,14 @@ all. Collector: a TopMetal1 bus (2.3 pH) and a TopMetal2 strap (6 pH), 8 pH and 
 crossed neutralisation wires: 6 pH and 0.1 ohm each, in series with their caps inside
 pa_pair. These are hand estimates; once the core is drawn, extraction replaces the shunt C
 but not the R and L, since it gives no inductance.
+
+Stabiliser: alone, the neutralised core has 24 dB of gain at 10 GHz with nearly lossless
+ports, and its K fell to 0.40-0.51 there. A series trap across the two bases inside pa_core
+(about 10 ohm of rsil, 0.25 nH and half of one 0.5 pF cap_cmim a side) resonates at 10 GHz,
+where it loads each base with about 10 ohm, and is mostly inductive at 30 GHz. It is
+differential only: the common mode does not see it. It costs about 1.4 dB of S21 at typ
+and lifts the core-alone K to 1.08 or more at every corner and the amplifier's K dm to 2.05
+or more (``sp``); with the cap held and Cbc moved -+13 %, K dm reads 1.02 and 1.42.
 
 ## Trim procedure
 
@@ -193,10 +203,16 @@ resistors took 15 s, 4 ports 0.01 s); mixed-mode Sdd and Scc from the 4-port mat
 |Delta|^2) / (2 |S12 S21|), Delta = S11 S22 - S12 S21, for each mode.
 
 p1db: differential 30 GHz drive from 100 ohm, one continuous staircase a corner, 1 dB steps
-up to about P1dB - 5 dB, 0.25 dB steps over +-1.5 dB around it, then P1dB + 6 dB. Each level
-dwells at least two effective thermal time constants (the device's rth cth is about 5.5 ns,
-7-11 ns with the loop) and is judged settled on DC quantities to an absolute tolerance over
-windows a time constant apart. Fundamental and third harmonic by Fourier of the differential
+from about P1dB - 14 dB, 0.25 dB steps over +-1.5 dB around the estimated P1dB drive, then
+P1dB + 6 dB. The device's rth cth is 4.9 ns, but under drive the loop's time constant is
+about 11 ns (a drive step from nothing to -12 dBm at typ). Each fine level dwells 24 ns, two
+loop time constants; a coarse level, whose 1 dB step moves the junction most, 36 ns; the
+overdrive level 48 ns. Each level is judged settled on DC quantities (a side's emitter
+current to 20 uA, VB to 0.5 mV, a pair unit's junction rise to 0.05 K) over two windows 12 ns
+apart. The drive at the window's centre comes from the small-signal gain of an AC run at the
+trimmed code and an output P1dB estimate of 10 dBm + 20 log((VCC - 0.45 V) / 0.75 V); a P1dB
+outside the window reruns the staircase centred on it, twice at most. A corner takes about
+1.7 million time points, 64 a period. Fundamental and third harmonic by Fourier of the differential
 output, at least 64 points a period. An unsettled level, or a sweep that never reaches 1 dB
 of compression, is an error and never a figure.
 

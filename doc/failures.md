@@ -8,7 +8,7 @@ Each design failure met, with its cause and fix, oldest first.
    DAC rescaled to the stack, IB = (40 + code) LSB; op at typ now reads idd_ma 21.16 at code 16.
 2. **Over 30 samples the first DAC's INL reached 0.15 LSB and its DNL 0.27 LSB** (typ), where
    the nominal run read 0.0005. Cause: one NMOS unit (16 um2) an LSB. Fix: two units an LSB
-   (32 um2); worst of 30 samples at typ now 0.096 LSB INL, 0.169 LSB DNL (``dac``, typ).
+   (32 um2); worst of 30 samples at typ now 0.097 LSB INL, 0.181 LSB DNL (``dac``, typ).
 3. **Electro-thermal loop gain 0.1505 at fast** with a 199 ohm rppd a side (limit of the plan
    0.15). Cause: too little DC degeneration of the pair's common heating. Fix: 296 ohm a side,
    its base-current copy in the replica rescaled to 1067 ohm; loop_gain 0.148 at fast.
@@ -32,12 +32,32 @@ Each design failure met, with its cause and fix, oldest first.
 9. **ngspice's sp analysis slows about seven times a port past four.** Eight ports of plain
    resistors took 15 s, four ports 0.01 s. Fix: the core-alone K runs in its own four-port
    deck (benches/sp_core.sp).
-10. **The core alone is not unconditionally stable from 10 GHz** (k_min_core 0.40 to 0.51 at
-    the five corners, ``sp``): it has 24 dB of gain at 10 GHz, and the feedback left after
-    neutralisation, through the emitter resistance and the neutralisation's frequency error,
-    is enough. The amplifier with its networks is stable in both modes (K dm >= 1.66). Open;
-    attempts below.
-11. **The neutralisation does not hold K dm above 1 over Cbc -+13 % with the cap held**
-    (0.958 at -13 %, 0.943 at +13 %, scratch runs of the sp decks at typ). No single cap value
-    holds both ends. At the kit's corners the MIM cap moves with Cbc, and K dm stays >= 1.66.
-    Open.
+10. **The core alone was not unconditionally stable from 10 GHz** (k_min_core 0.40 to 0.51 at
+    the five corners, ``sp``): it has 24 dB of gain at 10 GHz, with both its ports nearly
+    lossless there. Attempts, each a scratch run of benches/sp_core.sp at typ, code 13:
+    the neutralisation cap from 4.0 to 5.0 um a side (best 0.45 at the 4.49 um in use); 1, 2
+    and 4 ohm of base series resistance (0.46, 0.49, 0.53); 0.3 and 0.6 ohm more in each
+    emitter strap (0.43, 0.42). Fix: a series R-L-C trap across the bases inside pa_core,
+    resonant at 10 GHz (10 ohm rsil, 0.25 nH and half of a 0.5 pF cap a side): it damps the
+    low-frequency gain and is a 42 ohm inductive shunt a side at 30 GHz, which the input
+    network's shunt inductor (now 340 pH, DC block 430 fF) absorbs. k_min_core 1.08 (fast) to
+    1.32 (slow), S21 19.65 dB at typ (was 21.10), S11 -16.8 dB (``sp``, each corner).
+11. **The neutralisation did not hold K dm above 1 over Cbc -+13 % with the cap held**
+    (0.958 at -13 %, 0.943 at +13 %, scratch runs of the sp decks at typ with the kit's
+    vbic_cjc at 0.87 and 1.13). Fix: the trap of 10; the same runs now read K dm 1.02 and
+    1.42 (core alone 0.59 and 0.69; at the kit's corners the MIM cap moves with Cbc).
+12. **The trap's two caps in series left a floating node**, and every operating point failed
+    (singular matrix, gmin and source stepping failed). Fix: one cap across the two arms.
+13. **P1dB levels did not settle with a 12 ns dwell** (``p1db`` at every corner, first cut:
+    level 11, the last 1 dB step, 1.16 to 1.63 of its tolerance; fine levels up to 1.11 at
+    fast_hot). Cause: under drive the loop's time constant is about 11 ns, not the device's
+    4.9 ns: a scratch run stepping the drive from nothing to -12 dBm at typ showed the
+    junction rise falling 0.9 K with a time constant of about 11 ns, the residue being the
+    junction rise (0.055 K against 0.05 K) and never the emitter current. A 24 ns dwell
+    alone still left level 11 at 1.10 (typ and fast_hot). Fix: dwell 24 ns (two loop time
+    constants), the coarse levels 1.5 dwells, the overdrive level two.
+14. **Half the time step was tried to pay for the longer dwell, and rejected.** With 32 points
+    a period in place of 64 the typical run took 0.65 of the points, but read the gain
+    0.025 dB low at every level and the phase up to 0.6 degrees off near P1dB, and the
+    known-answer compressor missed its VCE peak and PAE tolerances. The deck keeps 64 points
+    a period; the cost is in doc/design.md, Benches.
