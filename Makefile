@@ -1,5 +1,4 @@
-# bight-relay: everyday commands (README.md). Every script is Tcl; every
-# simulation goes through signoff, which supplies the kit's models per corner.
+# bight-relay: everyday commands
 CORNER ?= typ
 TEMP   ?=
 CONFIG := signoff/pa.toml

@@ -1,6 +1,4 @@
 pa_dac bench: all 32 codes into the bias stack, figures of the transfer
-* The whole amplifier at DC: the DAC drives the real replica stack and the pair's base
-* load. The code is a DC sweep of VCODE over 0 to 31, split into T4..T0 by B-sources.
 .include cells/bight_relay.spice
 
 XDUT rfin_p rfin_n rfout_p rfout_n vcc vddb iref t4 t3 t2 t1 t0 0 bight_relay

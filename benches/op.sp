@@ -1,7 +1,4 @@
 bight-relay operating point at code 16
-* Idle values from a short transient started at the operating point, RF ports
-* in 50 ohm; the pair's electro-thermal loop gain from two operating points;
-* the knee from a spare side of the pair driven at DC.
 .param code = 16
 .include cells/bight_relay.spice
 

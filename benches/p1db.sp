@@ -20,7 +20,8 @@ VT0  t0 0 {vdd*b0}
 
 * staircase schedule, dBm available from the 100 ohm source
 .param f0 = 30e9
-.param dwell = 12n           $ two loop time constants: rth cth 4.9 ns at Nx 1, loop gain <= 0.15
+.param dwell = 24n           $ two loop time constants: 11 ns under drive (rth cth 4.9 ns at Nx 1)
+.param dwellc = {1.5*dwell}  $ coarse levels: their 1 dB steps are the largest below overdrive
 * fine window centre: the estimated P1dB drive
 .param pin_fine = -10
 .param ncoarse = 11          $ 1 dB levels below the window
@@ -28,7 +29,7 @@ VT0  t0 0 {vdd*b0}
 .param cstep = 1
 .param fstep = 0.25
 .param odb = 6               $ overdrive above the window centre
-.param nod = 3               $ dwells of the overdrive level: its step is the largest
+.param nod = 2               $ dwells of the overdrive level: its step is the largest
 .param strict = 1            $ 0: estimate run, settling reported, not enforced
 .param follower = 1          $ 0: a stand-in without the bias followers
 .param nwin = 30             $ RF periods a window (1 ns)
@@ -38,9 +39,11 @@ VT0  t0 0 {vdd*b0}
 .param tol_tk = 0.05         $ a pair device's junction rise (K)
 .param nlev = {ncoarse + nfine + 1}
 .param hw = {(nfine - 1)*fstep/2}
+.func levt(t) {t < ncoarse*dwellc ? floor(t/dwellc) : ncoarse + floor((t - ncoarse*dwellc)/dwell)}
 .func lev(k) {k < ncoarse ? pin_fine - hw - (ncoarse - k)*cstep : (k < ncoarse + nfine ? pin_fine - hw + (k - ncoarse)*fstep : pin_fine + odb)}
 .csparam f0 = {f0}
 .csparam dwell = {dwell}
+.csparam dwellc = {dwellc}
 .csparam ncoarse = {ncoarse}
 .csparam nfine = {nfine}
 .csparam nlev = {nlev}
@@ -58,7 +61,7 @@ VT0  t0 0 {vdd*b0}
 .csparam nod = {nod}
 
 * drive: 50 ohm a pin, antiphase; EMF amplitude sqrt(8 R P), 0 V at rfon = 0
-BSP esp0 0 V = {rfon} * 0.5 * sqrt(0.8 * pow(10, lev(floor(time/dwell))/10)) * sin(2*pi*f0*time)
+BSP esp0 0 V = {rfon} * 0.5 * sqrt(0.8 * pow(10, lev(levt(time))/10)) * sin(2*pi*f0*time)
 * small-signal estimate of the window: ac 1 on each pin, antiphase
 VAC esp esp0 dc 0 ac 1
 ESN esn 0 esp 0 -1
@@ -84,7 +87,7 @@ end
 let tper = 1/f0
 let tstep = tper/64
 let twin = nwin*tper
-let tlast = (nlev - 1 + nod)*dwell
+let tlast = ncoarse*dwellc + (nfine + nod)*dwell
 let tstop = tlast + 2*tstep
 let short = 0
 if dwell < tsep + twin + tper
@@ -154,7 +157,10 @@ let span_err = 0
 let k = 0
 while k < nlev
   * windows: the points nearest their ends, samples i0 .. i1-1
-  let te = (k + 1)*dwell - tstep/2
+  let te = (k + 1)*dwellc - tstep/2
+  if k >= ncoarse
+    let te = ncoarse*dwellc + (k - ncoarse + 1)*dwell - tstep/2
+  end
   if k = nlev - 1
     let te = tlast - tstep/2
   end
@@ -229,7 +235,10 @@ while k < nlev
     let res_max = r
     let res_lev = k
   end
-  echo "level $&k pin $&x_pin gain $&x_gain phase $&x_phase h3 $&x_h3 vce $&x_vce idd_ma $&x_idd residue $&r"
+  let x_rie = 1e6*lv_rie[k]
+  let x_rvb = 1e3*lv_rvb[k]
+  let x_rtk = lv_rtk[k]
+  echo "level $&k pin $&x_pin gain $&x_gain phase $&x_phase h3 $&x_h3 vce $&x_vce idd_ma $&x_idd residue $&r ie_ua $&x_rie vb_mv $&x_rvb tk $&x_rtk"
   let k = k + 1
 end
 

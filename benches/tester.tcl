@@ -72,10 +72,10 @@ proc tester::compose {deck header params control} {
                 continue
             }
         }
-        if {[regexp -nocase {^\s*\.param\s+(\w+)\s*=\s*\S+\s*$} $line -> name]} {
+        if {[regexp -nocase {^\s*\.param\s+(\w+)\s*=\s*\S+\s*(\$.*)?$} $line -> name note]} {
             set name [string tolower $name]
             if {[dict exists $params $name]} {
-                set line ".param $name = [dict get $params $name]"
+                set line [string trimright ".param $name = [dict get $params $name] $note"]
                 lappend set $name
             }
         }

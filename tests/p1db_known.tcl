@@ -1,8 +1,5 @@
 #!/usr/bin/env tclsh
 # p1db deck: known answers and refused inputs
-#
-# benches/p1db.sp on stand-ins for bight_relay, through ngspice alone. Ends with
-# "N passed, N failed"; exits 1 on any failure.
 set root [file dirname [file dirname [file normalize [info script]]]]
 set work [file join $root build test p1db]
 file mkdir $work

@@ -1,6 +1,4 @@
 # sp known answers
-# benches/sp.tcl at a fixed code on networks whose answer is known, and on
-# inputs that must make it fail. Needs ngspice and PDK_ROOT (OSDI start-up file).
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 set cases [file join $root tests cases]
