@@ -21,7 +21,7 @@ VT0  t0 0 {vdd*b0}
 * staircase schedule, dBm available from the 100 ohm source
 .param f0 = 30e9
 .param dwell = 24n           $ two loop time constants: 11 ns under drive (rth cth 4.9 ns at Nx 1)
-.param dwellc = {1.5*dwell}  $ coarse levels: their 1 dB steps are the largest below overdrive
+.param dwellc = {1.5*dwell}  $ levels entered by a 1 dB step (the first fine one too): the largest below overdrive
 * fine window centre: the estimated P1dB drive
 .param pin_fine = -10
 .param ncoarse = 11          $ 1 dB levels below the window
@@ -39,7 +39,7 @@ VT0  t0 0 {vdd*b0}
 .param tol_tk = 0.05         $ a pair device's junction rise (K)
 .param nlev = {ncoarse + nfine + 1}
 .param hw = {(nfine - 1)*fstep/2}
-.func levt(t) {t < ncoarse*dwellc ? floor(t/dwellc) : ncoarse + floor((t - ncoarse*dwellc)/dwell)}
+.func levt(t) {t < (ncoarse + 1)*dwellc ? floor(t/dwellc) : ncoarse + 1 + floor((t - (ncoarse + 1)*dwellc)/dwell)}
 .func lev(k) {k < ncoarse ? pin_fine - hw - (ncoarse - k)*cstep : (k < ncoarse + nfine ? pin_fine - hw + (k - ncoarse)*fstep : pin_fine + odb)}
 .csparam f0 = {f0}
 .csparam dwell = {dwell}
@@ -87,7 +87,7 @@ end
 let tper = 1/f0
 let tstep = tper/64
 let twin = nwin*tper
-let tlast = ncoarse*dwellc + (nfine + nod)*dwell
+let tlast = (ncoarse + 1)*dwellc + (nfine - 1 + nod)*dwell
 let tstop = tlast + 2*tstep
 let short = 0
 if dwell < tsep + twin + tper
@@ -158,8 +158,8 @@ let k = 0
 while k < nlev
   * windows: the points nearest their ends, samples i0 .. i1-1
   let te = (k + 1)*dwellc - tstep/2
-  if k >= ncoarse
-    let te = ncoarse*dwellc + (k - ncoarse + 1)*dwell - tstep/2
+  if k > ncoarse
+    let te = (ncoarse + 1)*dwellc + (k - ncoarse)*dwell - tstep/2
   end
   if k = nlev - 1
     let te = tlast - tstep/2
