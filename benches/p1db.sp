@@ -29,7 +29,7 @@ VT0  t0 0 {vdd*b0}
 .param cstep = 1
 .param fstep = 0.25
 .param odb = 6               $ overdrive above the window centre
-.param nod = 2               $ dwells of the overdrive level: its step is the largest
+.param nod = 3               $ dwells of the overdrive level: its step is the largest
 .param strict = 1            $ 0: estimate run, settling reported, not enforced
 .param follower = 1          $ 0: a stand-in without the bias followers
 .param nwin = 30             $ RF periods a window (1 ns)

@@ -18,8 +18,8 @@ cells; with ``--at temp=T`` where a temperature is given), or the whole sign-off
    * - R1
      - the kit's 10 % area spread a device passes into Iq; the trim range must hold it
      - trim at typ: code 0 15.195 mA, code 31 26.715 mA; untrimmed IDD at code 16 over 30
-       samples at slow 18.27 to 23.01 mA (mean -+ 3 sigma); imbalance after trim 3 sigma
-       9.05 % at typ, 9.02 % at slow (``trim``, typ and slow)
+       samples at slow 18.71 to 22.69 mA (mean -+ 3 sigma); imbalance after trim 3 sigma
+       9.03 % at typ, 9.00 % at slow (``trim``, typ and slow)
      - fixed; the four extreme corners in the whole sign-off
    * - R2
      - nothing stabilises the differential mode from 10 to 60 GHz

@@ -2,71 +2,99 @@
 
 bight-relay is a 30 GHz differential class-A power amplifier hard macro on IHP SG13G2,
 for the transmit path of a 64-QAM point-to-point millimetre-wave link. It is an npn13G2
-pseudo-differential common-emitter pair with no tail, a temperature-compensated replica
-bias per side on the 3.3 V rail, a 5-bit trim DAC, input and output matching networks, a
-production trim procedure and (to come) a SystemVerilog complex-envelope model. Its user
-drops it into a transmitter and trims its quiescent current on a tester.
+pseudo-differential common-emitter pair with no tail (20 single-emitter units a side,
+cross-coupled neutralisation, a stabilising trap across the bases), one replica bias stack
+shared by both sides on the 3.3 V rail, a 5-bit trim DAC, input and output matching
+networks, a production trim procedure and (to come) a SystemVerilog complex-envelope model.
+Its user drops it into a transmitter and trims its quiescent current on a tester.
 
 ```
-                 VDDB 3.3 V                                         VCC 1.2 V
-                    |                                                   |
- IREF 10 uA --> [pa_dac 5 bit] -- IB_P, IB_N --> [pa_bias] x2           |
- T4..T0 ------>  cascoded outs                  replica under diode     |
- (1.2 V CMOS)                                   hv NMOS, hv follower    |
-                                                   | VB_P, VB_N (DC)    |
+ VDDB 3.3 V                                                                 VCC 1.2 V
+    |                                                                           |
+ IREF 10 uA -> [pa_dac 5 bit] -- IB --> [pa_bias] one replica stack (6 units)   |
+ T4..T0 ----->  cascoded out            diode hv NMOS, a follower a side,       |
+ (1.2 V CMOS)                           gates joined, an rppd a side            |
+                                            | VB_P, VB_N (DC)                   |
  RFIN_P/N -> [pa_match_in] -- B_P, B_N --> [pa_pair] -- C_P, C_N --> [pa_match_out] -> RFOUT_P/N
- 100 ohm     DC block, shunt L             npn13G2 a side,           L feed from VCC,
-             whose cold end is VB          neutralised, E_P, E_N     load line
-                                                  |
-                                           [pa_leads] emitter and lead L, R
-             |<------------- pa_core: drawn, extracted --------------->|
+ 100 ohm     DC block, shunt L             20 npn13G2 a side,        L feed from VCC,
+             whose cold end is VB          neutralised; trap         load line 69 ohm
+                                           across the bases          a collector
+                                                 | E_P, E_N
+                                           [pa_leads] emitter straps and ground lead
+             |<------------ pa_core: pair, bias, DAC, trap, wires ----------->|
 ```
 
-## Status and results
+## Results
 
-This is the first cut. What exists and runs today: the production trim procedure
-(trim/trim.tcl) and its tests, the sign-off configuration with the locked limits, and CI.
-The transistor cells and the benches are being built (issue 2); until a bench exists its
-rows have no figure. Every row of the specification that is not met or not built yet is
-in `signoff/pending`, which CI prints.
+Figures are from this commit's cells on the schematic (pa_core is not drawn yet), each
+from the run named beside it: `signoff sim signoff/pa.toml BENCH --corner C` (one bench,
+one corner), or the whole sign-off `signoff run signoff/pa.toml` that `make test` runs.
+Corners: typ (tt, 1.2 V, 27 C), slow (ss, 1.14 V, -40 C), slow_hot (ss, 1.14 V, 85 C),
+fast (ff, 1.26 V, -40 C), fast_hot (ff, 1.26 V, 85 C). Every RF and trim figure is at the
+code that the trim procedure gives from the part's own readings.
 
-| row | limit | figure | run |
-|---|---|---|---|
-| s21, s11, k, delta | specification | not measured yet | sp bench not built |
-| p1db, vce_peak, ampm | specification | not measured yet | p1db bench not built |
-| idd_trim, idd_trim_mismatch, dc_power | specification | not measured yet | trim bench not built |
-| model_agreement, evm | specification | not measured yet | model not built |
-| trim procedure cases | all pass | 36 passed, 0 failed | `make test-trim` |
+| row | limit | typ | worst corner | run |
+|---|---|---|---|---|
+| s21 | >= 6 dB | 19.65 dB | 16.81 dB (slow_hot) | `sp`, each corner |
+| s11 | <= -8 dB | -16.8 dB | -13.3 dB (slow_hot) | `sp`, each corner |
+| k_dm, delta_dm | > 1, < 1 | 2.23, 0.88 | 2.05 (slow), 0.89 (slow_hot) | `sp`, each corner |
+| k_cm, delta_cm | > 1, < 1 | 1.17, 0.79 | 1.14 (slow), 0.80 (slow) | `sp`, each corner |
+| k_core (own row) | >= 1 | 1.25 | 1.08 (fast) | `sp`, each corner |
+| p1db | >= 5 dBm | 10.06 dBm | 9.48 dBm (slow) | `p1db`, typ, slow, fast (a) |
+| vce_peak | < 2.4 V | 2.13 V | 2.35 V (fast) | `p1db`, typ, slow, fast (a) |
+| ampm | <= 6 deg | 2.42 deg | 2.66 deg (fast) | `p1db`, typ, slow, fast (a) |
+| pae (stretch) | >= 15 % | 24.6 % | 23.7 % (slow) | `p1db`, typ, slow, fast (a) |
+| idd_trim | <= 5 % | 1.17 % (supply pairs) | 2.24 % (slow) | `trim`, typ and slow |
+| idd_trim_mismatch | <= 5 % | 0.89 % (30 samples) | 2.45 % (slow, 30 samples) | `trim`, typ and slow |
+| imbalance (own row) | 3 sigma <= 12 % | 9.03 % | 9.00 % (slow) | `trim`, typ and slow, 30 samples |
+| dc_power | <= 54 mW | 34.2 mW | | `trim`, typ |
+| trim split (own rows) | code 0 <= 15.3 mA, code 31 >= 26.4 mA | 15.20 mA, 26.72 mA | | `trim`, typ |
+| dac_inl, dac_dnl (own rows) | <= 0.15 LSB, <= 0.5 LSB | 0.097 LSB, 0.181 LSB (30 samples) | | `dac`, typ |
+| model_agreement, evm | <= 0.5 dB, <= 3 % | not built | | signoff/pending |
+| trim procedure cases | all pass | 43 passed, 0 failed | | `make test-trim` |
+
+(a) With the deck of the commit before this one, whose overdrive level dwelt 48 ns (now
+72 ns); the levels up to P1dB are the same. slow_hot and fast_hot are run by the whole
+sign-off.
+
+The four extreme corners' mismatch rows (idd_trim_mismatch, imbalance, 30 samples each) and
+every row at every corner are run by the whole sign-off; what is not met or not built yet
+is listed in `signoff/pending`, which `make test` prints. The design facts, budgets and
+bench definitions are in doc/design.md, the review table in doc/design_review.rst, and the
+failures met on the way, with cause and fix, in doc/failures.md.
 
 ## Set-up
 
-    make p1db        # the 30 GHz compression sweep at the typical corner (once the bench exists)
-    make test        # the procedure's tests, then signoff run signoff/pa.toml
+    make p1db        # the 30 GHz compression staircase at the typical corner (about an hour)
+    make test        # the procedure's tests, the measurements' known answers, then the sign-off
 
-Other everyday commands: `make sp CORNER=slow TEMP=-40`, `make trim IDD0=17.7 IDD31=24.8`
-(prints 10), and later `make layout lvs pex` and `make model evm`.
+Other everyday commands: `make sp CORNER=slow TEMP=-40`, `make op`, `make dac`,
+`make trimbench`, `make trim IDD0=17.7 IDD31=24.8` (prints 10). `make layout lvs pex` and
+`make model evm` say that those parts are not built yet.
 
 ## Tools
 
 The project needs `signoff`, the machine's sign-off command: `signoff run signoff/pa.toml`
 judges every row of the specification against the locked limits (signoff/pa.limits.toml,
-an equal copy of the specification's lock). Its last line is the verdict: only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
-pending list. It also needs ngspice 45 and tclsh with tcllib; later Magic, netgen, KLayout,
-Icarus or Verilator and the OpenROAD flow scripts, with the IHP SG13G2 kit under PDK_ROOT.
+an equal copy of the specification's lock). Its last line is the verdict, and only
+SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the
+pending list. The benches also need ngspice 45 with the kit's OSDI models, and tclsh with
+tcllib, with the IHP SG13G2 kit under PDK_ROOT. `.ci/run` installs the Debian packages the
+tests use and runs `make test` with an empty HOME.
 
 ## Trim procedure
 
     tclsh trim/trim.tcl idd0=MA idd31=MA [target=MA] [iddv=MA]
 
 Readings at codes 0 and 31 (27 C, nominal supplies) give
-code = round(31 (target - idd0) / (idd31 - idd0)), target 20 mA by default. It prints the
-code alone; any bad reading, a swapped pair, a span outside 5 to 15 mA, a code outside 0 to
-31, or a third reading iddv further than 0.5 LSB + 0.5 LSB of INL from the target is
-refused with a message on stderr, nothing on stdout and exit status 2.
+code = round(31 (target - idd0) / (idd31 - idd0)), target 20 mA by default, computed once.
+It prints the code alone. A missing or garbled reading, a swapped pair, a span outside
+7.0 to 16.0 mA, a code outside 0 to 31, or a third reading iddv further than 0.5 LSB plus
+0.15 LSB of INL from the target is refused with a message on stderr, nothing on stdout and
+exit status 2.
 
-## Layout of the repository
+## Repository
 
-cells/ (one subcircuit a file), benches/ (ngspice decks and Tcl drivers), trim/, signoff/
-(pa.toml, the locked limits, pending), tests/cases (inputs written here), tests/fixtures
-(inputs from elsewhere), tests/faults (deliberate test bugs), doc/ (failures.md, review.md).
+cells/ (one subcircuit a file), benches/ (ngspice decks and their Tcl drivers), trim/,
+signoff/ (pa.toml, the locked limits, pending), tests/cases (inputs written here),
+tests/faults (deliberate test bugs), doc/ (design.md, design_review.rst, failures.md).

@@ -206,14 +206,15 @@ p1db: differential 30 GHz drive from 100 ohm, one continuous staircase a corner,
 from about P1dB - 14 dB, 0.25 dB steps over +-1.5 dB around the estimated P1dB drive, then
 P1dB + 6 dB. The device's rth cth is 4.9 ns, but under drive the loop's time constant is
 about 11 ns (a drive step from nothing to -12 dBm at typ). Each fine level dwells 24 ns, two
-loop time constants; a coarse level, whose 1 dB step moves the junction most, 36 ns; the
-overdrive level 48 ns. Each level is judged settled on DC quantities (a side's emitter
+loop time constants; a level entered by a 1 dB step (the coarse ones and the first fine
+one), 36 ns; the overdrive level 72 ns. Each level is judged settled on DC quantities (a side's emitter
 current to 20 uA, VB to 0.5 mV, a pair unit's junction rise to 0.05 K) over two windows 12 ns
 apart. The drive at the window's centre comes from the small-signal gain of an AC run at the
-trimmed code and an output P1dB estimate of 10 dBm + 20 log((VCC - 0.45 V) / 0.75 V); a P1dB
-outside the window reruns the staircase centred on it, twice at most. A corner takes about
-1.7 million time points, 64 a period. Fundamental and third harmonic by Fourier of the differential
-output, at least 64 points a period. An unsettled level, or a sweep that never reaches 1 dB
+trimmed code and an output P1dB estimate of 10.2 dBm + 20 log((VCC - 0.45 V) / 0.75 V); a P1dB
+outside the window, or an overdrive level more than 0.5 dB from P1dB + 6 dB, reruns the
+staircase centred on it, twice at most. A corner takes 1.5 to 1.65 million time points, 64 a
+period, about 30 minutes of one core (``p1db`` at typ, slow and fast). Fundamental and third
+harmonic by Fourier of the differential output. An unsettled level, or a sweep that never reaches 1 dB
 of compression, is an error and never a figure.
 
 ## Inductor and line models

@@ -61,3 +61,10 @@ Each design failure met, with its cause and fix, oldest first.
     0.025 dB low at every level and the phase up to 0.6 degrees off near P1dB, and the
     known-answer compressor missed its VCE peak and PAE tolerances. The deck keeps 64 points
     a period; the cost is in doc/design.md, Benches.
+15. **The overdrive level did not settle at fast_hot in 48 ns** (``p1db``, fast_hot: a side's
+    emitter current still moved 22 uA against 20 uA between the windows, residue 1.10). Fix:
+    the overdrive level dwells three fine dwells, 72 ns.
+16. **The P1dB estimate placed the window 0.6 dB low at slow_hot**, so the overdrive level
+    missed P1dB + 6 dB by more than 0.5 dB and the staircase ran again (``p1db``, slow_hot).
+    The estimate 10 dBm + 20 log((VCC - 0.45) / 0.75) read 0.06 to 0.56 dB under the
+    measured P1dB at typ, slow, fast and slow_hot. Fix: 10.2 dBm in place of 10.
