@@ -19,8 +19,9 @@ cells; with ``--at temp=T`` where a temperature is given), or the whole sign-off
      - the kit's 10 % area spread a device passes into Iq; the trim range must hold it
      - trim at typ: code 0 15.195 mA, code 31 26.715 mA; untrimmed IDD at code 16 over 30
        samples at slow 18.71 to 22.69 mA (mean -+ 3 sigma); imbalance after trim 3 sigma
-       9.03 % at typ, 9.00 % at slow (``trim``, typ and slow)
-     - fixed; the four extreme corners in the whole sign-off
+       9.03 % at typ, 9.00 % at slow (``trim``, typ and slow), worst of the four extreme
+       corners 9.58 % at fast (the whole sign-off)
+     - fixed
    * - R2
      - nothing stabilises the differential mode from 10 to 60 GHz
      - a series trap across the bases in pa_core, resonant at 10 GHz (doc/design.md,
@@ -33,8 +34,8 @@ cells; with ``--at temp=T`` where a temperature is given), or the whole sign-off
      - the knee is higher than planned, so P1dB fails at the low supply
      - op at slow: vknee_v 0.180 V (a DC knee at constant base current, 20 mA a side);
        20 units a side; load line 68.9 ohm a collector from the knee at slow; p1db at slow
-       and slow_hot in the whole sign-off
-     - fixed in the cells; P1dB figures in the sign-off table
+       and slow_hot in the whole sign-off: 9.48 and 8.60 dBm (limit 5)
+     - fixed
    * - R4
      - supply and self-heating move Iq more than budgeted
      - op loop_gain: typ 0.106, slow 0.089, slow_hot 0.072, fast 0.148, fast_hot 0.124
@@ -57,9 +58,10 @@ cells; with ``--at temp=T`` where a temperature is given), or the whole sign-off
      - past P1dB the base current reverses and a follower cannot sink it
      - the followers' sources sit on the replica, which sinks any reversed base current; each
        follower stands at IB (1.05 mA at code 16, 0.75 mA at code 0 and slow: ``op``);
-       p1db at P1dB + 6 dB prints vce_peak_od_v, ifollow_min_ua and vb_shift_mv at every
-       corner in the whole sign-off
-     - fixed in the cell; overdrive figures in the sign-off table
+       p1db at P1dB + 6 dB: fast vce_peak_od_v 2.56 V, ifollow_min_ua 981, vb_shift_mv
+       -34.3; fast_hot 2.51 V, 994 uA, -48.5 mV (the whole sign-off, ``make test``)
+     - fixed in the cell; VCE at overdrive passes 2.4 V at fast and fast_hot, where no row
+       limits it (the vce_peak row is at P1dB: 2.35 V at fast)
    * - R8
      - the trim procedure cannot see bit order and has a rounding edge
      - tests/cases/trim.cases (non-palindromic codes, a bit-reversed register caught by IDDV,
@@ -72,8 +74,13 @@ cells; with ``--at temp=T`` where a temperature is given), or the whole sign-off
      - one staircase a corner, 1 dB then 0.25 dB steps, a dwell of two loop time constants,
        settling judged on DC quantities over windows a time constant apart, an unsettled
        level or a sweep without 1 dB of compression an error (p1db deck; its known-answer
-       test); the rerun with ten times the dwell is in doc/failures.md or signoff/pending
-     - see the p1db line of the sign-off table
+       test). The 12 ns first dwell failed (doc/failures.md 13); the loop's time constant
+       under drive is about 12 ns. Rerun at typ with ten times the dwell (240 ns a level, a
+       warm-up level 11 dB below the window, 0.5 dB steps over +-1 dB, ``signoff sim ... p1db --corner
+       typ --at dwell=2.4e-07 --at ncoarse=1 --at cstep=10 --at nfine=5 --at fstep=0.5 --at
+       nod=1 --at pin_fine=-8.5``): P1dB 10.098 dBm against 10.061 at 24 ns in the whole
+       sign-off (+0.04 dB), AM-PM 2.46 against 2.43 deg
+     - fixed
    * - R10
      - the bias NMOS are too small to match
      - diode NMOS and followers 500u x 2u (1000 um2) each; imbalance as in R1

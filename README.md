@@ -40,22 +40,21 @@ code that the trim procedure gives from the part's own readings.
 | k_dm, delta_dm | > 1, < 1 | 2.23, 0.88 | 2.05 (slow), 0.89 (slow_hot) | `sp`, each corner |
 | k_cm, delta_cm | > 1, < 1 | 1.17, 0.79 | 1.14 (slow), 0.80 (slow) | `sp`, each corner |
 | k_core (own row) | >= 1 | 1.25 | 1.08 (fast) | `sp`, each corner |
-| p1db | >= 5 dBm | 10.06 dBm | 9.48 dBm (slow) | `p1db`, typ, slow, fast (a) |
-| vce_peak | < 2.4 V | 2.13 V | 2.35 V (fast) | `p1db`, typ, slow, fast (a) |
-| ampm | <= 6 deg | 2.42 deg | 2.66 deg (fast) | `p1db`, typ, slow, fast (a) |
-| pae (stretch) | >= 15 % | 24.6 % | 23.7 % (slow) | `p1db`, typ, slow, fast (a) |
-| idd_trim | <= 5 % | 1.17 % (supply pairs) | 2.24 % (slow) | `trim`, typ and slow |
-| idd_trim_mismatch | <= 5 % | 0.89 % (30 samples) | 2.45 % (slow, 30 samples) | `trim`, typ and slow |
-| imbalance (own row) | 3 sigma <= 12 % | 9.03 % | 9.00 % (slow) | `trim`, typ and slow, 30 samples |
+| p1db | >= 5 dBm | 10.06 dBm | 8.60 dBm (slow_hot) | whole sign-off |
+| vce_peak | < 2.4 V | 2.13 V | 2.35 V (fast) | whole sign-off |
+| ampm | <= 6 deg | 2.43 deg | 5.77 deg (fast_hot) | whole sign-off |
+| pae (stretch) | >= 15 % | 24.6 % | 19.4 % (slow_hot) | whole sign-off |
+| idd_trim | <= 5 % | 1.17 % (supply pairs) | 3.09 % (fast, 1.14 V and 3.135 V) | whole sign-off |
+| idd_trim_mismatch | <= 5 % | 0.89 % (30 samples) | 2.96 % (fast_hot, 30 samples) | `trim` at typ; whole sign-off |
+| imbalance (own row) | 3 sigma <= 12 % | 9.03 % | 9.58 % (fast) | `trim` at typ; whole sign-off, 30 samples |
 | dc_power | <= 54 mW | 34.2 mW | | `trim`, typ |
 | trim split (own rows) | code 0 <= 15.3 mA, code 31 >= 26.4 mA | 15.20 mA, 26.72 mA | | `trim`, typ |
 | dac_inl, dac_dnl (own rows) | <= 0.15 LSB, <= 0.5 LSB | 0.097 LSB, 0.181 LSB (30 samples) | | `dac`, typ |
 | model_agreement, evm | <= 0.5 dB, <= 3 % | not built | | signoff/pending |
 | trim procedure cases | all pass | 43 passed, 0 failed | | `make test-trim` |
 
-(a) With the deck of the commit before this one, whose overdrive level dwelt 48 ns (now
-72 ns); the levels up to P1dB are the same. slow_hot and fast_hot are run by the whole
-sign-off.
+The whole sign-off is the run of `.ci/run` on a clean clone: SIGNOFF OPEN, every row met
+but model_agreement (not built); its spec check took 69 minutes on 8 cores.
 
 The four extreme corners' mismatch rows (idd_trim_mismatch, imbalance, 30 samples each) and
 every row at every corner are run by the whole sign-off; what is not met or not built yet
@@ -65,7 +64,7 @@ failures met on the way, with cause and fix, in doc/failures.md.
 
 ## Set-up
 
-    make p1db        # the 30 GHz compression staircase at the typical corner (about an hour)
+    make p1db        # the 30 GHz compression staircase at the typical corner (about 35 minutes)
     make test        # the procedure's tests, the measurements' known answers, then the sign-off
 
 Other everyday commands: `make sp CORNER=slow TEMP=-40`, `make op`, `make dac`,

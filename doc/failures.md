@@ -64,7 +64,12 @@ Each design failure met, with its cause and fix, oldest first.
 15. **The overdrive level did not settle at fast_hot in 48 ns** (``p1db``, fast_hot: a side's
     emitter current still moved 22 uA against 20 uA between the windows, residue 1.10). Fix:
     the overdrive level dwells three fine dwells, 72 ns.
-16. **The P1dB estimate placed the window 0.6 dB low at slow_hot**, so the overdrive level
-    missed P1dB + 6 dB by more than 0.5 dB and the staircase ran again (``p1db``, slow_hot).
-    The estimate 10 dBm + 20 log((VCC - 0.45) / 0.75) read 0.06 to 0.56 dB under the
-    measured P1dB at typ, slow, fast and slow_hot. Fix: 10.2 dBm in place of 10.
+16. **The P1dB estimate placed the window 0.64 dB high at slow_hot**, so the overdrive level
+    missed P1dB + 6 dB by more than 0.5 dB and the staircase ran again, about 35 minutes more
+    (``p1db``, slow_hot: P1dB 8.64 dBm against 9.28 estimated). Against the other corners
+    the estimate 10 dBm + 20 log((VCC - 0.45) / 0.75) read 0.04 to 0.20 dB off. A first
+    reading of the slow_hot levels took the wrong level and put the error the other way;
+    the 10.2 dBm chosen on it holds typ, slow, fast and fast_hot within 0.24 dB but leaves
+    slow_hot 0.84 dB off (the sign-off run in CI reran slow_hot once). Open: no supply and
+    temperature law tried yet fits all five corners within 0.5 dB; the rerun keeps the
+    figure right at the cost of time.
