@@ -7,7 +7,7 @@
 .subckt pa_core B_P B_N C_P C_N E_P E_N VB_P VB_N VDDB IREF T4 T3 T2 T1 T0 GND
 XPAIR BI_P BI_N CI_P CI_N E_P E_N GND pa_pair
 * stabiliser: series trap across the bases
-XRTP BI_P TP1 GND rsil w=2u l=2.9u           $ 10 ohm a side: damps the core's 24 dB of gain near 10 GHz
+XRTP BI_P TP1 GND rsil w=2u l=2.9u           $ about 10 ohm a side (7 ohm/sq): damps the core's 24 dB of gain near 10 GHz
 XLTP TP1 TP2 ind_q15 L=250p                  $ 0.5 nH with 0.5 pF, resonant at 10 GHz; 42 ohm inductive at 30 GHz
 XCT  TP2 TN2 cap_cmim w=18.4u l=18.4u         $ 0.5 pF, one plate a side
 XLTN TN2 TN1 ind_q15 L=250p

@@ -8,7 +8,7 @@ XRTN  RFIN_N GND GND rppd w=1u l=1.6u
 XCIP  RFIN_P B_P cap_cmim w=17u l=17u          $ 430 fF: cancels the shunt arm's residual L at 30 GHz
 XCIN  RFIN_N B_N cap_cmim w=17u l=17u
 * shunt L from each base to its VB
-XLBP  B_P VB_P ind_q15 L=340p                  $ with the core's trap, lifts the base's 9 ohm to 50 ohm; no resistor on the base
+XLBP  B_P VB_P ind_q15 L=340p                  $ with the core's trap, lifts the base's 9 ohm to 50 ohm; the bias enters here
 XLBN  B_N VB_N ind_q15 L=340p
 * VB decoupled to a centre tap
 XCVP  VB_P CT cap_cmim w=30u l=30u             $ 1.35 pF: S21 within 0.1 dB of an ideal AC ground

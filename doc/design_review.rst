@@ -44,11 +44,13 @@ cells; with ``--at temp=T`` where a temperature is given), or the whole sign-off
      - met (fast by 0.002)
    * - R5
      - an rppd across the base costs 1.5 dB
-     - no resistor shunts a base: the bias enters through the input inductor, whose cold end
-       is decoupled; one run with the decoupling replaced by ideal 1 uF to ground moved S21 by
-       0.02 dB at typ, 0.01 dB at slow_hot, 0.04 dB at fast (scratch copy of the sp deck,
-       code 13)
-     - fixed
+     - no bias resistor shunts a base: the bias enters through the input inductor, whose cold
+       end is decoupled; one run with the decoupling replaced by ideal 1 uF to ground moved S21
+       by 0.02 dB at typ, 0.01 dB at slow_hot, 0.04 dB at fast (scratch copy of the sp deck,
+       code 13). The stabilising trap across the bases (R2) is a shunt at 30 GHz too, about
+       10 + j42 ohm a side: with the input network retuned, S21 at typ went from 21.10 to
+       19.65 dB (``sp``, typ, before and after)
+     - fixed for the bias; the trap's 1.45 dB is the price of the core-alone K
    * - R6
      - C-only extraction drops the core's lead inductance
      - pa_leads holds the emitter straps (5 pH, 0.05 ohm a side) and the ground lead outside
