@@ -20,7 +20,7 @@ VT0  t0 0 {vdd*b0}
 
 * staircase schedule, dBm available from the 100 ohm source
 .param f0 = 30e9
-.param dwell = 24n           $ two loop time constants: 11 ns under drive (rth cth 4.9 ns at Nx 1)
+.param dwell = 24n           $ two loop time constants: about 12 ns under drive (rth cth 4.9 ns at Nx 1)
 .param dwellc = {1.5*dwell}  $ levels entered by a 1 dB step (the first fine one too): the largest below overdrive
 * fine window centre: the estimated P1dB drive
 .param pin_fine = -10

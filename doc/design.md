@@ -205,7 +205,7 @@ resistors took 15 s, 4 ports 0.01 s); mixed-mode Sdd and Scc from the 4-port mat
 p1db: differential 30 GHz drive from 100 ohm, one continuous staircase a corner, 1 dB steps
 from about P1dB - 14 dB, 0.25 dB steps over +-1.5 dB around the estimated P1dB drive, then
 P1dB + 6 dB. The device's rth cth is 4.9 ns, but under drive the loop's time constant is
-about 11 ns (a drive step from nothing to -12 dBm at typ). Each fine level dwells 24 ns, two
+about 12 ns (a drive step from nothing to -12 dBm at typ). Each fine level dwells 24 ns, two
 loop time constants; a level entered by a 1 dB step (the coarse ones and the first fine
 one), 36 ns; the overdrive level 72 ns. Each level is judged settled on DC quantities (a side's emitter
 current to 20 uA, VB to 0.5 mV, a pair unit's junction rise to 0.05 K) over two windows 12 ns

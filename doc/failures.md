@@ -50,9 +50,9 @@ Each design failure met, with its cause and fix, oldest first.
     (singular matrix, gmin and source stepping failed). Fix: one cap across the two arms.
 13. **P1dB levels did not settle with a 12 ns dwell** (``p1db`` at every corner, first cut:
     level 11, the last 1 dB step, 1.16 to 1.63 of its tolerance; fine levels up to 1.11 at
-    fast_hot). Cause: under drive the loop's time constant is about 11 ns, not the device's
+    fast_hot). Cause: under drive the loop's time constant is about 12 ns, not the device's
     4.9 ns: a scratch run stepping the drive from nothing to -12 dBm at typ showed the
-    junction rise falling 0.9 K with a time constant of about 11 ns, the residue being the
+    junction rise falling 0.9 K with a time constant of about 12 ns, the residue being the
     junction rise (0.055 K against 0.05 K) and never the emitter current. A 24 ns dwell
     alone still left level 11 at 1.10 (typ and fast_hot). Fix: dwell 24 ns (two loop time
     constants), the coarse levels 1.5 dwells, the overdrive level two.
@@ -70,6 +70,7 @@ Each design failure met, with its cause and fix, oldest first.
     the estimate 10 dBm + 20 log((VCC - 0.45) / 0.75) read 0.04 to 0.20 dB off. A first
     reading of the slow_hot levels took the wrong level and put the error the other way;
     the 10.2 dBm chosen on it holds typ, slow, fast and fast_hot within 0.24 dB but leaves
-    slow_hot 0.84 dB off (the sign-off run in CI reran slow_hot once). Open: no supply and
-    temperature law tried yet fits all five corners within 0.5 dB; the rerun keeps the
-    figure right at the cost of time.
+    slow_hot 0.84 dB off (the sign-off run in CI reran slow_hot once). Open: 10.06 dBm +
+    20 log((VCC - 0.45) / 0.75) + 0.25 min(g_ss - 19.65, 0), with g_ss the AC run's gain in
+    dB, fits the five measured P1dB within 0.2 dB by hand; it is not yet in the driver nor
+    run. Meanwhile the rerun keeps the figure right at the cost of time.
