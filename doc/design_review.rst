@@ -3,9 +3,12 @@ Design review
 
 One line for each finding of the plan's review (R1-R15) and of its second review (cases
 1-3), with what shows it on this design and its status. Figures name the run that made
-them: ``signoff sim signoff/pa.toml BENCH --corner C`` (a single bench, this commit's
-cells; with ``--at temp=T`` where a temperature is given), or the whole sign-off,
-``signoff run signoff/pa.toml`` as ``make test`` runs it (README, "Status and results").
+them: ``signoff sim signoff/pa.toml BENCH --corner C`` (a single bench; with ``--at
+temp=T`` where a temperature is given), or the whole sign-off, ``signoff run
+signoff/pa.toml`` as ``make test`` runs it, here the clean-clone CI run of commit f03ad01
+(README, "Results"). The runs were made on commits 7c8389e to 0d63f46, whose netlists are
+the same; op at every corner and at -40 and 85 C, and dac at slow, were run again on
+0d63f46 and read as below.
 
 .. list-table::
    :header-rows: 1
@@ -94,8 +97,8 @@ cells; with ``--at temp=T`` where a temperature is given), or the whole sign-off
      - fixed
    * - R12
      - the bias stack does not fit under the DAC at slow
-     - dac at slow: dac_vsd_margin_v 0.326 V at code 31, the dac deck loading the real stack
-       (``dac``, slow); worst of 30 samples at slow 0.319 V
+     - dac at slow: dac_vsd_margin_v over 30 samples 0.319 to 0.331 V at code 31, the dac
+       deck loading the real stack (``dac``, slow)
      - fixed
    * - R13
      - the base current's drop drifts with temperature

@@ -26,8 +26,9 @@ Its user drops it into a transmitter and trims its quiescent current on a tester
 
 ## Results
 
-Figures are from this commit's cells on the schematic (pa_core is not drawn yet), each
-from the run named beside it: `signoff sim signoff/pa.toml BENCH --corner C` (one bench,
+Figures are from the schematic (pa_core is not drawn yet), on commits 7c8389e to f03ad01,
+whose netlists are this commit's (later commits change comments and docs only), each from
+the run named beside it: `signoff sim signoff/pa.toml BENCH --corner C` (one bench,
 one corner), or the whole sign-off `signoff run signoff/pa.toml` that `make test` runs.
 Corners: typ (tt, 1.2 V, 27 C), slow (ss, 1.14 V, -40 C), slow_hot (ss, 1.14 V, 85 C),
 fast (ff, 1.26 V, -40 C), fast_hot (ff, 1.26 V, 85 C). Every RF and trim figure is at the
