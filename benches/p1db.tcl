@@ -21,8 +21,10 @@ print g_ss_db
 set ac [tester::ngspice p1db_ac [tester::compose $deck [tester::corner_header] [list code $code] $acctl]]
 tester::want $ac p1db_ac {g_ss_db}
 set vdd [tester::need SIGNOFF_VDD]
-set p1db_est [expr {10.2 + 20*log10(($vdd - 0.45)/0.75)}]   ;# 10.2 dBm at 1.2 V, knee 0.45 V
-set params [list code $code pin_fine [format %.2f [expr {$p1db_est - [dict get $ac g_ss_db] + 1}]]]
+# estimate: 10.06 dBm at typ, the swing above a 0.45 V knee, a quarter of a gain deficit
+set g_ss [dict get $ac g_ss_db]
+set p1db_est [expr {10.06 + 20*log10(($vdd - 0.45)/0.75) + 0.25*min($g_ss - 19.65, 0)}]
+set params [list code $code pin_fine [format %.2f [expr {$p1db_est - $g_ss + 1}]]]
 # schedule set from the command line (signoff sim --at dwell=120n)
 foreach name {dwell ncoarse cstep nfine fstep nod pin_fine} {
     set var SIGNOFF_[string toupper $name]

@@ -210,7 +210,8 @@ loop time constants; a level entered by a 1 dB step (the coarse ones and the fir
 one), 36 ns; the overdrive level 72 ns. Each level is judged settled on DC quantities (a side's emitter
 current to 20 uA, VB to 0.5 mV, a pair unit's junction rise to 0.05 K) over two windows 12 ns
 apart. The drive at the window's centre comes from the small-signal gain of an AC run at the
-trimmed code and an output P1dB estimate of 10.2 dBm + 20 log((VCC - 0.45 V) / 0.75 V); a P1dB
+trimmed code and an output P1dB estimate of 10.06 dBm + 20 log((VCC - 0.45 V) / 0.75 V)
++ 0.25 min(g_ss - 19.65 dB, 0), g_ss the AC run's gain (doc/failures.md, 16); a P1dB
 outside the window, or an overdrive level more than 0.5 dB from P1dB + 6 dB, reruns the
 staircase centred on it, twice at most. A corner takes 1.5 to 1.65 million time points, 64 a
 period, about 30 minutes of one core (``p1db`` at typ, slow and fast). Fundamental and third

@@ -69,8 +69,10 @@ Each design failure met, with its cause and fix, oldest first.
     (``p1db``, slow_hot: P1dB 8.64 dBm against 9.28 estimated). Against the other corners
     the estimate 10 dBm + 20 log((VCC - 0.45) / 0.75) read 0.04 to 0.20 dB off. A first
     reading of the slow_hot levels took the wrong level and put the error the other way;
-    the 10.2 dBm chosen on it holds typ, slow, fast and fast_hot within 0.24 dB but leaves
-    slow_hot 0.84 dB off (the sign-off run in CI reran slow_hot once). Open: 10.06 dBm +
-    20 log((VCC - 0.45) / 0.75) + 0.25 min(g_ss - 19.65, 0), with g_ss the AC run's gain in
-    dB, fits the five measured P1dB within 0.2 dB by hand; it is not yet in the driver nor
-    run. Meanwhile the rerun keeps the figure right at the cost of time.
+    the 10.2 dBm chosen on it held typ, slow, fast and fast_hot within 0.24 dB but left
+    slow_hot 0.84 dB off (the sign-off run of f03ad01 reran slow_hot once). Cause: at
+    slow_hot the gain is 2.8 dB below typ and the pair compresses earlier than the supply
+    alone says. Fix: 10.06 dBm + 20 log((VCC - 0.45) / 0.75) + 0.25 min(g_ss - 19.65, 0),
+    with g_ss the AC run's gain in dB, fitted on the five P1dB of that sign-off run (errors
+    -0.21 dB at slow to +0.10 dB at fast_hot). ``signoff sim signoff/pa.toml p1db --corner
+    slow_hot`` with it: P1dB 8.60 dBm, overdrive 5.96 dB above it, reruns 0.
