@@ -7,6 +7,7 @@ p1db bench: 30 GHz compression staircase of bight-relay
 .param b1 = {floor(code/2) - 2*floor(code/4)}
 .param b0 = {code - 2*floor(code/2)}
 .include cells/bight_relay.spice
+.option klu                  $ sparse solver: about 5 % less time a point than Sparse 1.3, same figures
 
 XDUT rfin_p rfin_n rfout_p rfout_n vcc vddb iref t4 t3 t2 t1 t0 0 bight_relay
 VCC  vcc  0 {vdd}
@@ -21,15 +22,16 @@ VT0  t0 0 {vdd*b0}
 * staircase schedule, dBm available from the 100 ohm source
 .param f0 = 30e9
 .param dwell = 24n           $ two loop time constants: about 12 ns under drive (rth cth 4.9 ns at Nx 1)
-.param dwellc = {1.5*dwell}  $ levels entered by a 1 dB step (the first fine one too): the largest below overdrive
+.param dwellc = {1.5*dwell}  $ the first level, and the upper ones entered by a 1 dB step (the first fine one too)
 * fine window centre: the estimated P1dB drive
 .param pin_fine = -10
 .param ncoarse = 11          $ 1 dB levels below the window
+.param nlow = 7              $ coarse levels after the first that dwell one dwell: their step moves the junction least
 .param nfine = 13            $ 0.25 dB levels over +-1.5 dB
 .param cstep = 1
 .param fstep = 0.25
 .param odb = 6               $ overdrive above the window centre
-.param nod = 3               $ dwells of the overdrive level: its step is the largest
+.param nod = 2.5             $ dwells of the overdrive level: its step is the largest
 .param strict = 1            $ 0: estimate run, settling reported, not enforced
 .param follower = 1          $ 0: a stand-in without the bias followers
 .param nwin = 30             $ RF periods a window (1 ns)
@@ -38,13 +40,21 @@ VT0  t0 0 {vdd*b0}
 .param tol_vb = 0.5m         $ VB_P and VB_N,
 .param tol_tk = 0.05         $ a pair device's junction rise (K)
 .param nlev = {ncoarse + nfine + 1}
+* level boundaries: the first level, the low coarse ones, the upper coarse ones and the first fine
+.param tend0 = {dwellc}
+.param tendlo = {tend0 + nlow*dwell}
+.param tendup = {tendlo + (ncoarse - nlow)*dwellc}
 .param hw = {(nfine - 1)*fstep/2}
-.func levt(t) {t < (ncoarse + 1)*dwellc ? floor(t/dwellc) : ncoarse + 1 + floor((t - (ncoarse + 1)*dwellc)/dwell)}
+.func levt(t) {t < tend0 ? 0 : (t < tendlo ? 1 + floor((t - tend0)/dwell) : (t < tendup ? nlow + 1 + floor((t - tendlo)/dwellc) : ncoarse + 1 + floor((t - tendup)/dwell)))}
 .func lev(k) {k < ncoarse ? pin_fine - hw - (ncoarse - k)*cstep : (k < ncoarse + nfine ? pin_fine - hw + (k - ncoarse)*fstep : pin_fine + odb)}
 .csparam f0 = {f0}
 .csparam dwell = {dwell}
 .csparam dwellc = {dwellc}
 .csparam ncoarse = {ncoarse}
+.csparam nlow = {nlow}
+.csparam tend0 = {tend0}
+.csparam tendlo = {tendlo}
+.csparam tendup = {tendup}
 .csparam nfine = {nfine}
 .csparam nlev = {nlev}
 .csparam strict = {strict}
@@ -87,7 +97,7 @@ end
 let tper = 1/f0
 let tstep = tper/64
 let twin = nwin*tper
-let tlast = (ncoarse + 1)*dwellc + (nfine - 1 + nod)*dwell
+let tlast = tendup + (nfine - 1 + nod)*dwell
 let tstop = tlast + 2*tstep
 let short = 0
 if dwell < tsep + twin + tper
@@ -95,6 +105,17 @@ if dwell < tsep + twin + tper
 end
 if short = 1
   echo "p1db error: a level is shorter than its two settling windows"
+  quit 1
+end
+let badlow = 0
+if nlow < 0
+  let badlow = 1
+end
+if nlow > ncoarse - 1
+  let badlow = 1
+end
+if badlow = 1
+  echo "p1db error: nlow must lie between 0 and ncoarse - 1"
   quit 1
 end
 tran $&tstep $&tstop 0 $&tstep
@@ -157,9 +178,15 @@ let span_err = 0
 let k = 0
 while k < nlev
   * windows: the points nearest their ends, samples i0 .. i1-1
-  let te = (k + 1)*dwellc - tstep/2
+  let te = tend0 - tstep/2
+  if k > 0
+    let te = tend0 + k*dwell - tstep/2
+  end
+  if k > nlow
+    let te = tendlo + (k - nlow)*dwellc - tstep/2
+  end
   if k > ncoarse
-    let te = (ncoarse + 1)*dwellc + (k - ncoarse)*dwell - tstep/2
+    let te = tendup + (k - ncoarse)*dwell - tstep/2
   end
   if k = nlev - 1
     let te = tlast - tstep/2

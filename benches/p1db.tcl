@@ -26,7 +26,7 @@ set g_ss [dict get $ac g_ss_db]
 set p1db_est [expr {10.06 + 20*log10(($vdd - 0.45)/0.75) + 0.25*min($g_ss - 19.65, 0)}]
 set params [list code $code pin_fine [format %.2f [expr {$p1db_est - $g_ss + 1}]]]
 # schedule set from the command line (signoff sim --at dwell=120n)
-foreach name {dwell ncoarse cstep nfine fstep nod pin_fine} {
+foreach name {dwell ncoarse nlow cstep nfine fstep nod pin_fine} {
     set var SIGNOFF_[string toupper $name]
     if {[info exists ::env($var)]} { dict set params $name $::env($var) }
 }

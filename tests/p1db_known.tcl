@@ -143,6 +143,8 @@ refused unsettled "a junction rise still moving" [file join $cases p1db_unsettle
     {^p1db error: level \d+ has not settled} {*}$short
 refused window "windows longer than the level" [file join $cases p1db_compressor.spice] \
     {^p1db error: a level is shorter} {*}$window dwell 1n
+refused nlow "more short coarse levels than coarse levels" [file join $cases p1db_compressor.spice] \
+    {^p1db error: nlow must lie} {*}$window nlow 13
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

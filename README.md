@@ -65,7 +65,7 @@ failures met on the way, with cause and fix, in doc/failures.md.
 
 ## Set-up
 
-    make p1db        # the 30 GHz compression staircase at the typical corner (about 35 minutes)
+    make p1db        # the 30 GHz compression staircase at the typical corner (about 25 minutes)
     make test        # the procedure's tests, the measurements' known answers, then the sign-off
 
 Other everyday commands: `make sp CORNER=slow TEMP=-40`, `make op`, `make dac`,

@@ -205,16 +205,23 @@ resistors took 15 s, 4 ports 0.01 s); mixed-mode Sdd and Scc from the 4-port mat
 p1db: differential 30 GHz drive from 100 ohm, one continuous staircase a corner, 1 dB steps
 from about P1dB - 14 dB, 0.25 dB steps over +-1.5 dB around the estimated P1dB drive, then
 P1dB + 6 dB. The device's rth cth is 4.9 ns, but under drive the loop's time constant is
-about 12 ns (a drive step from nothing to -12 dBm at typ). Each fine level dwells 24 ns, two
-loop time constants; a level entered by a 1 dB step (the coarse ones and the first fine
-one), 36 ns; the overdrive level 72 ns. Each level is judged settled on DC quantities (a side's emitter
+about 12 ns (a drive step from nothing to -12 dBm at typ). Every level dwells at least 24 ns,
+two loop time constants: the fine levels and coarse levels 1 to 7, 24 ns; the first level
+and the upper levels entered by a 1 dB step (coarse levels 8 to 10 and the first fine one),
+36 ns; the overdrive level 60 ns. The split comes from scratch runs with every level at
+24 ns (fast and fast_hot): there coarse levels 1 to 7 read at most 0.69 of their settling
+tolerance, the first level 0.76, and the upper 1 dB levels 0.64 to 1.29, since a 1 dB step
+moves the junction more the higher the drive. Each level is judged settled on DC quantities (a side's emitter
 current to 20 uA, VB to 0.5 mV, a pair unit's junction rise to 0.05 K) over two windows 12 ns
 apart. The drive at the window's centre comes from the small-signal gain of an AC run at the
 trimmed code and an output P1dB estimate of 10.06 dBm + 20 log((VCC - 0.45 V) / 0.75 V)
 + 0.25 min(g_ss - 19.65 dB, 0), g_ss the AC run's gain (doc/failures.md, 16); a P1dB
 outside the window, or an overdrive level more than 0.5 dB from P1dB + 6 dB, reruns the
-staircase centred on it, twice at most. A corner takes 1.5 to 1.65 million time points, 64 a
-period, about 30 minutes of one core (``p1db`` at typ, slow and fast). Fundamental and third
+staircase centred on it, twice at most. A corner takes 1.40 to 1.54 million time points, 64 a
+period (more where the simulator shortens its step at high drive), and 25 to 29 minutes of
+one core (``signoff sim signoff/pa.toml p1db`` at typ, fast and fast_hot, three at once on 8
+cores); the KLU solver takes about 5 % less time a point than Sparse 1.3 (a scratch run
+at typ, one level at -20 dBm: 63.4 s against 65.8 s). Fundamental and third
 harmonic by Fourier of the differential output. An unsettled level, or a sweep that never reaches 1 dB
 of compression, is an error and never a figure.
 
