@@ -83,8 +83,10 @@ the same; op at every corner and at -40 and 85 C, and dac at slow, were run agai
        under drive is about 12 ns. Rerun at typ with ten times the dwell (240 ns a level, a
        warm-up level 11 dB below the window, 0.5 dB steps over +-1 dB, ``signoff sim ... p1db --corner
        typ --at dwell=2.4e-07 --at ncoarse=1 --at cstep=10 --at nfine=5 --at fstep=0.5 --at
-       nod=1 --at pin_fine=-8.5``): P1dB 10.098 dBm against 10.061 at 24 ns in the whole
-       sign-off (+0.04 dB), AM-PM 2.46 against 2.43 deg
+       nod=1 --at pin_fine=-8.5`` on f03ad01's deck; today's deck needs ``--at nlow=0`` as
+       well): P1dB 10.098 dBm against 10.061 at 24 ns in the whole
+       sign-off (+0.04 dB), AM-PM 2.46 against 2.43 deg. The plan's budget of 5 CPU minutes
+       a corner is not met: 25 to 29 minutes (doc/failures.md 17)
      - fixed
    * - R10
      - the bias NMOS are too small to match

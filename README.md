@@ -26,7 +26,7 @@ Its user drops it into a transmitter and trims its quiescent current on a tester
 
 ## Results
 
-Figures are from the schematic (pa_core is not drawn yet), on commits 7c8389e to f03ad01,
+Figures are from the schematic (pa_core is not drawn yet), on commits 7c8389e to be316d0,
 whose netlists are this commit's (later commits change comments and docs only), each from
 the run named beside it: `signoff sim signoff/pa.toml BENCH --corner C` (one bench,
 one corner), or the whole sign-off `signoff run signoff/pa.toml` that `make test` runs.
@@ -43,7 +43,7 @@ code that the trim procedure gives from the part's own readings.
 | k_core (own row) | >= 1 | 1.25 | 1.08 (fast) | `sp`, each corner |
 | p1db | >= 5 dBm | 10.06 dBm | 8.60 dBm (slow_hot) | whole sign-off |
 | vce_peak | < 2.4 V | 2.13 V | 2.35 V (fast) | whole sign-off |
-| ampm | <= 6 deg | 2.43 deg | 5.77 deg (fast_hot) | whole sign-off |
+| ampm | <= 6 deg | 2.42 deg | 5.78 deg (fast_hot) | whole sign-off |
 | pae (stretch) | >= 15 % | 24.6 % | 19.4 % (slow_hot) | whole sign-off |
 | idd_trim | <= 5 % | 1.17 % (supply pairs) | 3.09 % (fast, 1.14 V and 3.135 V) | whole sign-off |
 | idd_trim_mismatch | <= 5 % | 0.89 % (30 samples) | 2.96 % (fast_hot, 30 samples) | `trim` at typ; whole sign-off |
@@ -54,8 +54,11 @@ code that the trim procedure gives from the part's own readings.
 | model_agreement, evm | <= 0.5 dB, <= 3 % | not built | | signoff/pending |
 | trim procedure cases | all pass | 43 passed, 0 failed | | `make test-trim` |
 
-The whole sign-off is the run of `.ci/run` on a clean clone: SIGNOFF OPEN, every row met
-but model_agreement (not built); its spec check took 69 minutes on 8 cores.
+The whole sign-off is the run of `.ci/run` on a clean clone of be316d0: SIGNOFF OPEN, every
+row met but model_agreement (not built); the whole CI run took 31 minutes on 8 cores, its
+spec check 1824 s. The p1db rows (p1db, vce_peak, ampm, pae) are from that run; the others
+are equal in it to the earlier run of f03ad01. The p1db bench's own numerical error, from
+scratch runs at tighter tolerance, is in doc/design.md (p1db).
 
 The four extreme corners' mismatch rows (idd_trim_mismatch, imbalance, 30 samples each) and
 every row at every corner are run by the whole sign-off; what is not met or not built yet

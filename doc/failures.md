@@ -76,3 +76,21 @@ Each design failure met, with its cause and fix, oldest first.
     with g_ss the AC run's gain in dB, fitted on the five P1dB of that sign-off run (errors
     -0.21 dB at slow to +0.10 dB at fast_hot). ``signoff sim signoff/pa.toml p1db --corner
     slow_hot`` with it: P1dB 8.60 dBm, overdrive 5.96 dB above it, reruns 0.
+17. **The whole CI run took about 75 minutes on 8 cores**, against 40 (``.ci/run`` on a
+    clean clone of f03ad01; the spec check 4164 s). Cause: every other bench had ended by
+    its fifth minute, so the run waited on the p1db staircases, one core each: 1.55 to
+    1.76 million time points a corner, 31 to 40 minutes, and slow_hot ran its staircase
+    twice (16). Fix: the window estimate of 16; coarse levels 1 to 7 dwell one dwell
+    (24 ns), since their 1 dB steps at low drive move the junction least (scratch runs
+    with every level at 24 ns, fast and fast_hot: at most 0.69 of the tolerance there,
+    against 0.64 to 1.29 for the upper 1 dB levels, which keep 36 ns); the overdrive level
+    60 ns in place of 72 (0.19 to 0.23 of its tolerance at typ, fast and fast_hot); the KLU
+    solver. ``signoff sim signoff/pa.toml p1db`` at typ, fast and fast_hot then took 24.5,
+    29.2 and 24.9 minutes (1.40 to 1.54 million points) with figures within 0.003 dB and
+    0.01 degree of the sign-off run's; the whole CI run on a clean clone of be316d0 took
+    31 minutes (spec check 1824 s, every staircase once, the slowest fast at 30 minutes).
+    Still open against the plan: its budget of 5 CPU
+    minutes a corner. Twenty-five levels of two 12 ns loop time constants at 64 points a
+    30 GHz period are 1.15 million points at least, and this netlist takes about 1 ms a
+    point (26 % of it in the PSP model of the DAC's and bias's MOS, a perf profile of a
+    scratch run), so a corner cannot come under about 20 minutes without a faster loop.
