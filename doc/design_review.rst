@@ -5,10 +5,11 @@ One line for each finding of the plan's review (R1-R15) and of its second review
 1-3), with what shows it on this design and its status. Figures name the run that made
 them: ``signoff sim signoff/pa.toml BENCH --corner C`` (a single bench; with ``--at
 temp=T`` where a temperature is given), or the whole sign-off, ``signoff run
-signoff/pa.toml`` as ``make test`` runs it, here the clean-clone CI run of commit f03ad01
-(README, "Results"). The runs were made on commits 7c8389e to 0d63f46, whose netlists are
-the same; op at every corner and at -40 and 85 C, and dac at slow, were run again on
-0d63f46 and read as below.
+signoff/pa.toml`` as ``make test`` runs it, here the clean-clone CI runs of commits f03ad01
+and be316d0 (README, "Results"; the second changed only the p1db schedule, and every row
+outside p1db read the same in both). The runs were made on commits 7c8389e to be316d0, whose
+netlists are the same; op at every corner and at -40 and 85 C, and dac at slow, were run
+again on 0d63f46 and read as below.
 
 .. list-table::
    :header-rows: 1
@@ -64,7 +65,8 @@ the same; op at every corner and at -40 and 85 C, and dac at slow, were run agai
      - the followers' sources sit on the replica, which sinks any reversed base current; each
        follower stands at IB (1.05 mA at code 16, 0.75 mA at code 0 and slow: ``op``);
        p1db at P1dB + 6 dB: fast vce_peak_od_v 2.56 V, ifollow_min_ua 981, vb_shift_mv
-       -34.3; fast_hot 2.51 V, 994 uA, -48.5 mV (the whole sign-off, ``make test``)
+       -33.1; fast_hot 2.51 V, 994 uA, -46.8 mV (the whole sign-off of be316d0, ``make
+       test``); VB moves at most 2.9 mV from idle to the P1dB drive (slow_hot)
      - fixed in the cell; VCE at overdrive passes 2.4 V at fast and fast_hot, where no row
        limits it (the vce_peak row is at P1dB: 2.35 V at fast)
    * - R8
@@ -84,8 +86,8 @@ the same; op at every corner and at -40 and 85 C, and dac at slow, were run agai
        warm-up level 11 dB below the window, 0.5 dB steps over +-1 dB, ``signoff sim ... p1db --corner
        typ --at dwell=2.4e-07 --at ncoarse=1 --at cstep=10 --at nfine=5 --at fstep=0.5 --at
        nod=1 --at pin_fine=-8.5`` on f03ad01's deck; today's deck needs ``--at nlow=0`` as
-       well): P1dB 10.098 dBm against 10.061 at 24 ns in the whole
-       sign-off (+0.04 dB), AM-PM 2.46 against 2.43 deg. The plan's budget of 5 CPU minutes
+       well): P1dB 10.098 dBm against 10.061 at 24 ns in the whole sign-off of f03ad01
+       (+0.04 dB), AM-PM 2.46 against 2.43 deg. The plan's budget of 5 CPU minutes
        a corner is not met: 25 to 29 minutes (doc/failures.md 17)
      - fixed
    * - R10
