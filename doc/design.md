@@ -225,6 +225,11 @@ at typ, one level at -20 dBm: 63.4 s against 65.8 s). Fundamental and third
 harmonic by Fourier of the differential output. An unsettled level, or a sweep that never reaches 1 dB
 of compression, is an error and never a figure.
 
+The staircase's figures depend on the time step at high drive and were not converged at
+the tightest tolerance tried (doc/failures.md 18): against reltol 1e-6, the bench (1e-4)
+reads P1dB 0.11 dB high, PAE 0.4 points high, AM-PM 0.48 deg high and the VCE peak 12 mV
+high at typ, and the overdrive VB shift 15.6 mV small; these are lower bounds on its error.
+
 ## Inductor and line models
 
 The kit has no inductor model, so ind_q15 and tline_q15 are this design's own, and the

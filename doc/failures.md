@@ -94,3 +94,20 @@ Each design failure met, with its cause and fix, oldest first.
     30 GHz period are 1.15 million points at least, and this netlist takes about 1 ms a
     point (26 % of it in the PSP model of the DAC's and bias's MOS, a perf profile of a
     scratch run), so a corner cannot come under about 20 minutes without a faster loop.
+18. **The staircase's figures move with the simulator's tolerance.** Open. Scratch reruns of
+    the f03ad01 typical deck (the sign-off's schedule, settled at every level) with the
+    header's reltol 1e-4 replaced: P1dB 10.061 / 10.017 / 9.955 dBm at reltol 1e-4 / 1e-5
+    / 1e-6 (1.60 / 2.28 / 4.66 million points), AM-PM 2.43 / 2.17 / 1.95 deg, VCE peak
+    2.135 / 2.130 / 2.123 V, PAE 24.60 / 24.44 / 24.20 %, at P1dB + 6 dB VCE 2.32 / 2.26 /
+    2.21 V and VB shift -43.6 / -52.7 / -59.2 mV. Short unsettled scratch runs (three
+    levels, settling not enforced) put the cause in the time step, not the Newton
+    tolerance: at reltol 1e-4 a 256-point period, or trtol 1 in place of 7, moved the
+    figures as far as the tighter reltol did, and Gear in place of the trapezoid did not
+    move them. At high drive the waveforms' edges want more points than the 64 a period
+    that the step limit gives. The figures have not converged at 1e-6, so the error is
+    bounded only from below: the bench reads P1dB at least 0.1 dB high and PAE 0.4 points
+    high, AM-PM at least 0.48 deg high, VCE peaks high, and the overdrive VB shift at
+    least 15 mV small. Every row keeps its margin with those offsets (P1dB 8.60 dBm worst
+    against 5; the AM-PM and VCE errors fall on the safe side). A tighter step costs 1.4
+    to 3 times the time of a staircase that already sets the CI run's length, so the
+    bench keeps reltol 1e-4 and 64 points a period until a converged reference exists.
