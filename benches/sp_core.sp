@@ -7,9 +7,10 @@
 .param b0 = {code - 2*floor(code/2)}
 .include cells/bight_relay.spice
 
-* core and leads, ports on bases and collectors
-XCORE b_p b_n c_p c_n e_p e_n vb_p vb_n vddb iref t4 t3 t2 t1 t0 0 pa_core
-XLEAD e_p e_n 0 pa_leads
+* core with its trap and leads, ports on the base and collector pins
+XCORE bi_p bi_n ci_p ci_n e_p e_n vb_p vb_n vddb iref t4 t3 t2 t1 t0 0 pa_core
+XLEAD b_p b_n c_p c_n bi_p bi_n ci_p ci_n e_p e_n 0 pa_leads
+XTRAP b_p b_n 0 pa_trap
 VCC  vcc  0 {vdd}
 VDDB vddb 0 {vddb}
 IREF vddb iref 10u

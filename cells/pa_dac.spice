@@ -1,33 +1,42 @@
 * pa_dac: 5-bit bias current DAC
 .subckt pa_dac IREF T4 T3 T2 T1 T0 IB_P IB_N VDDB GND
 * IB_P = IB_N = (40 + code) LSB; code 16 = 56 LSB = 0.53 mA an output
-* NMOS unit w=2u l=8u at 0.303 uA; an LSB is two units (32 um2) for INL
+* NMOS unit a finger of w=2u l=8u at 0.303 uA; an LSB is two units (32 um2) for INL
+* mirror legs drawn as 2 or 3 devices of equal fingers, interleaved; cascodes one device each
 * reference: IREF 10 uA into 33 units
-XMNR   NG   NG   GND  GND  sg13_hv_nmos w=2u l=8u ng=1 m=33     $ 16 um2 a unit, moderate inversion
-XMNCR  IREF IREF NG   GND  sg13_hv_nmos w=4u l=1u ng=1 m=33     $ weak inversion: leaves the bit mirrors 0.36 V at a 1.14 V high
+XMNR1  NG   NG   GND  GND  sg13_hv_nmos w=22u l=8u ng=11   $ 11 units: 16 um2 a unit, moderate inversion
+XMNR2  NG   NG   GND  GND  sg13_hv_nmos w=22u l=8u ng=11
+XMNR3  NG   NG   GND  GND  sg13_hv_nmos w=22u l=8u ng=11
+XMNCR  IREF IREF NG   GND  sg13_hv_nmos w=132u l=1u ng=11  $ weak inversion: leaves the bit mirrors 0.36 V at a 1.14 V high
 * offset leg I0: 40 LSB
-XMN0   D0   NG   GND  GND  sg13_hv_nmos w=2u l=8u ng=1 m=80
-XMNC0  NSUM IREF D0  GND  sg13_hv_nmos w=4u l=1u ng=1 m=80     $ mirror sees the reference diode's VDS
+XMN0A  D0   NG   GND  GND  sg13_hv_nmos w=80u l=8u ng=40   $ 40 units a device
+XMN0B  D0   NG   GND  GND  sg13_hv_nmos w=80u l=8u ng=40
+XMNC0  NSUM IREF D0   GND  sg13_hv_nmos w=320u l=1u ng=16  $ mirror sees the reference diode's VDS
 * bit legs: the bit is the cascode's gate (1.2 V on, 0 V off)
-XMB0   DB0  NG   GND  GND  sg13_hv_nmos w=2u l=8u ng=1 m=2
-XSB0   NSUM T0   DB0  GND  sg13_hv_nmos w=4u l=1u ng=1 m=2
-XMB1   DB1  NG   GND  GND  sg13_hv_nmos w=2u l=8u ng=1 m=4
-XSB1   NSUM T1   DB1  GND  sg13_hv_nmos w=4u l=1u ng=1 m=4
-XMB2   DB2  NG   GND  GND  sg13_hv_nmos w=2u l=8u ng=1 m=8
-XSB2   NSUM T2   DB2  GND  sg13_hv_nmos w=4u l=1u ng=1 m=8
-XMB3   DB3  NG   GND  GND  sg13_hv_nmos w=2u l=8u ng=1 m=16
-XSB3   NSUM T3   DB3  GND  sg13_hv_nmos w=4u l=1u ng=1 m=16
-XMB4   DB4  NG   GND  GND  sg13_hv_nmos w=2u l=8u ng=1 m=32
-XSB4   NSUM T4   DB4  GND  sg13_hv_nmos w=4u l=1u ng=1 m=32
+XMB0A  DB0  NG   GND  GND  sg13_hv_nmos w=2u l=8u ng=1
+XMB0B  DB0  NG   GND  GND  sg13_hv_nmos w=2u l=8u ng=1
+XSB0   NSUM T0   DB0  GND  sg13_hv_nmos w=8u l=1u ng=1
+XMB1A  DB1  NG   GND  GND  sg13_hv_nmos w=4u l=8u ng=2
+XMB1B  DB1  NG   GND  GND  sg13_hv_nmos w=4u l=8u ng=2
+XSB1   NSUM T1   DB1  GND  sg13_hv_nmos w=16u l=1u ng=2
+XMB2A  DB2  NG   GND  GND  sg13_hv_nmos w=8u l=8u ng=4
+XMB2B  DB2  NG   GND  GND  sg13_hv_nmos w=8u l=8u ng=4
+XSB2   NSUM T2   DB2  GND  sg13_hv_nmos w=32u l=1u ng=4
+XMB3A  DB3  NG   GND  GND  sg13_hv_nmos w=16u l=8u ng=8
+XMB3B  DB3  NG   GND  GND  sg13_hv_nmos w=16u l=8u ng=8
+XSB3   NSUM T3   DB3  GND  sg13_hv_nmos w=64u l=1u ng=8
+XMB4A  DB4  NG   GND  GND  sg13_hv_nmos w=32u l=8u ng=16
+XMB4B  DB4  NG   GND  GND  sg13_hv_nmos w=32u l=8u ng=16
+XSB4   NSUM T4   DB4  GND  sg13_hv_nmos w=128u l=1u ng=16
 * PMOS cascode bias VCP: 8 units (2.4 uA) into a weak PMOS diode
-XMNB   DBB  NG   GND  GND  sg13_hv_nmos w=2u l=8u ng=1 m=8
-XMNBC  VCP  IREF DBB GND  sg13_hv_nmos w=4u l=1u ng=1 m=8
-XMPB   VCP  VCP  VDDB VDDB sg13_hv_pmos w=1u l=4u ng=1 m=1   $ l=4u: at code 31 and slow the mirrors keep 0.33 V and the cascodes 0.37 V over VDSAT
+XMNB   DBB  NG   GND  GND  sg13_hv_nmos w=16u l=8u ng=8
+XMNBC  VCP  IREF DBB  GND  sg13_hv_nmos w=32u l=1u ng=4
+XMPB   VCP  VCP  VDDB VDDB sg13_hv_pmos w=1u l=4u ng=1     $ l=4u: at code 31 and slow the mirrors keep 0.33 V and the cascodes 0.37 V over VDSAT
 * PMOS output mirror, wide-swing cascode: 4 units in, 63 to each output (15.75: IDD 15.2 and 26.7 mA at codes 0 and 31, typ)
-XMPD   PXD  NSUM VDDB VDDB sg13_hv_pmos w=20u l=1u ng=1 m=4
-XMPCD  NSUM VCP  PXD  VDDB sg13_hv_pmos w=20u l=0.5u ng=1 m=4
-XMPOP  PXP  NSUM VDDB VDDB sg13_hv_pmos w=20u l=1u ng=1 m=63   $ w=20u: VDSAT about 0.2 V at 8.5 uA a unit
-XMPCP  IB_P VCP  PXP  VDDB sg13_hv_pmos w=20u l=0.5u ng=1 m=63
-XMPON  PXN  NSUM VDDB VDDB sg13_hv_pmos w=20u l=1u ng=1 m=63
-XMPCN  IB_N VCP  PXN  VDDB sg13_hv_pmos w=20u l=0.5u ng=1 m=63
+XMPD   PXD  NSUM VDDB VDDB sg13_hv_pmos w=80u l=1u ng=4    $ units of w=20u, one a finger
+XMPCD  NSUM VCP  PXD  VDDB sg13_hv_pmos w=80u l=0.5u ng=4
+XMPOP  PXP  NSUM VDDB VDDB sg13_hv_pmos w=1260u l=1u ng=63 $ w=20u a finger: VDSAT about 0.2 V at 8.5 uA a unit
+XMPCP  IB_P VCP  PXP  VDDB sg13_hv_pmos w=1260u l=0.5u ng=63
+XMPON  PXN  NSUM VDDB VDDB sg13_hv_pmos w=1260u l=1u ng=63
+XMPCN  IB_N VCP  PXN  VDDB sg13_hv_pmos w=1260u l=0.5u ng=63
 .ends pa_dac

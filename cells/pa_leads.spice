@@ -1,6 +1,16 @@
-* pa_leads: emitter straps and ground lead of the power pair
-.subckt pa_leads E_P E_N GND lscale=1
+* pa_leads: buses, emitter straps and ground lead of the core
+.subckt pa_leads BO_P BO_N CO_P CO_N B_P B_N C_P C_N E_P E_N GND lscale=1
 * hand estimates from the planned geometry; lscale sweeps them
+* base bus, pin to the devices: Metal3 bus fed at its centre, TopMetal1 strap
+LBP  BO_P WBP  {11p*lscale}         $ bus 3.5 pH, strap 7.5 pH
+RBP  WBP  B_P  0.4
+LBN  BO_N WBN  {11p*lscale}
+RBN  WBN  B_N  0.4
+* collector bus, pin to the devices: TopMetal1 bus, TopMetal2 strap
+LCP  CO_P WCP  {8p*lscale}          $ bus 2.3 pH, strap 6 pH
+RCP  WCP  C_P  0.1
+LCN  CO_N WCN  {8p*lscale}
+RCN  WCN  C_N  0.1
 * emitter strap a side: Metal1..TopMetal2, 20 um x 10 um
 LSP  E_P  ESP  {5p*lscale}          $ 0.5 pH/um x 10 um
 RSP  ESP  EG   0.05                 $ 2 sq x 0.01 ohm, doubled for vias

@@ -1,6 +1,5 @@
 * pa_pair: neutralised npn13G2 power pair
 .subckt pa_pair B_P B_N C_P C_N E_P E_N GND
-.param cn_w = 4.49u          $ 31 fF cap_cmim + 3 fF wire crossing: balances K at cjc +-13 %; the kit moves cmim with cjc
 * P side: 20 units
 XQP1  C_P B_P E_P GND npn13G2 Nx=1  $ separate units: 10 % area spread averages to 2.2 % a side; Nx 20 keeps the knee near 0.45 V
 XQP2  C_P B_P E_P GND npn13G2 Nx=1
@@ -43,12 +42,7 @@ XQN17 C_N B_N E_N GND npn13G2 Nx=1
 XQN18 C_N B_N E_N GND npn13G2 Nx=1
 XQN19 C_N B_N E_N GND npn13G2 Nx=1
 XQN20 C_N B_N E_N GND npn13G2 Nx=1
-* crossed neutralisation, Cbc 1.8 fF a unit, 36 fF a side; its wires (not in pa_wires: they sit inside the pair)
-* wire a cap: caps in the gap between the mirrored halves, TopMetal1 4 um x 12 um in all
-XCNP  B_P NP1 cap_cmim w={cn_w} l={cn_w}
-LXNP  NP1 NP2 6p             $ 0.5 pH/um x 12 um
-RXNP  NP2 C_N 0.1            $ 3 sq x 0.021 ohm + vias
-XCNN  B_N NN1 cap_cmim w={cn_w} l={cn_w}
-LXNN  NN1 NN2 6p
-RXNN  NN2 C_P 0.1
+* crossed neutralisation, Cbc 1.8 fF a unit, 36 fF a side; caps in the gap between the mirrored halves
+XCNP  B_P C_N cap_cmim w=4.49u l=4.49u   $ 31 fF, with the drawn crossing's few fF: balances K at cjc +-13 %; the kit moves cmim with cjc
+XCNN  B_N C_P cap_cmim w=4.49u l=4.49u
 .ends pa_pair
