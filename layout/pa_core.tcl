@@ -1,0 +1,363 @@
+# pa_core layout
+
+# Kit cells and generators
+drc off
+crashbackups stop
+gds readonly true
+gds read $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+cellname rename (UNNAMED) pa_core
+load pa_core
+snap internal
+units microns
+
+# Resistor marks
+# Magic writes no EXTBlock (111/0) over rppd: a readonly GDS cell a resistor size carries it
+proc gdsrec {type dt {data ""}} { return [binary format Scc [expr {4 + [string length $data]}] $type $dt]$data }
+proc gdsreal {v} {
+  set e 64
+  while {$v >= 1.0} { set v [expr {$v / 16.0}]; incr e }
+  while {$v < 0.0625} { set v [expr {$v * 16.0}]; incr e -1 }
+  return [binary format W [expr {($e << 56) | wide($v * 72057594037927936.0)}]]
+}
+proc extblock_gds {file sizes} {
+  set d [binary format S12 {0 0 0 0 0 0 0 0 0 0 0 0}]
+  set out [gdsrec 0 2 [binary format S 600]][gdsrec 1 2 $d][gdsrec 2 6 "EXTB"]
+  append out [gdsrec 3 5 [gdsreal 0.001][gdsreal 1e-9]]
+  foreach {name hx hy} $sizes {
+    set x [expr {round($hx * 1000)}] ; set y [expr {round($hy * 1000)}]
+    if {[string length $name] % 2} { append name "\0" }
+    append out [gdsrec 5 2 $d][gdsrec 6 6 $name][gdsrec 8 0][gdsrec 13 2 [binary format S 111]][gdsrec 14 2 [binary format S 0]]
+    append out [gdsrec 16 3 [binary format I10 [list -$x -$y $x -$y $x $y -$x $y -$x -$y]]][gdsrec 17 0][gdsrec 7 0]
+  }
+  append out [gdsrec 4 0]
+  set fh [open $file wb] ; puts -nonewline $fh $out ; close $fh
+}
+# half sizes: the resistor's poly (heads included) and 0.18 um
+file mkdir build/layout
+extblock_gds build/layout/pa_core_extb.gds {EXTB_RP 2.18 2.76 EXTB_RRB 2.18 8.71 EXTB_RC 0.68 50.61}
+gds read build/layout/pa_core_extb.gds
+load pa_core
+
+# Neutralisation cap size
+# from the schematic's XCNP line, unless cn_w=.. cn_l=.. follow the script
+set fh [open cells/pa_pair.spice]
+regexp -line {^XCNP\s.*\sw=([0-9.]+)u\s+l=([0-9.]+)u} [read $fh] -> cn_w cn_l
+close $fh
+foreach a $argv { regexp {^cn_w=([0-9.]+)$} $a -> cn_w ; regexp {^cn_l=([0-9.]+)$} $a -> cn_l }
+
+# Drawing helpers
+proc rect {layer x1 y1 x2 y2} {
+  box [expr {min($x1,$x2)}]um [expr {min($y1,$y2)}]um [expr {max($x1,$x2)}]um [expr {max($y1,$y2)}]um
+  paint $layer
+}
+proc pin {name layer x1 y1 x2 y2} {
+  rect $layer $x1 $y1 $x2 $y2
+  label $name c $layer
+}
+proc at {cell x y {orient 0}} {
+  box ${x}um ${y}um ${x}um ${y}um
+  getcell $cell $orient child 0 0 parent ${x}um ${y}um
+}
+proc mkdev {type params} {
+  set p [dict merge [sg13g2::${type}_defaults] $params]
+  catch {set p [sg13g2::${type}_check $p]}
+  set g ${type}_[magic::get_gencell_hash $p]
+  if {[cellname list exists $g] eq 0} {
+    set sb [box values]
+    cellname create $g
+    pushstack $g
+    sg13g2::${type}_draw $p
+    property library sg13g2
+    property gencell $type
+    property parameters $p
+    popstack
+    box values {*}$sb
+  }
+  return $g
+}
+# substrate tap: contact inside its diffusion
+proc ptap {x1 y1 x2 y2} {
+  rect psubdiff [expr {min($x1,$x2)-0.2}] [expr {min($y1,$y2)-0.2}] [expr {max($x1,$x2)+0.2}] [expr {max($y1,$y2)+0.2}]
+  rect psubdiffcont $x1 $y1 $x2 $y2
+}
+# n-well tap for the PMOS rows
+proc ntap {x1 y1 x2 y2} {
+  rect hvnsubdiff [expr {min($x1,$x2)-0.2}] [expr {min($y1,$y2)-0.2}] [expr {max($x1,$x2)+0.2}] [expr {max($y1,$y2)+0.2}]
+  rect hvnsubdiffcont $x1 $y1 $x2 $y2
+}
+proc hvptap {x1 y1 x2 y2} {
+  rect hvpsubdiff [expr {min($x1,$x2)-0.2}] [expr {min($y1,$y2)-0.2}] [expr {max($x1,$x2)+0.2}] [expr {max($y1,$y2)+0.2}]
+  rect hvpsubdiffcont $x1 $y1 $x2 $y2
+}
+# via stack from metal a to metal b over a box (1 = Metal1 ... 6 = TopMetal1, 7 = TopMetal2)
+proc vias {a b x1 y1 x2 y2} {
+  for {set m $a} {$m < $b} {incr m} { rect via$m $x1 $y1 $x2 $y2 }
+}
+
+# ---------------------------------------------------------------- pair
+# Pair geometry (um); the buses' L and R follow from these
+set pitch   5.8   ;# the kit cell's 0.5 um substrate rings shared by neighbours
+set xg      10.0  ;# half gap between the halves, for the crossed caps
+set nunit   20
+set e_layer "Metal2 to TopMetal2"  ;# emitter strap, stacked over the row (Metal2 to Metal5 1.55 um wide)
+set e_y1   -2.0 ; set e_y2 2.0     ;# TopMetal1 and TopMetal2 4 um wide
+set c_layer "TopMetal1"            ;# collector bus, north of the row
+set c_y1    4.5 ; set c_y2 10.5    ;# collector bus, 6 um wide
+set b_layer "Metal3"               ;# base bus, south of the row
+set b_y1  -10.5 ; set b_y2 -4.5    ;# base bus, 6 um wide
+set pin_x   [expr {$xg + 2.9 + $pitch * ($nunit - 1) / 2.0}]  ;# bus feed: centre of the 20 taps
+set bus_len [expr {$pitch * ($nunit - 1) / 2.0}]              ;# feed to the farthest tap
+puts "pair: pitch $pitch um, base bus $b_layer [expr {$b_y2-$b_y1}] um wide, collector bus $c_layer [expr {$c_y2-$c_y1}] um wide, emitter strap $e_layer [expr {$e_y2-$e_y1}] um wide, feed to farthest tap $bus_len um, feeds at x = +-$pin_x um"
+
+# Units in a row a side
+foreach s {-1 1} {
+  for {set k 0} {$k < $nunit} {incr k} {
+    set x [expr {$s * ($xg + 2.9 + $pitch * $k)}]
+    at npn13G2 $x 0
+    # collector stub up, base stub down (Metal1, never over each other)
+    rect metal1 [expr {$x-0.925}] 1.01 [expr {$x+0.925}] 6.0
+    vias 1 6 [expr {$x-0.8}] 4.7 [expr {$x+0.8}] 5.9
+    rect metal1 [expr {$x-0.975}] -6.0 [expr {$x+0.975}] -1.02
+    vias 1 3 [expr {$x-0.8}] -5.9 [expr {$x+0.8}] -4.7
+  }
+  # outer and inner ends of the row
+  set xo [expr {$s * ($xg + 2.9 + $pitch * ($nunit - 1) + 0.925)}]
+  set xi [expr {$s * ($xg + 2.9 - 0.925)}]
+  # emitter strap: Metal2 on the units' emitters, then stacked to TopMetal2
+  rect metal2 $xo -0.785 $xi 0.77
+  vias 2 3 [expr {$xo - $s*0.1}] -0.65 [expr {$xi + $s*0.1}] 0.65
+  # Metal3 to Metal5 kept narrow over the base and collector bars
+  vias 3 6 [expr {$xo - $s*0.6}] -0.78 [expr {$xi + $s*0.6}] 0.78
+  vias 6 7 [expr {$xo - $s*0.5}] [expr {$e_y1+0.5}] [expr {$xi + $s*0.5}] [expr {$e_y2-0.5}]
+  rect metal6 $xo $e_y1 $xi $e_y2
+  rect metal7 $xo $e_y1 $xi $e_y2
+  # collector and base buses, carried in toward the caps
+  rect metal6 [expr {$xo + $s*1.0}] $c_y1 [expr {$s*1.0}] $c_y2
+  rect metal3 [expr {$xo + $s*1.0}] $b_y1 [expr {$s*1.5}] $b_y2
+  # substrate tie beyond the outer unit
+  set xt [expr {$xo + $s*4.0}]
+  ptap $xt -3.0 [expr {$xt + $s*1.0}] 3.0
+}
+
+# Pair pins: feeds at the buses' centres, on the core's edge
+pin C_P metal6 [expr {-$pin_x-3}] $c_y2 [expr {-$pin_x+3}] [expr {$c_y2+3}]
+pin C_N metal6 [expr {$pin_x-3}]  $c_y2 [expr {$pin_x+3}]  [expr {$c_y2+3}]
+pin B_P metal3 [expr {-$pin_x-3}] [expr {$b_y1-3}] [expr {-$pin_x+3}] $b_y1
+pin B_N metal3 [expr {$pin_x-3}]  [expr {$b_y1-3}] [expr {$pin_x+3}]  $b_y1
+pin E_P metal7 [expr {-$pin_x-3}] $e_y1 [expr {-$pin_x+3}] $e_y2
+pin E_N metal7 [expr {$pin_x-3}]  $e_y1 [expr {$pin_x+3}]  $e_y2
+
+# Crossed neutralisation caps
+# top plate (TopMetal1) to its own side's base, bottom plate (Metal5) to the other side's collector
+set cap [mkdev cap_cmim [list w $cn_w l $cn_l]]
+set ca 4.5                                  ;# cap centres at x = -+ca
+set ch [expr {$cn_l / 2.0 + 0.6}]           ;# half height of the Metal5 plate
+foreach s {-1 1} {
+  set x [expr {$s * $ca}]
+  at $cap $x 0
+  # top plate down to the base bus (TopMetal1, stacked to Metal3)
+  rect metal6 [expr {$x-1.2}] -1.0 [expr {$x+1.2}] -9.0
+  vias 3 6 [expr {$x-0.9}] -8.4 [expr {$x+0.9}] -6.6
+}
+# XCNP: bottom plate at -ca on Metal5, up and across to C_N's bus
+rect metal5 -4.0 $ch -3.0 4.2
+rect metal5 -4.0 3.2 3.0 4.2
+rect metal5 2.0 3.2 3.0 5.9
+vias 5 6 2.1 4.7 2.9 5.8
+# XCNN: bottom plate at +ca, down to Metal4, up and across to C_P's bus
+vias 4 5 3.1 [expr {$ch-0.9}] 3.9 [expr {$ch-0.1}]
+rect metal4 3.0 [expr {$ch-1.0}] 4.0 6.2
+rect metal4 -3.0 5.2 4.0 6.2
+vias 4 6 -3.0 5.3 -2.0 6.1
+
+# MOS row: groups {net nf ...} of one gate and one source net
+# fingers w x l; gate bar (Metal1) on top with Metal3 pads at both ends, source bus
+# (Metal2) below, each group's drains up to a Metal3 track of its net above
+proc mrow {type w l x0 y groups {gap 2.0}} {
+  set p [expr {$l + 0.38}]
+  set tr [dict create]
+  foreach {net nf} $groups { if {![dict exists $tr $net]} { dict set tr $net [expr {$y + $w/2.0 + 1.9 + 1.0*[dict size $tr]}] } }
+  set x $x0
+  foreach {net nf} $groups {
+    set cell [mkdev $type [list w $w l $l nf $nf guard 0 topc 1 botc 1 viagate 0]]
+    at $cell [expr {$x + $nf*$p/2.0}] $y
+    for {set i 0} {$i <= $nf} {incr i} {
+      set xs [expr {$x + $i*$p}]
+      if {$i % 2 == 0} {
+        rect metal2 [expr {$xs-0.1}] [expr {$y+$w/2.0-0.05}] [expr {$xs+0.1}] [expr {$y+$w/2.0+1.25}]
+      } else {
+        rect metal2 [expr {$xs-0.1}] [expr {$y-$w/2.0-1.25}] [expr {$xs+0.1}] [expr {$y-$w/2.0+0.05}]
+      }
+    }
+    set xe [expr {$x + 2*($nf/2)*$p}]
+    rect metal2 [expr {$x-0.1}] [expr {$y+$w/2.0+0.75}] [expr {$xe+0.1}] [expr {$y+$w/2.0+1.25}]
+    set xr [expr {$x + ($nf/2)*$p}]
+    set yt [dict get $tr $net]
+    rect metal2 [expr {$xr-0.2}] [expr {$y+$w/2.0+0.75}] [expr {$xr+0.2}] [expr {$yt+0.6}]
+    rect via2 [expr {$xr-0.2}] $yt [expr {$xr+0.2}] [expr {$yt+0.6}]
+    set x [expr {$x + $nf*$p + $gap}]
+  }
+  set x1 [expr {$x - $gap}]
+  set gy [expr {$y + $w/2.0 + 0.14}]
+  rect metal1 [expr {$x0-1.4}] $gy [expr {$x1+1.4}] [expr {$gy+0.16}]
+  rect metal1 $x0 [expr {$y-$w/2.0-0.30}] $x1 [expr {$y-$w/2.0-0.14}]
+  foreach xp [list [expr {$x0-1.4}] [expr {$x1+0.5}]] {
+    rect metal1 $xp $gy [expr {$xp+0.9}] [expr {$gy+0.8}]
+    vias 1 3 [expr {$xp+0.05}] [expr {$gy+0.05}] [expr {$xp+0.85}] [expr {$gy+0.75}]
+  }
+  rect metal2 [expr {$x0-0.1}] [expr {$y-$w/2.0-1.25}] [expr {$x1+0.1}] [expr {$y-$w/2.0-0.75}]
+  return [dict create x0 $x0 x1 $x1 gy $gy sy [expr {$y-$w/2.0-1.0}] tracks $tr]
+}
+# a row's track of one net, carried from xa to xb (Metal3, 0.6 um)
+proc track {row net xa xb} {
+  set yt [dict get [dict get $row tracks] $net]
+  rect metal3 $xa $yt $xb [expr {$yt+0.6}]
+  return [expr {$yt+0.3}]
+}
+
+# ---------------------------------------------------------------- bias
+# Replica stack
+# six units at the pair's pitch on the centre line, X bus above, RB bus below
+set yr -24.0
+for {set k 0} {$k < 6} {incr k} {
+  set x [expr {($k - 2.5) * $pitch}]
+  at npn13G2 $x $yr
+  rect metal1 [expr {$x-0.925}] [expr {$yr+1.01}] [expr {$x+0.925}] [expr {$yr+5.5}]
+  rect metal1 [expr {$x-0.975}] [expr {$yr-5.5}] [expr {$x+0.975}] [expr {$yr-1.02}]
+}
+rect metal1 -41.0 [expr {$yr+4.5}] 31.0 [expr {$yr+5.5}]   ;# X
+rect metal1 -15.5 [expr {$yr-5.5}] 18.0 [expr {$yr-4.5}]   ;# RB
+rect metal2 -17.4 [expr {$yr-0.785}] 16.3 [expr {$yr+0.77}] ;# emitters, GND
+
+# XRRB
+# 1067 ohm straight beside the stack: top end on X, bottom end to RB
+set rrb [mkdev rppd {w 4 l 16.2 bar 0 guard 0}]
+set yrb [expr {$yr + 5.0 - 8.1 - 0.29}]
+at $rrb 21.0 $yrb
+at EXTB_RRB 21.0 $yrb
+rect metal1 17.0 [expr {$yr-5.5}] 18.0 [expr {$yrb-8.1-0.435}]
+rect metal1 17.0 [expr {$yrb-8.1-0.435}] 19.5 [expr {$yrb-8.1-0.145}]
+
+# XRP, XRN
+# 296 ohm a side from X to its VB pin
+set rvb [mkdev rppd {w 4 l 4.3 bar 0 guard 0}]
+set yvb [expr {$yr + 5.0 - 2.15 - 0.29}]
+foreach {s name} {-1 VB_P 1 VB_N} {
+  at $rvb [expr {$s*30.0}] $yvb
+  at EXTB_RP [expr {$s*30.0}] $yvb
+  pin $name metal2 [expr {$s*28.2}] [expr {$yvb-2.575}] [expr {$s*56.0}] [expr {$yvb-2.205}]
+}
+
+# Diode and followers interleaved
+# XMD (A, drain IB), XMFP (B, DP), XMFN (C, DN): five groups of five 20 um fingers each,
+# gates joined to IB, sources joined to X; rows A B C A B, C A B C A, B C A B C
+set g {IB 5 DP 5 DN 5}
+set rows {}
+foreach yrow {-56 -86 -116} order {{0 1 2 0 1} {2 0 1 2 0} {1 2 0 1 2}} {
+  set grp {}
+  foreach i $order { lappend grp {*}[lrange $g [expr {2*$i}] [expr {2*$i+1}]] }
+  set r [mrow sg13_hv_nmos 20 2 -33.75 $yrow $grp]
+  lappend rows $r
+  foreach yt [list [expr {$yrow+15.2}] [expr {$yrow-12.6}]] {
+    hvptap -33.75 $yt 33.75 [expr {$yt+0.4}]
+    rect metal1 -43.4 $yt -33.75 [expr {$yt+0.4}]
+    vias 1 4 -43.4 [expr {$yt-0.2}] -42.6 [expr {$yt+0.6}]
+  }
+  # tracks to their spines: IB and DN west, DP east
+  track $r IB -39.9 33.75
+  track $r DN -38.4 33.75
+  track $r DP -33.75 38.4
+  foreach {net xs} {IB -39.5 DN -38.0 DP 38.0} {
+    set yt [dict get [dict get $r tracks] $net]
+    rect via3 [expr {$xs-0.4}] $yt [expr {$xs+0.4}] [expr {$yt+0.6}]
+  }
+  # gate to the IB spine, sources to the X spine
+  set gy [dict get $r gy]
+  rect metal3 -39.9 $gy -34.25 [expr {$gy+0.8}]
+  rect via3 -39.9 $gy -39.1 [expr {$gy+0.8}]
+  set sy [dict get $r sy]
+  rect metal2 -41.4 [expr {$sy-0.25}] -33.75 [expr {$sy+0.25}]
+  vias 2 4 -41.4 [expr {$sy-0.25}] -40.6 [expr {$sy+0.25}]
+}
+# spines (Metal4): X, IB, DN west, DP east, GND further west
+rect metal4 -41.4 [expr {$yr+4.5}] -40.6 [expr {-116-11.25}]      ;# X
+vias 1 4 -41.4 [expr {$yr+4.5}] -40.6 [expr {$yr+5.5}]
+rect metal4 -39.9 -42.0 -39.1 -172.0      ;# IB, on to the DAC
+rect metal4 -38.4 -42.0 -37.6 -157.25     ;# DN
+rect metal4 37.6 -42.0 38.4 -157.25       ;# DP
+rect metal4 -43.4 -23.0 -42.6 -172.0      ;# GND, on to the DAC
+# replica emitters to the GND spine (Metal3 under the VB_P wire)
+rect via2 -17.3 [expr {$yr-0.7}] -16.5 [expr {$yr+0.7}]
+rect metal3 -43.4 [expr {$yr-0.7}] -16.5 [expr {$yr+0.7}]
+rect via3 -43.4 [expr {$yr-0.7}] -42.6 [expr {$yr+0.7}]
+
+# Cascodes
+# XMCN west, XMCP east: 50 fingers of 20 um each, drains on one VDDB track, gates joined (VC)
+set y4 -146.0
+set rcn [mrow sg13_hv_nmos 20 0.5 -46.0 $y4 {VDDB 50}]
+set rcp [mrow sg13_hv_nmos 20 0.5 2.0 $y4 {VDDB 50}]
+foreach yt [list [expr {$y4+13.2}] [expr {$y4-12.6}]] {
+  hvptap -46.0 $yt 46.0 [expr {$yt+0.4}]
+  vias 1 4 -43.4 [expr {$yt-0.2}] -42.6 [expr {$yt+0.6}]
+}
+set gy [dict get $rcn gy]
+rect metal1 -1.0 $gy 1.0 [expr {$gy+0.16}]
+track $rcn VDDB -46.0 51.4
+set yt [dict get [dict get $rcn tracks] VDDB]
+rect via3 50.6 $yt 51.4 [expr {$yt+0.6}]
+set sy [dict get $rcn sy]
+vias 2 4 -38.4 [expr {$sy-0.25}] -37.6 [expr {$sy+0.25}]
+vias 2 4 37.6 [expr {$sy-0.25}] 38.4 [expr {$sy+0.25}]
+rect metal4 50.6 $yt 51.4 -172.0          ;# VDDB, on to the DAC
+
+# Cascode gate string
+# XMR1 (VC to VR) over XMR2 (VR to GND), NMOS diodes of 6 um x 4 um
+set rr1 [mrow sg13_hv_nmos 6 4 -58.0 -141.0 {VC 1}]
+set rr2 [mrow sg13_hv_nmos 6 4 -58.0 -153.0 {VR 1}]
+hvptap -58.0 -159.0 -53.6 -158.6
+# VC: XMR1's gate and drain to the cascodes' gate
+set gy1 [dict get $rr1 gy]
+set gyc [dict get $rcn gy]
+track $rr1 VC -58.0 -48.6
+rect metal3 -53.12 $gy1 -48.6 [expr {$gy1+0.8}]
+rect metal3 -49.4 $gy1 -48.6 [expr {$gyc+0.8}]
+rect metal3 -49.4 $gyc -46.5 [expr {$gyc+0.8}]
+# VR: XMR1's source to XMR2's gate and drain
+set sy1 [dict get $rr1 sy]
+rect metal2 -59.4 [expr {$sy1-0.25}] -57.9 [expr {$sy1+0.25}]
+rect via2 -59.4 [expr {$sy1-0.25}] -58.6 [expr {$sy1+0.25}]
+set gy2 [dict get $rr2 gy]
+rect metal3 -59.4 [expr {$gy2+0.05}] -58.6 [expr {$sy1+0.25}]
+track $rr2 VR -59.4 -53.6
+# XMR2's source to GND
+set sy2 [dict get $rr2 sy]
+rect metal2 -53.7 [expr {$sy2-0.25}] -52.6 [expr {$sy2+0.25}]
+rect via2 -53.4 [expr {$sy2-0.25}] -52.6 [expr {$sy2+0.25}]
+rect metal3 -53.4 [expr {$sy2-0.25}] -42.6 [expr {$sy2+0.25}]
+rect via3 -43.4 [expr {$sy2-0.25}] -42.6 [expr {$sy2+0.25}]
+
+# XRC
+# 26 kohm, 100 um straight, laid along x under the cascodes: VC west, VDDB east
+set rc [mkdev rppd {w 1 l 100 bar 0 guard 0}]
+set yc -166.0
+at $rc 0 $yc 90
+at EXTB_RC 0 $yc 90
+rect metal2 -51.6 [expr {$yc-0.43}] -50.2 [expr {$yc+0.43}]
+rect metal2 -51.6 [expr {$yc-0.43}] -51.0 [expr {$gy1+0.8}]
+rect via2 -51.6 $gy1 -51.0 [expr {$gy1+0.8}]
+rect metal2 50.2 [expr {$yc-0.43}] 51.4 [expr {$yc+0.43}]
+vias 2 4 50.6 [expr {$yc-0.43}] 51.4 [expr {$yc+0.43}]
+
+# ---------------------------------------------------------------- pins and output
+# Inner nets for probes
+pin X metal1 -41.0 [expr {$yr+4.5}] -36.0 [expr {$yr+5.5}]
+pin IB metal4 -39.9 -171.0 -39.1 -170.0
+pin GND metal4 -43.4 -171.0 -42.6 -170.0
+pin VDDB metal4 50.6 -171.0 51.4 -170.0
+
+# Write the core
+select top cell
+set bb [box values]
+puts [format "pa_core: %.1f x %.1f um" [expr {[lindex $bb 2]-[lindex $bb 0]}] [expr {[lindex $bb 3]-[lindex $bb 1]}]]
+gds write build/layout/pa_core.gds
+quit -noprompt
