@@ -43,6 +43,6 @@ XQN18 C_N B_N E_N GND npn13G2 Nx=1
 XQN19 C_N B_N E_N GND npn13G2 Nx=1
 XQN20 C_N B_N E_N GND npn13G2 Nx=1
 * crossed neutralisation, Cbc 1.8 fF a unit, 36 fF a side; caps in the gap between the mirrored halves
-XCNP  B_P C_N cap_cmim w=4.49u l=4.49u   $ 31 fF, with the drawn crossing's few fF: balances K at cjc +-13 %; the kit moves cmim with cjc
-XCNN  B_N C_P cap_cmim w=4.49u l=4.49u
+XCNP  B_P C_N cap_cmim w=4.7u l=4.7u     $ 33.9 fF: centres the core-alone K window (K >= 1.2 over -2.7..+2.3 fF); the kit moves cmim with cjc
+XCNN  B_N C_P cap_cmim w=4.7u l=4.7u
 .ends pa_pair
