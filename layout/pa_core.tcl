@@ -282,10 +282,10 @@ foreach yrow {-56 -86 -116} order {{0 1 2 0 1} {2 0 1 2 0} {1 2 0 1 2}} {
 # spines (Metal4): X, IB, DN west, DP east, GND further west
 rect metal4 -41.4 [expr {$yr+4.5}] -40.6 [expr {-116-11.25}]      ;# X
 vias 1 4 -41.4 [expr {$yr+4.5}] -40.6 [expr {$yr+5.5}]
-rect metal4 -39.9 -42.0 -39.1 -172.0      ;# IB, on to the DAC
+rect metal4 -39.9 -42.0 -39.1 -172.8      ;# IB, on to the DAC
 rect metal4 -38.4 -42.0 -37.6 -157.25     ;# DN
 rect metal4 37.6 -42.0 38.4 -157.25       ;# DP
-rect metal4 -43.4 -23.0 -42.6 -172.0      ;# GND, on to the DAC
+rect metal4 -43.4 -23.0 -42.6 -173.8      ;# GND, on to the DAC
 # replica emitters to the GND spine (Metal3 under the VB_P wire)
 rect via2 -17.3 [expr {$yr-0.7}] -16.5 [expr {$yr+0.7}]
 rect metal3 -43.4 [expr {$yr-0.7}] -16.5 [expr {$yr+0.7}]
@@ -308,7 +308,7 @@ rect via3 50.6 $yt 51.4 [expr {$yt+0.6}]
 set sy [dict get $rcn sy]
 vias 2 4 -38.4 [expr {$sy-0.25}] -37.6 [expr {$sy+0.25}]
 vias 2 4 37.6 [expr {$sy-0.25}] 38.4 [expr {$sy+0.25}]
-rect metal4 50.6 $yt 51.4 -172.0          ;# VDDB, on to the DAC
+rect metal4 50.6 $yt 51.4 -174.8          ;# VDDB, on to the DAC
 
 # Cascode gate string
 # XMR1 (VC to VR) over XMR2 (VR to GND), NMOS diodes of 6 um x 4 um
@@ -348,12 +348,121 @@ rect via2 -51.6 $gy1 -51.0 [expr {$gy1+0.8}]
 rect metal2 50.2 [expr {$yc-0.43}] 51.4 [expr {$yc+0.43}]
 vias 2 4 50.6 [expr {$yc-0.43}] 51.4 [expr {$yc+0.43}]
 
+# ---------------------------------------------------------------- DAC
+# Net spines (Metal4) west of the DAC rows; IB, GND and VDDB come down from the bias
+set sn {T4 T3 T2 T1 T0 IREF NG VCP NSUM GND D0 IB DB0 DB1 DB2 DB3 DB4 DBB PXD PXP PXN VDDB}
+set spine [dict create]
+for {set i 0} {$i < [llength $sn]} {incr i} { dict set spine [lindex $sn $i] [expr {-124.0 + 1.5*$i}] }
+foreach {net xb yb} {IB -39.5 -172.8 GND -43.0 -173.8 VDDB 51.0 -174.8} {
+  set xs [dict get $spine $net]
+  rect metal3 [expr {$xs-0.4}] $yb [expr {$xb+0.4}] [expr {$yb+0.6}]
+  rect via3 [expr {$xb-0.4}] $yb [expr {$xb+0.4}] [expr {$yb+0.6}]
+  rect via3 [expr {$xs-0.4}] $yb [expr {$xs+0.4}] [expr {$yb+0.6}]
+}
+set dx0 -90.0      ;# rows start here, east of the spines
+set ytop -177.0
+# a DAC row: mrow, taps above and below, every terminal carried west to its spine
+proc drow {type w l groups gnet snet} {
+  global ytop dx0 spine
+  set nt [llength [lsort -unique [dict keys $groups]]]
+  set nt 0 ; set seen {}
+  foreach {net nf} $groups { if {$net ni $seen} { lappend seen $net ; incr nt } }
+  set pm [string match *pmos $type]
+  if {$pm} { set ytop [expr {$ytop - 1.5}] }
+  set y [expr {$ytop - ($w/2.0 + 1.9 + $nt + 0.9)}]
+  set r [mrow $type $w $l $dx0 $y $groups]
+  set x1 [dict get $r x1]
+  set tnet [expr {$pm ? "VDDB" : "GND"}]
+  set xt [dict get $spine $tnet]
+  foreach yt [list [expr {$y + $w/2.0 + 1.9 + $nt + 0.2}] [expr {$y - $w/2.0 - 2.1}]] {
+    if {$pm} { ntap $dx0 $yt $x1 [expr {$yt+0.4}] } else { hvptap $dx0 $yt $x1 [expr {$yt+0.4}] }
+    rect metal1 [expr {$xt-0.4}] $yt $dx0 [expr {$yt+0.4}]
+    vias 1 4 [expr {$xt-0.4}] [expr {$yt-0.2}] [expr {$xt+0.4}] [expr {$yt+0.6}]
+  }
+  if {$pm} { rect nwell [expr {$dx0-1.5}] [expr {$y - $w/2.0 - 3.0}] [expr {$x1+1.5}] [expr {$y + $w/2.0 + 1.9 + $nt + 1.5}] }
+  set gy [dict get $r gy]
+  set xs [dict get $spine $gnet]
+  rect metal3 [expr {$xs-0.4}] $gy [expr {$dx0-0.5}] [expr {$gy+0.8}]
+  rect via3 [expr {$xs-0.4}] $gy [expr {$xs+0.4}] [expr {$gy+0.8}]
+  foreach net $seen {
+    set xs [dict get $spine $net]
+    set yt [track $r $net [expr {$xs-0.4}] $x1]
+    rect via3 [expr {$xs-0.4}] [expr {$yt-0.3}] [expr {$xs+0.4}] [expr {$yt+0.3}]
+  }
+  set sy [dict get $r sy]
+  set xs [dict get $spine $snet]
+  rect metal2 [expr {$xs-0.4}] [expr {$sy-0.25}] $dx0 [expr {$sy+0.25}]
+  vias 2 4 [expr {$xs-0.4}] [expr {$sy-0.25}] [expr {$xs+0.4}] [expr {$sy+0.25}]
+  set ytop [expr {$y - $w/2.0 - 2.1 - 1.0 - ($pm ? 1.5 : 0)}]
+  return $r
+}
+
+# Mirror legs
+# gate NG, sources GND, 2 um x 8 um fingers; units spread evenly through the array
+set units {}
+foreach {net n nf} {NG 11 3  D0 20 4  DB4 8 4  DB3 4 4  DB2 2 4  DB1 2 2  DB0 2 1  DBB 2 4} {
+  for {set i 0} {$i < $n} {incr i} { lappend units [list [expr {($i + 0.5) / $n}] $net $nf] }
+}
+set units [lsort -real -index 0 $units]
+set cap 205.0      ;# row length for the groups
+set grp {} ; set len 0.0
+set rowsets {}
+foreach u $units {
+  lassign $u pos net nf
+  set gl [expr {$nf * 8.38 + 2.0}]
+  if {$len + $gl > $cap} { lappend rowsets $grp ; set grp {} ; set len 0.0 }
+  lappend grp $net $nf ; set len [expr {$len + $gl}]
+}
+lappend rowsets $grp
+set dum [mkdev sg13_hv_nmos {w 2 l 8 nf 1 guard 0 topc 1 botc 1 viagate 0}]
+foreach grp $rowsets {
+  set r [drow sg13_hv_nmos 2 8 $grp NG GND]
+  # dummy at the row's east end: gate, drain and source on the GND source bus
+  set xd [expr {[dict get $r x1] + 2.5}]
+  set yd [expr {[dict get $r sy] + 2.0}]
+  at $dum [expr {$xd + 4.19}] $yd
+  set sy [dict get $r sy]
+  rect metal2 [dict get $r x1] [expr {$sy-0.25}] [expr {$xd+8.48}] [expr {$sy+0.25}]
+  foreach xs [list $xd [expr {$xd+8.38}]] { rect metal2 [expr {$xs-0.1}] [expr {$sy-0.25}] [expr {$xs+0.1}] [expr {$yd+0.05}] }
+  rect metal1 [expr {$xd-0.3}] [expr {$yd+1.14}] [expr {$xd+9.6}] [expr {$yd+1.30}]
+  rect metal1 [expr {$xd+9.0}] [expr {$sy-0.25}] [expr {$xd+9.6}] [expr {$yd+1.30}]
+  rect via1 [expr {$xd+9.0}] [expr {$sy-0.25}] [expr {$xd+9.6}] [expr {$sy+0.25}]
+  rect metal2 [expr {$xd+8.48}] [expr {$sy-0.25}] [expr {$xd+9.6}] [expr {$sy+0.25}]
+}
+
+# Cascodes of the reference, offset leg and bias leg (gates IREF)
+drow sg13_hv_nmos 12 1 {IREF 11} IREF NG
+drow sg13_hv_nmos 20 1 {NSUM 16} IREF D0
+drow sg13_hv_nmos 8 1 {VCP 4} IREF DBB
+# Bit switches: cascode gate on the bit
+foreach k {0 1 2 3 4} { drow sg13_hv_nmos 8 1 [list NSUM [expr {1 << $k}]] T$k DB$k }
+
+# PMOS mirror
+# XMPB diode; XMPD, XMPOP, XMPON one row (gates NSUM, sources VDDB), interleaved
+drow sg13_hv_pmos 1 4 {VCP 1} VCP VDDB
+drow sg13_hv_pmos 20 1 {PXP 21 PXN 21 PXD 4 PXP 21 PXN 21 PXP 21 PXN 21} NSUM VDDB
+drow sg13_hv_pmos 20 0.5 {NSUM 4} VCP PXD
+# XMPCP, XMPCN: cascodes to IB, drawn source up (S and D of a MOS are alike)
+drow sg13_hv_pmos 20 0.5 {PXP 21 PXN 21 PXP 21 PXN 21 PXP 21 PXN 21} VCP IB
+set ybot $ytop
+foreach net $sn {
+  set xs [dict get $spine $net]
+  rect metal4 [expr {$xs-0.4}] [expr {$ybot+0.5}] [expr {$xs+0.4}] -172.2
+}
+
 # ---------------------------------------------------------------- pins and output
 # Inner nets for probes
 pin X metal1 -41.0 [expr {$yr+4.5}] -36.0 [expr {$yr+5.5}]
 pin IB metal4 -39.9 -171.0 -39.1 -170.0
-pin GND metal4 -43.4 -171.0 -42.6 -170.0
-pin VDDB metal4 50.6 -171.0 51.4 -170.0
+foreach net {NG NSUM VCP} {
+  set xs [dict get $spine $net]
+  pin $net metal4 [expr {$xs-0.4}] -176.0 [expr {$xs+0.4}] -175.0
+}
+# Ports: the DAC's at the foot of their spines
+foreach net {VDDB IREF T4 T3 T2 T1 T0 GND} {
+  set xs [dict get $spine $net]
+  pin $net metal4 [expr {$xs-0.4}] [expr {$ybot+0.5}] [expr {$xs+0.4}] [expr {$ybot+1.5}]
+}
 
 # Write the core
 select top cell
