@@ -132,7 +132,7 @@ foreach s {-1 1} {
   rect metal6 $xo $e_y1 $xi $e_y2
   rect metal7 $xo $e_y1 $xi $e_y2
   # collector and base buses, carried in toward the caps
-  rect metal6 [expr {$xo + $s*1.0}] $c_y1 [expr {$s*1.0}] $c_y2
+  rect metal6 [expr {$xo + $s*1.0}] $c_y1 [expr {$s*8.0}] $c_y2
   rect metal3 [expr {$xo + $s*1.0}] $b_y1 [expr {$s*1.5}] $b_y2
   # substrate tie beyond the outer unit
   set xt [expr {$xo + $s*4.0}]
@@ -148,27 +148,29 @@ pin E_P metal7 [expr {-$pin_x-3}] $e_y1 [expr {-$pin_x+3}] $e_y2
 pin E_N metal7 [expr {$pin_x-3}]  $e_y1 [expr {$pin_x+3}]  $e_y2
 
 # Crossed neutralisation caps
-# top plate (TopMetal1) to its own side's base, bottom plate (Metal5) to the other side's collector
+# top plate (TopMetal1) to its own side's base, bottom plate (Metal5) to the other side's
+# collector; caps low in the gap, clear of the collector buses (same-side B-C coupling)
 set cap [mkdev cap_cmim [list w $cn_w l $cn_l]]
 set ca 4.5                                  ;# cap centres at x = -+ca
+set cy -3.0                                 ;# and y = cy
 set ch [expr {$cn_l / 2.0 + 0.6}]           ;# half height of the Metal5 plate
 foreach s {-1 1} {
   set x [expr {$s * $ca}]
-  at $cap $x 0
+  at $cap $x $cy
   # top plate down to the base bus (TopMetal1, stacked to Metal3)
-  rect metal6 [expr {$x-1.2}] -1.0 [expr {$x+1.2}] -9.0
+  rect metal6 [expr {$x-1.2}] [expr {$cy-1.0}] [expr {$x+1.2}] -9.0
   vias 3 6 [expr {$x-0.9}] -8.4 [expr {$x+0.9}] -6.6
 }
-# XCNP: bottom plate at -ca on Metal5, up and across to C_N's bus
-rect metal5 -4.0 $ch -3.0 4.2
-rect metal5 -4.0 3.2 3.0 4.2
-rect metal5 2.0 3.2 3.0 5.9
-vias 5 6 2.1 4.7 2.9 5.8
-# XCNN: bottom plate at +ca, down to Metal4, up and across to C_P's bus
-vias 4 5 3.1 [expr {$ch-0.9}] 3.9 [expr {$ch-0.1}]
-rect metal4 3.0 [expr {$ch-1.0}] 4.0 6.2
-rect metal4 -3.0 5.2 4.0 6.2
-vias 4 6 -3.0 5.3 -2.0 6.1
+# XCNP: bottom plate at -ca on Metal5, up and across to C_N's bus end
+rect metal5 -4.0 [expr {$cy+$ch-0.6}] -3.0 4.2
+rect metal5 -4.0 3.2 9.7 4.2
+rect metal5 8.5 3.2 9.7 6.0
+vias 5 6 8.6 4.7 9.6 5.9
+# XCNN: bottom plate at +ca, down to Metal4, up and across to C_P's bus end
+vias 4 5 3.1 [expr {$cy+$ch-0.9}] 3.9 [expr {$cy+$ch-0.1}]
+rect metal4 3.0 [expr {$cy+$ch-1.0}] 4.0 6.2
+rect metal4 -9.7 5.2 4.0 6.2
+vias 4 6 -9.6 5.2 -8.6 6.1
 
 # MOS row: groups {net nf ...} of one gate and one source net
 # fingers w x l; gate bar (Metal1) on top with Metal3 pads at both ends, source bus
