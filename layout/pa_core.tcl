@@ -1,5 +1,22 @@
 # pa_core layout
 
+# Pair geometry (um); the buses' L and R follow from these
+set pitch   5.8   ;# the kit cell's 0.5 um substrate rings shared by neighbours
+set xg      10.0  ;# half gap between the halves, for the crossed caps
+set nunit   20
+set e_layer "Metal2 to TopMetal2"  ;# emitter strap, stacked over the row (Metal2 to Metal5 1.55 um wide)
+set e_y1   -2.0 ; set e_y2 2.0     ;# TopMetal1 and TopMetal2 4 um wide
+set c_layer "TopMetal1"            ;# collector bus, north of the row
+set c_y1    4.5 ; set c_y2 10.5    ;# collector bus, 6 um wide
+set b_layer "Metal3"               ;# base bus, south of the row
+set b_y1  -10.5 ; set b_y2 -4.5    ;# base bus, 6 um wide
+set pin_x   [expr {$xg + 2.9 + $pitch * ($nunit - 1) / 2.0}]  ;# bus feed: centre of the 20 taps
+set bus_len [expr {$pitch * ($nunit - 1) / 2.0}]              ;# feed to the farthest tap
+set bus_out [expr {$xg + 2.9 + $pitch * ($nunit - 1) + 1.925}] ;# buses' outer ends
+set c_in    8.0   ;# collector buses' inner ends, clear of the caps
+set b_in    1.5   ;# base buses' inner ends, under the caps' top-plate drops
+set pin_len 3.0   ;# pin stubs, 6 um wide, from the buses' outer edges
+
 # Kit cells and generators
 drc off
 crashbackups stop
@@ -95,18 +112,6 @@ proc vias {a b x1 y1 x2 y2} {
 }
 
 # ---------------------------------------------------------------- pair
-# Pair geometry (um); the buses' L and R follow from these
-set pitch   5.8   ;# the kit cell's 0.5 um substrate rings shared by neighbours
-set xg      10.0  ;# half gap between the halves, for the crossed caps
-set nunit   20
-set e_layer "Metal2 to TopMetal2"  ;# emitter strap, stacked over the row (Metal2 to Metal5 1.55 um wide)
-set e_y1   -2.0 ; set e_y2 2.0     ;# TopMetal1 and TopMetal2 4 um wide
-set c_layer "TopMetal1"            ;# collector bus, north of the row
-set c_y1    4.5 ; set c_y2 10.5    ;# collector bus, 6 um wide
-set b_layer "Metal3"               ;# base bus, south of the row
-set b_y1  -10.5 ; set b_y2 -4.5    ;# base bus, 6 um wide
-set pin_x   [expr {$xg + 2.9 + $pitch * ($nunit - 1) / 2.0}]  ;# bus feed: centre of the 20 taps
-set bus_len [expr {$pitch * ($nunit - 1) / 2.0}]              ;# feed to the farthest tap
 puts "pair: pitch $pitch um, base bus $b_layer [expr {$b_y2-$b_y1}] um wide, collector bus $c_layer [expr {$c_y2-$c_y1}] um wide, emitter strap $e_layer [expr {$e_y2-$e_y1}] um wide, feed to farthest tap $bus_len um, feeds at x = +-$pin_x um"
 
 # Units in a row a side
@@ -132,18 +137,18 @@ foreach s {-1 1} {
   rect metal6 $xo $e_y1 $xi $e_y2
   rect metal7 $xo $e_y1 $xi $e_y2
   # collector and base buses, carried in toward the caps
-  rect metal6 [expr {$xo + $s*1.0}] $c_y1 [expr {$s*8.0}] $c_y2
-  rect metal3 [expr {$xo + $s*1.0}] $b_y1 [expr {$s*1.5}] $b_y2
+  rect metal6 [expr {$s*$bus_out}] $c_y1 [expr {$s*$c_in}] $c_y2
+  rect metal3 [expr {$s*$bus_out}] $b_y1 [expr {$s*$b_in}] $b_y2
   # substrate tie beyond the outer unit
   set xt [expr {$xo + $s*4.0}]
   ptap $xt -3.0 [expr {$xt + $s*1.0}] 3.0
 }
 
 # Pair pins: feeds at the buses' centres, on the core's edge
-pin C_P metal6 [expr {-$pin_x-3}] $c_y2 [expr {-$pin_x+3}] [expr {$c_y2+3}]
-pin C_N metal6 [expr {$pin_x-3}]  $c_y2 [expr {$pin_x+3}]  [expr {$c_y2+3}]
-pin B_P metal3 [expr {-$pin_x-3}] [expr {$b_y1-3}] [expr {-$pin_x+3}] $b_y1
-pin B_N metal3 [expr {$pin_x-3}]  [expr {$b_y1-3}] [expr {$pin_x+3}]  $b_y1
+pin C_P metal6 [expr {-$pin_x-3}] $c_y2 [expr {-$pin_x+3}] [expr {$c_y2+$pin_len}]
+pin C_N metal6 [expr {$pin_x-3}]  $c_y2 [expr {$pin_x+3}]  [expr {$c_y2+$pin_len}]
+pin B_P metal3 [expr {-$pin_x-3}] [expr {$b_y1-$pin_len}] [expr {-$pin_x+3}] $b_y1
+pin B_N metal3 [expr {$pin_x-3}]  [expr {$b_y1-$pin_len}] [expr {$pin_x+3}]  $b_y1
 pin E_P metal7 [expr {-$pin_x-3}] $e_y1 [expr {-$pin_x+3}] $e_y2
 pin E_N metal7 [expr {$pin_x-3}]  $e_y1 [expr {$pin_x+3}]  $e_y2
 
@@ -406,7 +411,7 @@ foreach {net n nf} {NG 11 3  D0 20 4  DB4 8 4  DB3 4 4  DB2 2 4  DB1 2 2  DB0 2 
   for {set i 0} {$i < $n} {incr i} { lappend units [list [expr {($i + 0.5) / $n}] $net $nf] }
 }
 set units [lsort -real -index 0 $units]
-set cap 205.0      ;# row length for the groups
+set cap 193.0      ;# row length for the groups, a dummy at each end
 set grp {} ; set len 0.0
 set rowsets {}
 foreach u $units {
@@ -416,21 +421,24 @@ foreach u $units {
   lappend grp $net $nf ; set len [expr {$len + $gl}]
 }
 lappend rowsets $grp
+# dummies: one finger at each row end, gate, drain and source on the GND source bus
 set dum [mkdev sg13_hv_nmos {w 2 l 8 nf 1 guard 0 topc 1 botc 1 viagate 0}]
+set dx0 -78.0
 foreach grp $rowsets {
   set r [drow sg13_hv_nmos 2 8 $grp NG GND]
-  # dummy at the row's east end: gate, drain and source on the GND source bus
-  set xd [expr {[dict get $r x1] + 2.5}]
-  set yd [expr {[dict get $r sy] + 2.0}]
-  at $dum [expr {$xd + 4.19}] $yd
   set sy [dict get $r sy]
-  rect metal2 [dict get $r x1] [expr {$sy-0.25}] [expr {$xd+8.48}] [expr {$sy+0.25}]
-  foreach xs [list $xd [expr {$xd+8.38}]] { rect metal2 [expr {$xs-0.1}] [expr {$sy-0.25}] [expr {$xs+0.1}] [expr {$yd+0.05}] }
-  rect metal1 [expr {$xd-0.3}] [expr {$yd+1.14}] [expr {$xd+9.6}] [expr {$yd+1.30}]
-  rect metal1 [expr {$xd+9.0}] [expr {$sy-0.25}] [expr {$xd+9.6}] [expr {$yd+1.30}]
-  rect via1 [expr {$xd+9.0}] [expr {$sy-0.25}] [expr {$xd+9.6}] [expr {$sy+0.25}]
-  rect metal2 [expr {$xd+8.48}] [expr {$sy-0.25}] [expr {$xd+9.6}] [expr {$sy+0.25}]
+  set yd [expr {$sy + 2.0}]
+  foreach {xd xg1 xg2} [list [expr {[dict get $r x1] + 2.5}] 9.0 9.6  [expr {$dx0 - 10.88}] -1.2 -0.6] {
+    at $dum [expr {$xd + 4.19}] $yd
+    rect metal2 [expr {$xd-0.1}] [expr {$sy-0.25}] [expr {$xd+8.48}] [expr {$sy+0.25}]
+    foreach xs [list $xd [expr {$xd+8.38}]] { rect metal2 [expr {$xs-0.1}] [expr {$sy-0.25}] [expr {$xs+0.1}] [expr {$yd+0.05}] }
+    rect metal1 [expr {min($xd-0.3,$xd+$xg1)}] [expr {$yd+1.14}] [expr {max($xd+8.68,$xd+$xg2)}] [expr {$yd+1.30}]
+    rect metal1 [expr {$xd+$xg1}] [expr {$sy-0.25}] [expr {$xd+$xg2}] [expr {$yd+1.30}]
+    rect via1 [expr {$xd+$xg1}] [expr {$sy-0.25}] [expr {$xd+$xg2}] [expr {$sy+0.25}]
+  }
+  rect metal2 [dict get $r x1] [expr {$sy-0.25}] [expr {[dict get $r x1] + 12.1}] [expr {$sy+0.25}]
 }
+set dx0 -90.0
 
 # Cascodes of the reference, offset leg and bias leg (gates IREF)
 drow sg13_hv_nmos 12 1 {IREF 11} IREF NG
