@@ -368,40 +368,59 @@ foreach {net xb yb} {IB -39.5 -172.8 GND -43.0 -173.8 VDDB 51.0 -174.8} {
 }
 set dx0 -90.0      ;# rows start here, east of the spines
 set ytop -177.0
-# a DAC row: mrow, taps above and below, every terminal carried west to its spine
-proc drow {type w l groups gnet snet} {
+# tie one level: from the row's west end (y1..y2) to the spine of net
+proc tie {lay net y1 y2 from xa xb} {
+  global spine
+  set xs [dict get $spine $net]
+  if {$lay == 3} {
+    rect metal$from [expr {$xs-0.4}] $y1 $xb $y2
+    vias $from 4 [expr {$xs-0.4}] $y1 [expr {$xs+0.4}] $y2
+  } else {
+    rect metal$from $xa $y1 $xb $y2
+    vias $from 5 $xa $y1 $xb $y2
+    rect metal5 [expr {$xs-0.4}] $y1 $xb $y2
+    rect via4 [expr {$xs-0.4}] $y1 [expr {$xs+0.4}] $y2
+  }
+}
+# a DAC row: mrow, taps above and below, every terminal carried west to its spine, on
+# Metal3 (Metal2 for the source bus), or on Metal5 for a row whose ties pass over another
+proc drow {type w l groups gnet snet {x0 ""} {lay 3}} {
   global ytop dx0 spine
-  set nt [llength [lsort -unique [dict keys $groups]]]
+  if {$x0 eq ""} { set x0 $dx0 }
   set nt 0 ; set seen {}
   foreach {net nf} $groups { if {$net ni $seen} { lappend seen $net ; incr nt } }
   set pm [string match *pmos $type]
   if {$pm} { set ytop [expr {$ytop - 1.5}] }
   set y [expr {$ytop - ($w/2.0 + 1.9 + $nt + 0.9)}]
-  set r [mrow $type $w $l $dx0 $y $groups]
+  set r [mrow $type $w $l $x0 $y $groups]
   set x1 [dict get $r x1]
+  set xa [expr {$x0 - 1.4}] ; set xb [expr {$x0 - 0.6}]
   set tnet [expr {$pm ? "VDDB" : "GND"}]
-  set xt [dict get $spine $tnet]
   foreach yt [list [expr {$y + $w/2.0 + 1.9 + $nt + 0.2}] [expr {$y - $w/2.0 - 2.1}]] {
-    if {$pm} { ntap $dx0 $yt $x1 [expr {$yt+0.4}] } else { hvptap $dx0 $yt $x1 [expr {$yt+0.4}] }
-    rect metal1 [expr {$xt-0.4}] $yt $dx0 [expr {$yt+0.4}]
-    vias 1 4 [expr {$xt-0.4}] [expr {$yt-0.2}] [expr {$xt+0.4}] [expr {$yt+0.6}]
+    if {$pm} { ntap $x0 $yt $x1 [expr {$yt+0.4}] } else { hvptap $x0 $yt $x1 [expr {$yt+0.4}] }
+    rect metal1 $x0 $yt $x1 [expr {$yt+0.4}]
+    tie $lay $tnet [expr {$yt-0.2}] [expr {$yt+0.6}] 1 $xa $x0
   }
-  if {$pm} { rect nwell [expr {$dx0-1.5}] [expr {$y - $w/2.0 - 3.0}] [expr {$x1+1.5}] [expr {$y + $w/2.0 + 1.9 + $nt + 1.5}] }
+  if {$pm} { rect nwell [expr {$x0-1.5}] [expr {$y - $w/2.0 - 3.0}] [expr {$x1+1.5}] [expr {$y + $w/2.0 + 1.9 + $nt + 1.5}] }
   set gy [dict get $r gy]
-  set xs [dict get $spine $gnet]
-  rect metal3 [expr {$xs-0.4}] $gy [expr {$dx0-0.5}] [expr {$gy+0.8}]
-  rect via3 [expr {$xs-0.4}] $gy [expr {$xs+0.4}] [expr {$gy+0.8}]
+  tie $lay $gnet [expr {$gy+0.05}] [expr {$gy+0.75}] 3 [expr {$x0-1.35}] [expr {$x0-0.55}]
   foreach net $seen {
-    set xs [dict get $spine $net]
-    set yt [track $r $net [expr {$xs-0.4}] $x1]
-    rect via3 [expr {$xs-0.4}] [expr {$yt-0.3}] [expr {$xs+0.4}] [expr {$yt+0.3}]
+    set yt [track $r $net $xa $x1]
+    tie $lay $net [expr {$yt-0.3}] [expr {$yt+0.3}] 3 $xa $xb
   }
   set sy [dict get $r sy]
-  set xs [dict get $spine $snet]
-  rect metal2 [expr {$xs-0.4}] [expr {$sy-0.25}] $dx0 [expr {$sy+0.25}]
-  vias 2 4 [expr {$xs-0.4}] [expr {$sy-0.25}] [expr {$xs+0.4}] [expr {$sy+0.25}]
+  tie $lay $snet [expr {$sy-0.25}] [expr {$sy+0.25}] 2 $xa $x0
   set ytop [expr {$y - $w/2.0 - 2.1 - 1.0 - ($pm ? 1.5 : 0)}]
   return $r
+}
+# two rows side by side: the east one ties over the west one on Metal5
+proc dpair {west east} {
+  global ytop
+  set y0 $ytop
+  drow {*}$west
+  set y1 $ytop ; set ytop $y0
+  drow {*}$east
+  set ytop [expr {min($y1, $ytop)}]
 }
 
 # Mirror legs
@@ -440,18 +459,20 @@ foreach grp $rowsets {
 }
 set dx0 -90.0
 
-# Cascodes of the reference, offset leg and bias leg (gates IREF)
-drow sg13_hv_nmos 12 1 {IREF 11} IREF NG
-drow sg13_hv_nmos 20 1 {NSUM 16} IREF D0
-drow sg13_hv_nmos 8 1 {VCP 4} IREF DBB
-# Bit switches: cascode gate on the bit
-foreach k {0 1 2 3 4} { drow sg13_hv_nmos 8 1 [list NSUM [expr {1 << $k}]] T$k DB$k }
+# Cascodes and bit switches
+# reference, offset leg and bias leg cascodes (gates IREF) west; bit switches (cascode
+# gate on the bit) east
+set xe -55.0
+dpair {sg13_hv_nmos 12 1 {IREF 11} IREF NG} [list sg13_hv_nmos 8 1 {NSUM 16} T4 DB4 $xe 5]
+dpair {sg13_hv_nmos 20 1 {NSUM 16} IREF D0} [list sg13_hv_nmos 8 1 {NSUM 8} T3 DB3 $xe 5]
+dpair {sg13_hv_nmos 8 1 {VCP 4} IREF DBB} [list sg13_hv_nmos 8 1 {NSUM 4} T2 DB2 $xe 5]
+dpair {sg13_hv_nmos 8 1 {NSUM 1} T0 DB0} [list sg13_hv_nmos 8 1 {NSUM 2} T1 DB1 $xe 5]
 
 # PMOS mirror
-# XMPB diode; XMPD, XMPOP, XMPON one row (gates NSUM, sources VDDB), interleaved
-drow sg13_hv_pmos 1 4 {VCP 1} VCP VDDB
+# XMPCD with the XMPB diode beside it; XMPD, XMPOP, XMPON one row (gates NSUM, sources
+# VDDB), interleaved
+dpair {sg13_hv_pmos 20 0.5 {NSUM 4} VCP PXD} [list sg13_hv_pmos 1 4 {VCP 1} VCP VDDB $xe 5]
 drow sg13_hv_pmos 20 1 {PXP 21 PXN 21 PXD 4 PXP 21 PXN 21 PXP 21 PXN 21} NSUM VDDB
-drow sg13_hv_pmos 20 0.5 {NSUM 4} VCP PXD
 # XMPCP, XMPCN: cascodes to IB, drawn source up (S and D of a MOS are alike)
 drow sg13_hv_pmos 20 0.5 {PXP 21 PXN 21 PXP 21 PXN 21 PXP 21 PXN 21} VCP IB
 set ybot $ytop
