@@ -9,7 +9,9 @@
 
 * the amplifier, four 50 ohm ports
 XDUT rfin_p rfin_n rfout_p rfout_n vcc vddb iref t4 t3 t2 t1 t0 0 bight_relay
-VCC  vcc  0 {vdd}
+* supply through its lead: stiff here, stepped over 0.03 to 5 nH below
+VCC  vsup 0 {vdd}
+LSUP vsup vcc 1e-15
 VDDB vddb 0 {vddb}
 IREF vddb iref 10u
 VT4 t4 0 {vdd*b4}
@@ -81,14 +83,56 @@ let kd = (1 - mag(d11)^2 - mag(d22)^2 + mag(dd)^2)/(2*mag(d12*d21) + 1e-30)
 let dc = c11*c22 - c12*c21
 let kc = (1 - mag(c11)^2 - mag(c22)^2 + mag(dc)^2)/(2*mag(c12*c21) + 1e-30)
 
-* figures: both sweeps for K and Delta
+* K and Delta: both sweeps, stiff supply
+let kdw = min({$wide}.w_kd, vecmin(kd))
+let ddw = max({$wide}.w_dd, vecmax(mag(dd)))
+let kcw = min({$wide}.w_kc, vecmin(kc))
+let dcw = max({$wide}.w_dc, vecmax(mag(dc)))
+set kdw = $&kdw
+set ddw = $&ddw
+set kcw = $&kcw
+set dcw = $&dcw
+set band = $curplot
+
+* supply leads: wide sweep each, worst K and Delta kept
+foreach lsup 3e-11 1e-10 3e-10 5e-10 1e-9 2e-9 5e-9
+  alter lsup = $lsup
+  sp lin 119 1e9 60e9
+  if length(frequency) <> 119
+    echo "sp: error: supply-lead sweep has the wrong number of points"
+    quit 1
+  end
+  let d11 = (S_1_1 - S_1_2 - S_2_1 + S_2_2)/2
+  let d12 = (S_1_3 - S_1_4 - S_2_3 + S_2_4)/2
+  let d21 = (S_3_1 - S_3_2 - S_4_1 + S_4_2)/2
+  let d22 = (S_3_3 - S_3_4 - S_4_3 + S_4_4)/2
+  let c11 = (S_1_1 + S_1_2 + S_2_1 + S_2_2)/2
+  let c12 = (S_1_3 + S_1_4 + S_2_3 + S_2_4)/2
+  let c21 = (S_3_1 + S_3_2 + S_4_1 + S_4_2)/2
+  let c22 = (S_3_3 + S_3_4 + S_4_3 + S_4_4)/2
+  let dd = d11*d22 - d12*d21
+  let kd = (1 - mag(d11)^2 - mag(d22)^2 + mag(dd)^2)/(2*mag(d12*d21) + 1e-30)
+  let dc = c11*c22 - c12*c21
+  let kc = (1 - mag(c11)^2 - mag(c22)^2 + mag(dc)^2)/(2*mag(c12*c21) + 1e-30)
+  let kdw = min($kdw, vecmin(kd))
+  let ddw = max($ddw, vecmax(mag(dd)))
+  let kcw = min($kcw, vecmin(kc))
+  let dcw = max($dcw, vecmax(mag(dc)))
+  set kdw = $&kdw
+  set ddw = $&ddw
+  set kcw = $&kcw
+  set dcw = $&dcw
+end
+setplot $band
+
+* figures: gain and match at the stiff supply, K and Delta the worst of all
 let s21_db = {$wide}.s21_db
 let s11_max_db = vecmax(db(d11))
 let s22_db = {$wide}.s22_db
-let k_min_dm = min({$wide}.w_kd, vecmin(kd))
-let delta_max_dm = max({$wide}.w_dd, vecmax(mag(dd)))
-let k_min_cm = min({$wide}.w_kc, vecmin(kc))
-let delta_max_cm = max({$wide}.w_dc, vecmax(mag(dc)))
+let k_min_dm = $kdw
+let delta_max_dm = $ddw
+let k_min_cm = $kcw
+let delta_max_cm = $dcw
 let s21_cm_db = {$wide}.s21_cm_db
 * a figure that is not a number stops the deck
 let bad = 0

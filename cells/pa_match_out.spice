@@ -14,6 +14,4 @@ XRY   Y GND GND rppd w=10u l=2u                $ 59 ohm: common-mode loss only
 * centre-tap choke, damped for common mode
 XLCH  VCC VCT ind_q15 L=400p                   $ carries 20 mA, 0.16 ohm
 XRCH  VCC VCT GND rppd w=10u l=0.5u            $ 20 ohm: common-mode loss, no differential current
-* VCC bypass: ideal, stands for the large on-chip decoupling
-CVCC  VCC GND 10p
 .ends pa_match_out
