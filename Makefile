@@ -4,7 +4,11 @@ TEMP   ?=
 CONFIG := signoff/pa.toml
 AT     := $(if $(TEMP),--at temp=$(TEMP),)
 
-.PHONY: sp p1db op dac trimbench trim test test-trim test-measure signoff layout lvs pex model evm
+.PHONY: sp p1db op dac trimbench trim test test-trim test-measure signoff layout lvs pex extraction model evm
+
+MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+GDS    := build/layout/pa_core.gds
+EXTRACTED := build/extracted/pa_core.spice
 
 # one bench at one corner: make sp CORNER=slow TEMP=-40
 sp p1db op dac:
@@ -26,11 +30,34 @@ test-measure:
 	tclsh tests/sp_known.tcl
 	tclsh tests/p1db_known.tcl
 
-signoff:
+# the drawn core: GDS from the Magic script
+layout: $(GDS)
+$(GDS): layout/pa_core.tcl cells/pa_pair.spice
+	@mkdir -p build/layout
+	$(MAGIC) layout/pa_core.tcl </dev/null
+	@test -s $@ || { echo "make layout: no $@" >&2; exit 1; }
+
+# DRC, LVS, C-only extraction and the core's own row
+lvs: $(GDS)
+	tclsh tests/signoff.tcl signoff/pa_core.toml
+
+# Magic's extraction with the MOS stripes merged: the netlist every bench simulates
+extraction: $(EXTRACTED)
+$(EXTRACTED): $(GDS) layout/merge.tcl $(wildcard cells/pa_*.spice)
+	signoff extract signoff/pa_core.toml pa_core --to build/magic
+	@mkdir -p build/extracted
+	tclsh layout/merge.tcl build/magic/pa_core.spice $@
+
+# sp and p1db on the extraction at one corner
+pex: $(EXTRACTED)
+	signoff sim $(CONFIG) sp p1db --corner $(CORNER) $(AT)
+
+signoff: $(EXTRACTED)
+	tclsh tests/signoff.tcl signoff/pa_core.toml
 	tclsh tests/signoff.tcl $(CONFIG)
 
 # The README's test command, which .ci/run calls.
 test: test-trim test-measure signoff
 
-layout lvs pex model evm:
+model evm:
 	@echo "make $@: not built yet (signoff/pending lists it)" >&2; exit 1
