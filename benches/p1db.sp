@@ -33,12 +33,15 @@ VT0  t0 0 {vdd*b0}
 .param odb = 6               $ overdrive above the window centre
 .param nod = 2.5             $ dwells of the overdrive level: its step is the largest
 .param strict = 1            $ 0: estimate run, settling reported, not enforced
-.param follower = 1          $ 0: a stand-in without the bias followers
+.param probes = 1            $ 1: the schematic's devices are there to probe (junction rise, followers); 0: an extraction or a stand-in
 .param nwin = 30             $ RF periods a window (1 ns)
 .param tsep = {dwell/2}      $ settling windows one time constant apart
-.param tol_ie = 20u          $ settling tolerances: a side's emitter current,
-.param tol_vb = 0.5m         $ VB_P and VB_N,
-.param tol_tk = 0.05         $ a pair device's junction rise (K)
+.param tol_ie = 5u           $ settling tolerances, outside the core: a side's emitter current on the coarse levels (1 K of junction rise moves it 104 to 136 uA),
+.param tol_ie_fine = 3.5u    $ on the fine levels (73 to 128 uA a K: 0.048 K at most),
+.param tol_ie_od = 20u       $ on the overdrive level (about 30 uA a K, and a wander of some uA that is not heat),
+.param tol_ib = 2u           $ a side's base current at its base bus lead (0.6 mV in the side's feed),
+.param tol_vb = 0.5m         $ VB_P and VB_N
+.param tol_tk = 0.05         $ a pair device's junction rise (K): with probes, printed against the others, not enforced
 .param nlev = {ncoarse + nfine + 1}
 * level boundaries: the first level, the low coarse ones, the upper coarse ones and the first fine
 .param tend0 = {dwellc}
@@ -58,10 +61,13 @@ VT0  t0 0 {vdd*b0}
 .csparam nfine = {nfine}
 .csparam nlev = {nlev}
 .csparam strict = {strict}
-.csparam follower = {follower}
+.csparam probes = {probes}
 .csparam nwin = {nwin}
 .csparam tsep = {tsep}
 .csparam tol_ie = {tol_ie}
+.csparam tol_ie_fine = {tol_ie_fine}
+.csparam tol_ie_od = {tol_ie_od}
+.csparam tol_ib = {tol_ib}
 .csparam tol_vb = {tol_vb}
 .csparam tol_tk = {tol_tk}
 .csparam vcc_v = {vdd}
@@ -83,13 +89,13 @@ RLN rfout_n 0 50
 
 .control
 set num_threads=1
-* probes: the pair's collector buses and emitters, VB, junction rise, emitter straps
+* probes: the core's collector and emitter pins, VB, the supplies, emitter straps and base bus leads
 save v(esp) v(esn) v(rfout_p) v(rfout_n)
-save v(xdut.xcore.ci_p) v(xdut.e_p) v(xdut.xcore.ci_n) v(xdut.e_n) v(xdut.vb_p) v(xdut.vb_n)
-save v(xdut.xcore.xpair.xqp1.t) v(xdut.xcore.xpair.xqn1.t)
-save i(vcc) i(vddb) l.xdut.xlead.lsp#branch l.xdut.xlead.lsn#branch
-* follower channel currents
-if follower > 0
+save v(xdut.c_p) v(xdut.e_p) v(xdut.c_n) v(xdut.e_n) v(xdut.vb_p) v(xdut.vb_n)
+save i(vcc) i(vddb) l.xdut.xlead.lsp#branch l.xdut.xlead.lsn#branch l.xdut.xlead.lbp#branch l.xdut.xlead.lbn#branch
+* schematic only: a pair unit's junction rise, the followers' channel currents
+if probes > 0
+  save v(xdut.xcore.xpair.xqp1.t) v(xdut.xcore.xpair.xqn1.t)
   save @n.xdut.xcore.xbias.xmfp.nsg13_hv_nmos[ids] @n.xdut.xcore.xbias.xmfn.nsg13_hv_nmos[ids]
 end
 
@@ -135,17 +141,20 @@ print points
 let w1 = 2*pi*f0
 let ed = v(esp) - v(esn)
 let vo = v(rfout_p) - v(rfout_n)
-let vcep = v(xdut.xcore.ci_p) - v(xdut.e_p)
-let vcen = v(xdut.xcore.ci_n) - v(xdut.e_n)
+let vcep = v(xdut.c_p) - v(xdut.e_p)
+let vcen = v(xdut.c_n) - v(xdut.e_n)
 let vbp = v(xdut.vb_p)
 let vbn = v(xdut.vb_n)
-let tkp = v(xdut.xcore.xpair.xqp1.t)
-let tkn = v(xdut.xcore.xpair.xqn1.t)
 let iep = l.xdut.xlead.lsp#branch
 let ien = l.xdut.xlead.lsn#branch
+let ibp = l.xdut.xlead.lbp#branch
+let ibn = l.xdut.xlead.lbn#branch
 let idd = -i(vcc)
-let pdc = vcc_v*idd - vddb_v*i(vddb)
-if follower > 0
+let iddb = -i(vddb)
+let pdc = vcc_v*idd + vddb_v*iddb
+if probes > 0
+  let tkp = v(xdut.xcore.xpair.xqp1.t)
+  let tkn = v(xdut.xcore.xpair.xqn1.t)
   let ifp = @n.xdut.xcore.xbias.xmfp.nsg13_hv_nmos[ids]
   let ifn = @n.xdut.xcore.xbias.xmfn.nsg13_hv_nmos[ids]
 end
@@ -161,18 +170,23 @@ let lv_pdc = vector(nlev)
 let lv_idd = vector(nlev)
 let lv_vb = vector(nlev)
 let lv_vbn = vector(nlev)
+let lv_ibp = vector(nlev)
+let lv_ibn = vector(nlev)
+let lv_iddb = vector(nlev)
 let lv_rie = vector(nlev)
+let lv_rib = vector(nlev)
 let lv_rvb = vector(nlev)
 let lv_rtk = vector(nlev)
 let lv_ifol = vector(nlev)
+let lv_res = vector(nlev)
 let res_max = 0
 let tolv = vector(6)
 let tolv[0] = tol_ie
 let tolv[1] = tol_ie
-let tolv[2] = tol_vb
-let tolv[3] = tol_vb
-let tolv[4] = tol_tk
-let tolv[5] = tol_tk
+let tolv[2] = tol_ib
+let tolv[3] = tol_ib
+let tolv[4] = tol_vb
+let tolv[5] = tol_vb
 let res_lev = -1
 let span_err = 0
 let k = 0
@@ -231,41 +245,63 @@ while k < nlev
   let lv_idd[k] = x_idd/1e3
   let lv_vb[k] = mean(vbp[i0,i1-1]*wn)
   let lv_vbn[k] = mean(vbn[i0,i1-1]*wn)
-  if follower > 0
+  let lv_ibp[k] = mean(ibp[i0,i1-1]*wn)
+  let lv_ibn[k] = mean(ibn[i0,i1-1]*wn)
+  let lv_iddb[k] = mean(iddb[i0,i1-1]*wn)
+  * settling on DC quantities outside the core, window against window
+  let dq = vector(6)
+  let dq[0] = mean(iep[i0,i1-1]*wn)
+  let dq[1] = mean(ien[i0,i1-1]*wn)
+  let dq[2] = lv_ibp[k]
+  let dq[3] = lv_ibn[k]
+  let dq[4] = lv_vb[k]
+  let dq[5] = lv_vbn[k]
+  let dt = vector(2)
+  if probes > 0
     let lv_ifol[k] = vecmin(ifp[i0,i1-1])
     let x_ifn = vecmin(ifn[i0,i1-1])
     if x_ifn < lv_ifol[k]
       let lv_ifol[k] = x_ifn
     end
+    let dt[0] = mean(tkp[i0,i1-1]*wn)
+    let dt[1] = mean(tkn[i0,i1-1]*wn)
   end
-  * settling on DC quantities, window against window
-  let dq = vector(6)
-  let dq[0] = mean(iep[i0,i1-1]*wn)
-  let dq[1] = mean(ien[i0,i1-1]*wn)
-  let dq[2] = lv_vb[k]
-  let dq[3] = lv_vbn[k]
-  let dq[4] = mean(tkp[i0,i1-1]*wn)
-  let dq[5] = mean(tkn[i0,i1-1]*wn)
   let wn = time[ia0+1,ia1] - time[ia0-1,ia1-2]
   let wn = wn/mean(wn)
   let dq[0] = abs(dq[0] - mean(iep[ia0,ia1-1]*wn))
   let dq[1] = abs(dq[1] - mean(ien[ia0,ia1-1]*wn))
-  let dq[2] = abs(dq[2] - mean(vbp[ia0,ia1-1]*wn))
-  let dq[3] = abs(dq[3] - mean(vbn[ia0,ia1-1]*wn))
-  let dq[4] = abs(dq[4] - mean(tkp[ia0,ia1-1]*wn))
-  let dq[5] = abs(dq[5] - mean(tkn[ia0,ia1-1]*wn))
+  let dq[2] = abs(dq[2] - mean(ibp[ia0,ia1-1]*wn))
+  let dq[3] = abs(dq[3] - mean(ibn[ia0,ia1-1]*wn))
+  let dq[4] = abs(dq[4] - mean(vbp[ia0,ia1-1]*wn))
+  let dq[5] = abs(dq[5] - mean(vbn[ia0,ia1-1]*wn))
+  if probes > 0
+    let dt[0] = abs(dt[0] - mean(tkp[ia0,ia1-1]*wn))
+    let dt[1] = abs(dt[1] - mean(tkn[ia0,ia1-1]*wn))
+  end
   let lv_rie[k] = vecmax(dq[0,1])
-  let lv_rvb[k] = vecmax(dq[2,3])
-  let lv_rtk[k] = vecmax(dq[4,5])
+  let lv_rib[k] = vecmax(dq[2,3])
+  let lv_rvb[k] = vecmax(dq[4,5])
+  let lv_rtk[k] = vecmax(dt)
+  * the emitter current's tolerance for the level's kind
+  let tolv[0] = tol_ie
+  if k >= ncoarse
+    let tolv[0] = tol_ie_fine
+  end
+  if k = nlev - 1
+    let tolv[0] = tol_ie_od
+  end
+  let tolv[1] = tolv[0]
   let r = vecmax(dq/tolv)
+  let lv_res[k] = r
   if r > res_max
     let res_max = r
     let res_lev = k
   end
   let x_rie = 1e6*lv_rie[k]
+  let x_rib = 1e6*lv_rib[k]
   let x_rvb = 1e3*lv_rvb[k]
   let x_rtk = lv_rtk[k]
-  echo "level $&k pin $&x_pin gain $&x_gain phase $&x_phase h3 $&x_h3 vce $&x_vce idd_ma $&x_idd residue $&r ie_ua $&x_rie vb_mv $&x_rvb tk $&x_rtk"
+  echo "level $&k pin $&x_pin gain $&x_gain phase $&x_phase h3 $&x_h3 vce $&x_vce idd_ma $&x_idd residue $&r ie_ua $&x_rie ib_ua $&x_rib vb_mv $&x_rvb tk $&x_rtk"
   let k = k + 1
 end
 
@@ -321,7 +357,14 @@ let pae_pct = 100*(10^((p1db_dbm - 30)/10) - 10^((pin1db_dbm - 30)/10))/pdc1
 * overdrive level
 let od_db = lv_pin[ko] - pin1db_dbm
 let vce_peak_od_v = lv_vce[ko]
-let ifollow_min_ua = 1e6*lv_ifol[ko]
+* the bias still takes each side's base current: its mean at the base bus lead (+ into the base), VDDB's current from the lowest level
+let ib_od_p_ua = 1e6*lv_ibp[ko]
+let ib_od_n_ua = 1e6*lv_ibn[ko]
+let ib_od_min_ua = ib_od_p_ua
+if ib_od_n_ua < ib_od_min_ua
+  let ib_od_min_ua = ib_od_n_ua
+end
+let iddb_od_shift_ua = 1e6*(lv_iddb[ko] - lv_iddb[0])
 let vbsp = lv_vb[ko] - lv_vb[0]
 let vbsn = lv_vbn[ko] - lv_vbn[0]
 let vb_shift_mv = 1e3*vbsp
@@ -347,12 +390,36 @@ let dwell_ns = 1e9*dwell
 let settle_ratio = res_max
 let settle_level = res_lev
 let settle_ie_ua = 1e6*vecmax(lv_rie)
+let settle_ib_ua = 1e6*vecmax(lv_rib)
 let settle_vb_mv = 1e3*vecmax(lv_rvb)
-let settle_tk = vecmax(lv_rtk)
 let span_err_steps = span_err
+* schematic only: the followers' least current in overdrive; the junction-rise test against the outside one
+if probes > 0
+  let ifollow_min_ua = 1e6*lv_ifol[ko]
+  let settle_tk = vecmax(lv_rtk)
+  let settle_tk_ratio = settle_tk/tol_tk
+  * below the overdrive: least ratio of the outside residue to the junction rise's, over the levels where that read 0.1 of its tolerance or more
+  let strict_levels = 0
+  let strict_min = 1e9
+  let k = 0
+  while k < nlev - 1
+    let x_tk = lv_rtk[k]/tol_tk
+    if x_tk >= 0.1
+      let strict_levels = strict_levels + 1
+      let x_st = lv_res[k]/x_tk
+      if x_st < strict_min
+        let strict_min = x_st
+      end
+    end
+    let k = k + 1
+  end
+  * the overdrive level alone
+  let settle_tk_od = lv_rtk[nlev - 1]/tol_tk
+  let settle_od = lv_res[nlev - 1]
+end
 
 * every figure a finite number
-foreach fig p1db_dbm pin1db_dbm gain_db ampm_deg vce_peak_v pae_pct h3_dbc idd_p1db_ma vce_peak_od_v ifollow_min_ua vb_shift_mv vb_shift_p1db_mv od_db settle_ratio settle_ie_ua settle_vb_mv settle_tk
+foreach fig p1db_dbm pin1db_dbm gain_db ampm_deg vce_peak_v pae_pct h3_dbc idd_p1db_ma vce_peak_od_v ib_od_p_ua ib_od_n_ua ib_od_min_ua iddb_od_shift_ua vb_shift_mv vb_shift_p1db_mv od_db settle_ratio settle_ie_ua settle_ib_ua settle_vb_mv
   let finite = 0
   if abs($fig) < 1e30
     let finite = 1
@@ -371,9 +438,10 @@ print pae_pct
 print h3_dbc
 print idd_p1db_ma
 print vce_peak_od_v
-if follower > 0
-  print ifollow_min_ua
-end
+print ib_od_p_ua
+print ib_od_n_ua
+print ib_od_min_ua
+print iddb_od_shift_ua
 print vb_shift_mv
 print vb_shift_p1db_mv
 print od_db
@@ -384,8 +452,18 @@ print dwell_ns
 print settle_ratio
 print settle_level
 print settle_ie_ua
+print settle_ib_ua
 print settle_vb_mv
-print settle_tk
 print span_err_steps
+print probes
+if probes > 0
+  print ifollow_min_ua
+  print settle_tk
+  print settle_tk_ratio
+  print strict_levels
+  print strict_min
+  print settle_tk_od
+  print settle_od
+end
 .endc
 .end

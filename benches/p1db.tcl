@@ -4,7 +4,11 @@ source [file join [file dirname [info script]] tester.tcl]
 set deck benches/p1db.sp
 set reruns 2
 set names {p1db_dbm pin1db_dbm gain_db ampm_deg vce_peak_v pae_pct h3_dbc idd_p1db_ma
-           vce_peak_od_v ifollow_min_ua vb_shift_mv window_ok od_ok}
+           vce_peak_od_v ib_od_min_ua vb_shift_mv window_ok od_ok}
+
+# junction rise and followers probed only where the netlist holds the schematic's pair and bias
+set probes [tester::schematic pa_pair pa_bias]
+if {$probes} { lappend names ifollow_min_ua settle_tk strict_min }
 
 set code [tester::trim $deck]
 
@@ -24,7 +28,7 @@ set vdd [tester::need SIGNOFF_VDD]
 # estimate: 10.06 dBm at typ, the swing above a 0.45 V knee, a quarter of a gain deficit
 set g_ss [dict get $ac g_ss_db]
 set p1db_est [expr {10.06 + 20*log10(($vdd - 0.45)/0.75) + 0.25*min($g_ss - 19.65, 0)}]
-set params [list code $code pin_fine [format %.2f [expr {$p1db_est - $g_ss + 1}]]]
+set params [list code $code probes $probes pin_fine [format %.2f [expr {$p1db_est - $g_ss + 1}]]]
 # schedule set from the command line (signoff sim --at dwell=120n)
 foreach name {dwell ncoarse nlow cstep nfine fstep nod pin_fine} {
     set var SIGNOFF_[string toupper $name]
@@ -42,6 +46,7 @@ for {set n 0} {![dict get $figs window_ok] || ![dict get $figs od_ok]} {incr n} 
 }
 
 tester::relay $figs
+tester::figure schematic_probes $probes
 tester::figure reruns $n
 tester::figure g_ss_db [dict get $ac g_ss_db]
 tester::figure code $code

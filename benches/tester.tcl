@@ -195,6 +195,15 @@ proc tester::trim {deck} {
     return $out
 }
 
+# 1 where the simulated netlist holds these subcircuits of the schematic, 0 on an extraction
+proc tester::schematic {args} {
+    set text [slurp [need SIGNOFF_NETLIST]]
+    foreach cell $args {
+        if {![regexp -nocase -line "^\\s*\\.subckt\\s+$cell\\M" $text]} { return 0 }
+    }
+    return 1
+}
+
 proc tester::figure {name value} { puts [format "%s = %.8g" $name $value] }
 
 proc tester::relay {figs} {

@@ -19,8 +19,8 @@ proc verdict {ok what} {
 # Returns {status figures log-text}; status is 1 on an ngspice error or exit.
 proc run {tag netlist args} {
     global root work deck
-    # no bias followers in a stand-in
-    dict set args follower 0
+    # no schematic devices in a stand-in
+    dict set args probes 0
     spit [file join $work header.spice] ".param vdd=1.2\n.param vddb=3.3\n.temp 27\n"
     set out {}
     set seen {}
@@ -101,6 +101,7 @@ proc expected {pin0} {
     dict create p1db_dbm $p1 pin1db_dbm $pin1 gain_db [gain $u0] \
         ampm_deg [expr {abs([phase $u1] - [phase $u0])}] h3_dbc [h3 $u1] \
         vce_peak_v [vcepk $u1] idd_p1db_ma 20.0 vb_shift_mv 0.0 \
+        ib_od_min_ua 50.0 iddb_od_shift_ua 0.0 \
         pae_pct [expr {100*(pow(10, $p1/10.0) - pow(10, $pin1/10.0))*1e-3/$pdc}]
 }
 
@@ -112,7 +113,8 @@ set want [expected $pin0]
 lassign [run known [file join $cases p1db_compressor.spice] {*}$window] status figs text
 verdict [expr {$status == 0}] "known: the deck runs on the compressor"
 foreach {name tol} {p1db_dbm 0.05 pin1db_dbm 0.05 gain_db 0.02 ampm_deg 0.1 h3_dbc 0.1
-                    vce_peak_v 0.005 idd_p1db_ma 0.001 pae_pct 0.1 vb_shift_mv 0.001} {
+                    vce_peak_v 0.005 idd_p1db_ma 0.001 pae_pct 0.1 vb_shift_mv 0.001
+                    ib_od_min_ua 0.001 iddb_od_shift_ua 0.001} {
     set w [dict get $want $name]
     if {![dict exists $figs $name]} {
         verdict 0 "known: $name missing (closed form [format %.4f $w])"
@@ -122,7 +124,7 @@ foreach {name tol} {p1db_dbm 0.05 pin1db_dbm 0.05 gain_db 0.02 ampm_deg 0.1 h3_d
     set ok [expr {[string is double -strict $got] && abs($got - $w) <= $tol}]
     verdict $ok [format "known: %-12s %10.4f, closed form %10.4f, tolerance %g" $name $got $w $tol]
 }
-foreach {name value} {window_ok 1 od_ok 1 levels 27} {
+foreach {name value} {window_ok 1 od_ok 1 levels 27 probes 0} {
     set ok [expr {[dict exists $figs $name] && [dict get $figs $name] == $value}]
     verdict $ok "known: $name = $value"
 }
@@ -139,7 +141,7 @@ refused empty "an empty netlist" [file join $cases p1db_empty.spice] {(unknown s
 refused syntax "a syntax error" [file join $cases p1db_syntax.spice] {error.*} {*}$short
 refused linear "a part that never compresses 1 dB" [file join $cases p1db_linear.spice] \
     {^p1db error: the sweep never reaches 1 dB} {*}$short
-refused unsettled "a junction rise still moving" [file join $cases p1db_unsettled.spice] \
+refused unsettled "emitter currents still moving" [file join $cases p1db_unsettled.spice] \
     {^p1db error: level \d+ has not settled} {*}$short
 refused window "windows longer than the level" [file join $cases p1db_compressor.spice] \
     {^p1db error: a level is shorter} {*}$window dwell 1n

@@ -1,6 +1,6 @@
 * p1db compressor: known-answer stand-in for bight_relay
 * y = a1 x + a3 x^3 + b3 x^2 xq on the differential input x and its quadrature xq;
-* +-y/2 behind 50 ohm a pin. The probes the p1db deck reads sit under bight_relay's names.
+* +-y/2 behind 50 ohm a pin. The nets and leads the p1db deck reads sit under bight_relay's names.
 .subckt p1db_law RFIN_P RFIN_N OP ON GND
 .param a1 = 6.324555320      $ 10 dB small-signal gain: a1^2/4
 .param a3 = -9.4             $ compression
@@ -18,22 +18,16 @@ BOP OP GND V = 0.5*v(y)
 BON ON GND V = -0.5*v(y)
 .ends p1db_law
 
-* a pair device: constant junction rise
-.subckt p1db_dev C E GND
-BT t GND V = 6.8
-RT t GND 1k
-.ends p1db_dev
-.subckt p1db_pair C_P C_N E_P E_N GND
-XQP1 C_P E_P GND p1db_dev
-XQN1 C_N E_N GND p1db_dev
-.ends p1db_pair
-.subckt p1db_core VCC RFOUT_P RFOUT_N E_P E_N GND
-* collector buses: VCC plus twice the pin voltage
-BCP CI_P GND V = v(VCC) + 2*v(RFOUT_P)
-BCN CI_N GND V = v(VCC) + 2*v(RFOUT_N)
-XPAIR CI_P CI_N E_P E_N GND p1db_pair
-.ends p1db_core
-.subckt p1db_leads E_P E_N GND
+* DC: 10 mA a side through the straps at code 16, 8 mA a side over the codes
+.subckt p1db_dc VCC C_P C_N E_P E_N T4 T3 T2 T1 T0 GND
+BIEP VCC E_P I = 10m + 4m*(16*v(T4) + 8*v(T3) + 4*v(T2) + 2*v(T1) + v(T0) - 16*v(VCC))/(31*v(VCC))
+BIEN VCC E_N I = 10m + 4m*(16*v(T4) + 8*v(T3) + 4*v(T2) + 2*v(T1) + v(T0) - 16*v(VCC))/(31*v(VCC))
+.ends p1db_dc
+
+* base bus and emitter strap leads, outside the core
+.subckt p1db_leads VB_P VB_N B_P B_N E_P E_N GND
+LBP VB_P B_P 11p
+LBN VB_N B_N 11p
 LSP E_P GND 5p
 LSN E_N GND 5p
 .ends p1db_leads
@@ -44,13 +38,16 @@ RIN RFIN_N GND 50
 XLAW RFIN_P RFIN_N op on GND p1db_law
 ROP op RFOUT_P 50             $ 50 ohm source a pin
 RON on RFOUT_N 50
-* DC: 10 mA a side through the straps at code 16, 8 mA a side over the codes; 1 mA from VDDB
-BIEP VCC E_P I = 10m + 4m*(16*v(T4) + 8*v(T3) + 4*v(T2) + 2*v(T1) + v(T0) - 16*v(VCC))/(31*v(VCC))
-BIEN VCC E_N I = 10m + 4m*(16*v(T4) + 8*v(T3) + 4*v(T2) + 2*v(T1) + v(T0) - 16*v(VCC))/(31*v(VCC))
+* core pins: collectors at VCC plus twice the output pin's voltage, 50 uA into each base
+BCP C_P GND V = v(VCC) + 2*v(RFOUT_P)
+BCN C_N GND V = v(VCC) + 2*v(RFOUT_N)
+IBP B_P GND 50u
+IBN B_N GND 50u
+XDC VCC C_P C_N E_P E_N T4 T3 T2 T1 T0 GND p1db_dc
+* 1 mA from VDDB
 IDB VDDB GND 1m
 RREF IREF GND 10k
 EVBP VB_P GND VDDB GND 0.25
 EVBN VB_N GND VDDB GND 0.25
-XCORE VCC RFOUT_P RFOUT_N E_P E_N GND p1db_core
-XLEAD E_P E_N GND p1db_leads
+XLEAD VB_P VB_N B_P B_N E_P E_N GND p1db_leads
 .ends bight_relay
