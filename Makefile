@@ -4,17 +4,17 @@ TEMP   ?=
 CONFIG := signoff/pa.toml
 AT     := $(if $(TEMP),--at temp=$(TEMP),)
 
-.PHONY: sp p1db op dac trimbench trim test test-trim test-measure signoff layout lvs pex extraction model evm
+.PHONY: sp p1db op dac powerup trimbench trim test test-trim test-measure signoff layout lvs pex extraction model evm
 
 MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 GDS    := build/layout/pa_core.gds
 EXTRACTED := build/extracted/pa_core.spice
 
-# one bench at one corner: make sp CORNER=slow TEMP=-40
-sp p1db op dac:
+# one bench at one corner on the drawn core: make sp CORNER=slow TEMP=-40
+sp p1db op dac powerup: $(EXTRACTED)
 	signoff sim $(CONFIG) $@ --corner $(CORNER) $(AT)
 
-trimbench:
+trimbench: $(EXTRACTED)
 	signoff sim $(CONFIG) trim --corner $(CORNER) $(AT)
 
 # make trim IDD0=17.7 IDD31=24.8 [TARGET=20] [IDDV=...]
