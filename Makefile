@@ -4,7 +4,7 @@ TEMP   ?=
 CONFIG := signoff/pa.toml
 AT     := $(if $(TEMP),--at temp=$(TEMP),)
 
-.PHONY: sp p1db op dac powerup trimbench trim test test-trim test-measure signoff layout lvs pex extraction model evm
+.PHONY: sp p1db op dac powerup trimbench trim test test-trim test-measure signoff layout plot lvs pex extraction model evm
 
 MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 GDS    := build/layout/pa_core.gds
@@ -37,6 +37,12 @@ $(GDS): layout/pa_core.tcl cells/pa_pair.spice
 	$(MAGIC) layout/pa_core.tcl </dev/null
 	@test -s $@ || { echo "make layout: no $@" >&2; exit 1; }
 
+# picture of the drawn core: Magic's plot needs a display, Xvfb gives it one
+plot: doc/pa_core_layout.png
+doc/pa_core_layout.png: $(GDS) layout/plot.tcl
+	xvfb-run -a $(subst -dnull,-d XR,$(MAGIC)) layout/plot.tcl </dev/null >/dev/null
+	pnmtopng build/layout/pa_core.pnm > $@
+
 # DRC, LVS, C-only extraction and the core's own row
 lvs: $(GDS)
 	tclsh tests/signoff.tcl signoff/pa_core.toml
@@ -57,7 +63,7 @@ signoff: $(EXTRACTED)
 	tclsh tests/signoff.tcl $(CONFIG)
 
 # The README's test command, which .ci/run calls.
-test: test-trim test-measure signoff
+test: test-trim test-measure plot signoff
 
 model evm:
 	@echo "make $@: not built yet (signoff/pending lists it)" >&2; exit 1
