@@ -29,7 +29,17 @@ R2  T2 GND 1k
 R1  T1 GND 1k
 R0  T0 GND 1k
 .ends pa_core
-.subckt pa_leads E_P E_N GND
+.subckt pa_leads BO_P BO_N CO_P CO_N B_P B_N C_P C_N E_P E_N GND
+* the pins straight through to the core
+RBP BO_P B_P 1m
+RBN BO_N B_N 1m
+RCP CO_P C_P 1m
+RCN CO_N C_N 1m
 RLP E_P GND 1
 RLN E_N GND 1
 .ends pa_leads
+* no trap: an open across the bases
+.subckt pa_trap B_P B_N GND
+RTP B_P GND 1e12
+RTN B_N GND 1e12
+.ends pa_trap
