@@ -9,14 +9,16 @@ design's own split of them. Figures measured on this design name the run that ma
 
 | cell | ports, in this order | content |
 |---|---|---|
-| bight_relay | RFIN_P RFIN_N RFOUT_P RFOUT_N VCC VDDB IREF T4 T3 T2 T1 T0 GND | pa_match_in, pa_core, pa_leads, pa_match_out |
-| pa_core | B_P B_N C_P C_N E_P E_N VB_P VB_N VDDB IREF T4 T3 T2 T1 T0 GND | pa_pair, pa_bias, pa_dac, the stabilising trap across the bases; the drawn block (pa_wires holds its wire loads until then) |
+| bight_relay | RFIN_P RFIN_N RFOUT_P RFOUT_N VCC VDDB IREF T4 T3 T2 T1 T0 GND | pa_match_in, pa_trap, pa_leads, pa_core, pa_match_out, pa_decap |
+| pa_core | B_P B_N C_P C_N E_P E_N VB_P VB_N VDDB IREF T4 T3 T2 T1 T0 GND | pa_pair, pa_bias, pa_dac: the drawn block (layout/pa_core.tcl); no inductor and no ideal element inside it |
 | pa_pair | B_P B_N C_P C_N E_P E_N GND | 20 separate single-emitter npn13G2 a side, crossed cap_cmim neutralisation |
 | pa_bias | IB VB_P VB_N VDDB GND | one replica stack of six units shared by both sides; a diode NMOS and a follower a side, gates joined, sources on the replica; an rppd a side |
-| pa_dac | IREF T4 T3 T2 T1 T0 IB_P IB_N VDDB GND | 5-bit binary-weighted sg13_hv current DAC, cascoded outputs |
-| pa_match_in | RFIN_P RFIN_N B_P B_N VB_P VB_N GND | DC block, a shunt inductor from each base to its decoupled VB |
+| pa_dac | IREF T4 T3 T2 T1 T0 IB_P IB_N VDDB GND | 5-bit binary-weighted sg13_hv current DAC, cascoded outputs; each mirror leg two or three devices of equal fingers |
+| pa_trap | B_P B_N GND | the stabilising series R-L-C trap across the base pins, outside the core |
+| pa_leads | BO_P BO_N CO_P CO_N B_P B_N C_P C_N E_P E_N GND | between the networks' pins (BO, CO) and the core's (B, C): the base damping rppd and the base and collector buses' L and R; the emitter straps and the ground lead; L and R from the drawn geometry |
+| pa_match_in | RFIN_P RFIN_N B_P B_N VB_P VB_N GND | DC block, a shunt inductor from each base pin to its decoupled VB |
 | pa_match_out | C_P C_N RFOUT_P RFOUT_N VCC GND | collector feed from VCC, load-line transform to 100 ohm |
-| pa_leads | E_P E_N GND | emitter strap and ground lead L and R, by hand from geometry |
+| pa_decap | VCC GND | the VCC decoupling: 16 cap_cmim behind a damping rsil and the strap's L and R |
 | ind_q15, tline_q15 | A B (GND) | the only inductor and line models: Q = 15 at 30 GHz, stated DC resistance |
 
 IREF is 10 uA flowing into the pin, ideal and temperature-flat in every bench: the
@@ -156,6 +158,59 @@ where it loads each base with about 10 ohm, and is mostly inductive at 30 GHz. I
 differential only: the common mode does not see it. It costs about 1.4 dB of S21 at typ
 and lifts the core-alone K to 1.08 or more at every corner and the amplifier's K dm to 2.05
 or more (``sp``); with the cap held and Cbc moved -+13 %, K dm reads 1.02 and 1.42.
+
+## The drawn core
+
+layout/pa_core.tcl (Magic Tcl, `make layout`, 2.4 s) draws pa_core and writes
+build/layout/pa_core.gds; no GDS is committed. The core is 258.4 x 477.3 um (the script's own
+print, commit 8799394): the pair along the top, the bias stack below its centre, the DAC below
+that (doc/pa_core_layout.png, made by `make plot` from the same GDS).
+
+- Pair: 20 kit npn13G2 cells a side (the kit's Nx = 1 cell from sg13g2_pr.gds, read after
+  `gds readonly true`) in one row a side at a 5.8 um pitch, mirrored about the centre line; the
+  two sides' buses never meet, and a side's base bus (Metal3, 6 um, below the row) and collector
+  bus (TopMetal1, 6 um, above it) never overlap. Every bus and strap is fed at the centre of its
+  20 taps (x = +-68 um), the farthest tap 55.1 um away; the B and C pins are 6 x 3 um stubs on
+  their buses there, the E pins TopMetal2 over the row. The emitter strap stacks Metal2 to
+  TopMetal2 over the whole row. The neutralisation caps sit in the gap between the halves,
+  crossed on 1 um wires of about 20 um (Metal5 for XCNP, Metal4 for XCNN); their size is read
+  from the XCNP line of cells/pa_pair.spice (or `cn_w=`, `cn_l=` on the command line), so the
+  drawing and the schematic never disagree.
+- Bias: the six replica units and the 1067 ohm rppd XRRB on the centre line below the pair;
+  the diode NMOS and the two followers split into five groups of five fingers each, in three rows
+  ordered A B C A B / C A B C A / B C A B C; cascodes, the cascode-gate diodes and the 100 um XRC
+  (straight) below them; each side's rppd from X to its VB pin.
+- DAC: ten NMOS mirror rows, units spread evenly along each row, a GND-tied dummy at both ends
+  of every row; cascodes and bit switches two to a band; the two PMOS rows interleaved; every
+  terminal to a Metal4 spine on the west side.
+- One substrate ground (GND) for every tap; every NMOS and npn body on GND, every PMOS well on
+  VDDB. All sixteen ports and the inner nets IB, X, NG, NSUM and VCP are labelled on metal in
+  the top cell.
+- Magic writes no EXTBlock (111/0) over rppd: the script writes a small GDS of 111/0 boxes, one
+  a resistor size, and places it read-only over each resistor.
+
+Checks: `signoff run signoff/pa_core.toml` (kind analog) runs the kit's KLayout DRC (main and
+extra rules), LVS by Magic and netgen, the C-only extraction, and the core's own row core_iq
+(the core alone at the mid code from DC feeds, 16 to 25 mA; benches/core.sp). On 8799394:
+drc 0 markers, lvs matched, wiring 5785 fF (`signoff run signoff/pa_core.toml --only
+drc,lvs,pex`).
+
+Extraction for the benches. Magic writes a device a gate stripe: 755 instances, of which 703
+MOS stripes (20 of them GND-tied dummies). Every drawn device is an instance in every bench,
+so `make extraction` takes Magic's flat netlist from `signoff extract signoff/pa_core.toml`
+and layout/merge.tcl joins the stripes of a MOS (same model, length, gate, bulk and either
+order of drain and source) into one device whose w and junction terms are the stripes' sums
+and whose ng counts them, and drops the dummies: 30 MOS, 46 npn13G2, 4 rppd and 2 cap_cmim,
+against the schematic's 43 MOS (the split mirror legs merge) and the same npn, rppd and caps.
+The kit's mismatch draw of a MOS scales with 1/sqrt(w l), so one merged device spreads as its
+parallel parts together. signoff/pa.toml names this netlist as the core's `extracted`, and
+signoff holds it to the schematic and to Magic's capacitance before any bench runs. The npn
+units stay separate instances: each draws its own area.
+
+Extracted wiring at the pair (fF, a side where it applies): B-C same side 0.36, B_P-C_N
+crossed 1.12 (beside the 33.9 fF cap), B_P-B_N 0.37, C_P-C_N 0.58; B-E 12.6, C-E 17.7; B, C and
+E each 30 to 32 to GND. About 0.35 fF of the same-side B-C is the kit's cell and its stubs
+(an extraction with no caps drawn).
 
 ## Trim procedure
 
