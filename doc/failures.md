@@ -111,3 +111,28 @@ Each design failure met, with its cause and fix, oldest first.
     against 5; the AM-PM and VCE errors fall on the safe side). A tighter step costs 1.4
     to 3 times the time of a staircase that already sets the CI run's length, so the
     bench keeps reltol 1e-4 and 64 points a period until a converged reference exists.
+19. **The core alone lost its stability when the trap left it** (``sp``, typ, on b67bbe6:
+    k_min_core 0.53, against 1.08 to 1.32 with the trap at the devices). Cause: the trap must
+    leave the drawn core (it holds two inductors), and at the core's pins it sits behind the
+    base bus's series L and R, so it no longer damps the devices' 10 to 20 GHz gain. Attempts,
+    each ``sp`` at the five corners or scratch copies of benches/sp_core.sp: the neutralisation
+    cap alone at 35.4 fF (k_core 1.30 to 1.49, but K >= 1.2 over only about 0.7 fF of Cbc
+    error, and 1 fF crossed gave 0.91 at fast); the trap's R from 14.5 to 50 ohm, L 0 to
+    400 pH, C 0.5 to 1 pF (best 1.28 to 2.11, window never past about 1.4 fF); base damping
+    of 8 or 12 ohm without the trap (0.36 to 1.15); rsil as the damper (3100 ppm/K: 8.3 ohm at
+    fast, 16 at slow_hot); 2 to 4 ohm in each collector (robust K 1.28 to 1.48, at an estimated
+    0.25 to 0.5 dB of P1dB); 34.6 fF of neutralisation (1.5 fF crossed gave 1.05, 2 fF 0.47 at
+    fast). Fix (4dff750): a 12.6 ohm rppd in series at each base pin, outside the core, ahead
+    of the bus, the neutralisation at 33.9 fF (centred in the window), and the input network
+    retuned (shunt 600 pH, DC block 600 fF), since the old one could not raise a 39 ohm pin to
+    50 ohm (s11 -8.9 dB at slow). k_min_core 1.73 (fast) to 2.59 (slow_hot) on the schematic,
+    and at or above 1.2 from about -2.7 to +2.3 fF of neutralisation error at every corner.
+20. **The ideal 10 pF VCC bypass hid a common-mode instability.** With the supply fed through
+    a lead (0.05 to 0.16 nH) in place of an ideal source, that 10 pF gave K cm 0.92 to 0.97,
+    and no bypass at all 0.93; an undamped MIM array of 21.7 to 32.5 pF gave abs(Delta) cm 0.85
+    to 0.87; 10 pF behind only its lead, K cm 1.21 (scratch runs of the sp deck). Cause: the
+    bypass and the supply lead resonate in the common mode, which sees the collector centre
+    tap. Fix (4ab6502): pa_decap, 16 cap_cmim of 30 um x 30 um (21.7 pF) behind a 1.0 ohm rsil
+    and its strap (5.6 pH, 0.35 ohm); the sp deck now steps the supply lead from stiff to 5 nH
+    and keeps the worst K and Delta: K cm 1.64 or more and abs(Delta) cm 0.811 or less at the
+    five corners (``sp``, each corner, on 21bc0c4's schematic).
