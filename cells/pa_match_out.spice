@@ -2,11 +2,11 @@
 .include cells/ind_q15.spice
 .subckt pa_match_out C_P C_N RFOUT_P RFOUT_N VCC GND
 * collector feed from the centre tap
-XLCP  VCT C_P ind_q15 L=152p                   $ resonates 109 fF core + 25 fF tap + 51 fF series arm at 30 GHz
-XLCN  VCT C_N ind_q15 L=152p
+XLCP  VCT C_P ind_q15 L=124.7p                 $ resonates the extracted core's 154 fF + 25 fF tap + 47 fF series arm at 30 GHz
+XLCN  VCT C_N ind_q15 L=124.7p
 * DC blocks, series arm: 50 to 80 ohm
-XCOP  C_P RFOUT_P cap_cmim w=9.35u l=9.35u     $ 133 fF; with the feed's loss (430 ohm) 69 ohm at the collector
-XCON  C_N RFOUT_N cap_cmim w=9.35u l=9.35u
+XCOP  C_P RFOUT_P cap_cmim w=10.73u l=10.73u   $ 174 fF; with the feed's loss (352 ohm) 57 ohm, and with the core's own 2.5 mS 50 ohm at the collector
+XCON  C_N RFOUT_N cap_cmim w=10.73u l=10.73u
 * collector centre tap, damped for common mode
 XCYP  C_P Y cap_cmim w=4u l=4u                 $ 25 fF: a lossless shunt C for the differential mode
 XCYN  C_N Y cap_cmim w=4u l=4u
