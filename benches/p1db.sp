@@ -36,9 +36,9 @@ VT0  t0 0 {vdd*b0}
 .param probes = 1            $ 1: the schematic's devices are there to probe (junction rise, followers); 0: an extraction or a stand-in
 .param nwin = 30             $ RF periods a window (1 ns)
 .param tsep = {dwell/2}      $ settling windows one time constant apart
-.param tol_ie = 5u           $ settling tolerances, outside the core: a side's emitter current on the coarse levels (1 K of junction rise moves it 104 to 136 uA),
-.param tol_ie_fine = 3.5u    $ on the fine levels (73 to 128 uA a K: 0.048 K at most),
-.param tol_ie_od = 20u       $ on the overdrive level (about 30 uA a K, and a wander of some uA that is not heat),
+.param tol_ie = 6u           $ settling tolerances, outside the core: a side's emitter current on the coarse levels (1 K of junction rise moves it 128 to 151 uA at typ: 0.047 K at most),
+.param tol_ie_fine = 4u      $ on the fine levels (81 to 138 uA a K at typ: 0.049 K at most),
+.param tol_ie_od = 20u       $ on the overdrive level (13 to 30 uA a K, and a wander of some uA that is not heat),
 .param tol_ib = 2u           $ a side's base current at its base bus lead (0.6 mV in the side's feed),
 .param tol_vb = 0.5m         $ VB_P and VB_N
 .param tol_tk = 0.05         $ a pair device's junction rise (K): with probes, printed against the others, not enforced
@@ -256,7 +256,7 @@ while k < nlev
   let dq[3] = lv_ibn[k]
   let dq[4] = lv_vb[k]
   let dq[5] = lv_vbn[k]
-  let dt = vector(2)
+  let dt = 0*vector(2)
   if probes > 0
     let lv_ifol[k] = vecmin(ifp[i0,i1-1])
     let x_ifn = vecmin(ifn[i0,i1-1])
