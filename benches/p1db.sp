@@ -137,26 +137,39 @@ if done = 0
 end
 print points
 
-* the simulator's own points, each weighted by its spacing
+* waveforms at the simulator's own points
 let w1 = 2*pi*f0
 let ed = v(esp) - v(esn)
 let vo = v(rfout_p) - v(rfout_n)
 let vcep = v(xdut.c_p) - v(xdut.e_p)
 let vcen = v(xdut.c_n) - v(xdut.e_n)
-let vbp = v(xdut.vb_p)
-let vbn = v(xdut.vb_n)
-let iep = l.xdut.xlead.lsp#branch
-let ien = l.xdut.xlead.lsn#branch
-let ibp = l.xdut.xlead.lbp#branch
-let ibn = l.xdut.xlead.lbn#branch
+let vb_p = v(xdut.vb_p)
+let vb_n = v(xdut.vb_n)
+let ie_p = l.xdut.xlead.lsp#branch
+let ie_n = l.xdut.xlead.lsn#branch
+let ib_p = l.xdut.xlead.lbp#branch
+let ib_n = l.xdut.xlead.lbn#branch
 let idd = -i(vcc)
 let iddb = -i(vddb)
 let pdc = vcc_v*idd + vddb_v*iddb
+set dcq = ( ie_p ie_n ib_p ib_n vb_p vb_n idd iddb pdc )
 if probes > 0
-  let tkp = v(xdut.xcore.xpair.xqp1.t)
-  let tkn = v(xdut.xcore.xpair.xqn1.t)
+  let tk_p = v(xdut.xcore.xpair.xqp1.t)
+  let tk_n = v(xdut.xcore.xpair.xqn1.t)
   let ifp = @n.xdut.xcore.xbias.xmfp.nsg13_hv_nmos[ids]
   let ifn = @n.xdut.xcore.xbias.xmfn.nsg13_hv_nmos[ids]
+  set dcq = ( $dcq tk_p tk_n )
+end
+
+* running integrals: a window's mean is read at its exact ends, whatever the points
+let c_ec = integ(ed*cos(w1*time))
+let c_es = integ(ed*sin(w1*time))
+let c_oc = integ(vo*cos(w1*time))
+let c_os = integ(vo*sin(w1*time))
+let c_oc3 = integ(vo*cos(3*w1*time))
+let c_os3 = integ(vo*sin(3*w1*time))
+foreach q $dcq
+  let c_$q = integ($q)
 end
 
 * per level: last window, and one tsep earlier
@@ -191,7 +204,7 @@ let res_lev = -1
 let span_err = 0
 let k = 0
 while k < nlev
-  * windows: the points nearest their ends, samples i0 .. i1-1
+  * windows: exactly nwin periods ending at te and tsep earlier
   let te = tend0 - tstep/2
   if k > 0
     let te = tend0 + k*dwell - tstep/2
@@ -205,26 +218,31 @@ while k < nlev
   if k = nlev - 1
     let te = tlast - tstep/2
   end
+  * each end: the point before it and the fraction of the step to it
   let i1 = floor(points*mean(time lt te) + 0.5)
   let i0 = floor(points*mean(time lt (te - twin)) + 0.5)
   let ia1 = floor(points*mean(time lt (te - tsep)) + 0.5)
   let ia0 = floor(points*mean(time lt (te - tsep - twin)) + 0.5)
+  let k1 = i1 - 1
+  let g1 = (te - time[k1])/(time[k1+1] - time[k1])
+  let k0 = i0 - 1
+  let g0 = (te - twin - time[k0])/(time[k0+1] - time[k0])
+  let k3 = ia1 - 1
+  let g3 = (te - tsep - time[k3])/(time[k3+1] - time[k3])
+  let k2 = ia0 - 1
+  let g2 = (te - tsep - twin - time[k2])/(time[k2+1] - time[k2])
   let x_span = abs(time[i1] - time[i0] - twin)/tstep
   if x_span > span_err
     let span_err = x_span
   end
-  let tw = time[i0,i1-1]
-  let cw = cos(w1*tw)
-  let sw = sin(w1*tw)
-  let c3 = cos(3*w1*tw)
-  let s3 = sin(3*w1*tw)
-  let wn = time[i0+1,i1] - time[i0-1,i1-2]
-  let wn = wn/mean(wn)
-  let edw = ed[i0,i1-1]
-  let vow = vo[i0,i1-1]
-  let e1 = 2*mean(edw*cw*wn) - j(2*mean(edw*sw*wn))
-  let o1 = 2*mean(vow*cw*wn) - j(2*mean(vow*sw*wn))
-  let o3 = 2*mean(vow*c3*wn) - j(2*mean(vow*s3*wn))
+  * Fourier of the last window
+  foreach q ec es oc os oc3 os3
+    let cq = c_$q
+    let w_$q = (cq[k1] + g1*(cq[k1+1] - cq[k1]) - cq[k0] - g0*(cq[k0+1] - cq[k0]))/twin
+  end
+  let e1 = 2*w_ec - j(2*w_es)
+  let o1 = 2*w_oc - j(2*w_os)
+  let o3 = 2*w_oc3 - j(2*w_os3)
   if k = 0
     let rat0 = o1/e1
   end
@@ -240,22 +258,28 @@ while k < nlev
   let vcy = vecmax(vcen[i0,i1-1])
   let x_vce = (vcx + vcy + abs(vcx - vcy))/2
   let lv_vce[k] = x_vce
-  let lv_pdc[k] = mean(pdc[i0,i1-1]*wn)
-  let x_idd = 1e3*mean(idd[i0,i1-1]*wn)
-  let lv_idd[k] = x_idd/1e3
-  let lv_vb[k] = mean(vbp[i0,i1-1]*wn)
-  let lv_vbn[k] = mean(vbn[i0,i1-1]*wn)
-  let lv_ibp[k] = mean(ibp[i0,i1-1]*wn)
-  let lv_ibn[k] = mean(ibn[i0,i1-1]*wn)
-  let lv_iddb[k] = mean(iddb[i0,i1-1]*wn)
+  * DC means of both windows
+  foreach q $dcq
+    let cq = c_$q
+    let w_$q = (cq[k1] + g1*(cq[k1+1] - cq[k1]) - cq[k0] - g0*(cq[k0+1] - cq[k0]))/twin
+    let p_$q = (cq[k3] + g3*(cq[k3+1] - cq[k3]) - cq[k2] - g2*(cq[k2+1] - cq[k2]))/twin
+  end
+  let lv_pdc[k] = w_pdc
+  let x_idd = 1e3*w_idd
+  let lv_idd[k] = w_idd
+  let lv_vb[k] = w_vb_p
+  let lv_vbn[k] = w_vb_n
+  let lv_ibp[k] = w_ib_p
+  let lv_ibn[k] = w_ib_n
+  let lv_iddb[k] = w_iddb
   * settling on DC quantities outside the core, window against window
   let dq = vector(6)
-  let dq[0] = mean(iep[i0,i1-1]*wn)
-  let dq[1] = mean(ien[i0,i1-1]*wn)
-  let dq[2] = lv_ibp[k]
-  let dq[3] = lv_ibn[k]
-  let dq[4] = lv_vb[k]
-  let dq[5] = lv_vbn[k]
+  let dq[0] = abs(w_ie_p - p_ie_p)
+  let dq[1] = abs(w_ie_n - p_ie_n)
+  let dq[2] = abs(w_ib_p - p_ib_p)
+  let dq[3] = abs(w_ib_n - p_ib_n)
+  let dq[4] = abs(w_vb_p - p_vb_p)
+  let dq[5] = abs(w_vb_n - p_vb_n)
   let dt = 0*vector(2)
   if probes > 0
     let lv_ifol[k] = vecmin(ifp[i0,i1-1])
@@ -263,20 +287,8 @@ while k < nlev
     if x_ifn < lv_ifol[k]
       let lv_ifol[k] = x_ifn
     end
-    let dt[0] = mean(tkp[i0,i1-1]*wn)
-    let dt[1] = mean(tkn[i0,i1-1]*wn)
-  end
-  let wn = time[ia0+1,ia1] - time[ia0-1,ia1-2]
-  let wn = wn/mean(wn)
-  let dq[0] = abs(dq[0] - mean(iep[ia0,ia1-1]*wn))
-  let dq[1] = abs(dq[1] - mean(ien[ia0,ia1-1]*wn))
-  let dq[2] = abs(dq[2] - mean(ibp[ia0,ia1-1]*wn))
-  let dq[3] = abs(dq[3] - mean(ibn[ia0,ia1-1]*wn))
-  let dq[4] = abs(dq[4] - mean(vbp[ia0,ia1-1]*wn))
-  let dq[5] = abs(dq[5] - mean(vbn[ia0,ia1-1]*wn))
-  if probes > 0
-    let dt[0] = abs(dt[0] - mean(tkp[ia0,ia1-1]*wn))
-    let dt[1] = abs(dt[1] - mean(tkn[ia0,ia1-1]*wn))
+    let dt[0] = abs(w_tk_p - p_tk_p)
+    let dt[1] = abs(w_tk_n - p_tk_n)
   end
   let lv_rie[k] = vecmax(dq[0,1])
   let lv_rib[k] = vecmax(dq[2,3])

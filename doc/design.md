@@ -236,26 +236,53 @@ point.
 
 | bench | kind | figures |
 |---|---|---|
-| op | deck, code 16 | idd_ma, iddb_ma, pdc_mw, vbe_v, vce_v, vb_v, dtj_k, loop_gain, vknee_v, vb_drop_mv, ifollow_ma |
-| dac | deck, all 32 codes, outputs loaded by the real stack | lsb_pct, range_lo_pct, range_hi_pct, inl_lsb, dnl_lsb |
+| op | deck, code 16 | idd_ma, iddb_ma, pdc_mw, vbe_v, vce_v, vb_v, ib_p_ua, ib_n_ua, vknee_v; schematic only: dtj_k, loop_gain, vb_drop_mv, ifollow_ma, idiode_ma |
+| dac | deck, all 32 codes, outputs loaded by the real stack | inl_lsb, dnl_lsb, min_step_lsb (from VDDB's current); schematic only: the outputs' own INL, DNL, LSB, range and headroom |
 | sp | command | s21_db, s11_max_db, s22_db, k_min_dm, delta_max_dm, k_min_cm, delta_max_cm, s21_cm_db; k_min_core from the core alone; code |
-| p1db | command | p1db_dbm, pin1db_dbm, gain_db, ampm_deg, vce_peak_v, pae_pct, h3_dbc, idd_p1db_ma; at P1dB + 6 dB: vce_peak_od_v, ifollow_min_ua, vb_shift_mv |
+| p1db | command | p1db_dbm, pin1db_dbm, gain_db, ampm_deg, vce_peak_v, pae_pct, h3_dbc, idd_p1db_ma; at P1dB + 6 dB: vce_peak_od_v, ib_od_min_ua, iddb_od_shift_ua, vb_shift_mv; schematic only: ifollow_min_ua, the junction-rise residues |
 | trim | command | idd0_ma, idd31_ma, code, idd_trimmed_ma, idd_error_pct, idd_untrimmed_ma, imbalance_pct, didd_dvcc_pct, didd_dvddb_pct, pdc_mw |
+| powerup | command | for each order of the supplies: the peak and reverse collector and base currents of each side, ic_peak_ratio, settle_us; the rows take the worse order |
+| core (pa_core.toml) | deck, code 16 | iq16_ma, iddb16_ma, vb_v: the core alone from DC feeds |
 
-op: loop_gain forces every pair unit up 1 K (dtemp) and reads the self-heating added on a
+What a bench may read. The sign-off simulates the flat extraction of pa_core, where devices
+are renumbered and only the ports and the labelled nets (IB, X, NG, NSUM, VCP) keep their
+names. So every figure that a row reads comes from the core's ports, IB, and currents in the
+cells outside the core: pa_leads' base bus, collector bus and emitter strap branches (LBP,
+LBN, LCP, LCN, LSP, LSN), the supplies and the input network. Device currents, thermal nodes
+and alters of devices by name are read only where the netlist holds the schematic's devices
+(op and dac decide from the netlist's listing in .control, p1db from the netlist it is
+given); each prints schematic_probes, 1 or 0.
+
+op: vbe_v and vce_v from the core's B_P, C_P and E_P pins, ib_p_ua and ib_n_ua at the base
+bus leads; the knee is one spare unit at 1 mA. Schematic only: loop_gain forces every pair unit up 1 K (dtemp) and reads the self-heating added on a
 unit's thermal node, LG = dT_self / (1 + dT_self); vknee_v is the VCE at which a side's
 collector current falls to 90 % with the base current that gives 20 mA a side at VCE = VCC
 (a DC knee at constant base current). vb_drop_mv is VB minus the replica's VBE.
 
 dac: the whole amplifier in one 32-code DC sweep, so the DAC drives the real stack and the
-pair's base load; dac_vsd_margin_v is the least VSD - VDSAT of the output mirror and cascode
-at code 31.
+pair's base load. Both DAC outputs feed the one replica stack, so VDDB's current is a constant
+plus the DAC's input leg, both outputs and both followers, each in proportion to IB: inl_lsb
+and dnl_lsb are read from it against its line through codes 0 and 31. Over 30 samples at typ
+on the schematic they lie within 0.011 LSB (INL) and 0.0013 LSB (DNL) of the output devices'
+own figures, sample by sample (``dac``, typ, 7a92204). Schematic only: dac_vsd_margin_v, the
+least VSD - VDSAT of the output mirror and cascode at code 31.
 
 sp: four 50 ohm ports (100 ohm differential, 25 ohm common mode), 1 to 60 GHz and dense over
 28.5-31.5 GHz; the core alone (with its leads, ideal feeds) in a second four-port deck, since
 ngspice's sp analysis slows by about seven times a port past four (8 ports of plain
 resistors took 15 s, 4 ports 0.01 s); mixed-mode Sdd and Scc from the 4-port matrix; K = (1 - |S11|^2 - |S22|^2 +
 |Delta|^2) / (2 |S12 S21|), Delta = S11 S22 - S12 S21, for each mode.
+
+powerup: a command bench at the tester's code. One quiescent transient at the corner gives
+each side's collector current; then, in the same ngspice run (alterparam and reset, one
+mismatch draw), the supplies come up in each order, each ramped over 1 us: VDDB with IREF, then
+VCC 0.5 us later; and VCC, then VDDB with IREF. The time step is bounded at 1 ns. It prints for
+each order the peak and reverse collector and base currents of each side (at the collector and
+base bus leads, outside the core), ic_peak_ratio, the peak collector current over the side's
+quiescent one, and settle_us, from the last supply up to the last point where Iq is more than
+1 % off its quiescent value; a run still moving at its end is redone with 11 us watched, so an
+unsettled figure is a bound that fails its row. The rows powerup_peak (at most 2) and
+powerup_settle (at most 10 us) take the worse order.
 
 p1db: differential 30 GHz drive from 100 ohm, one continuous staircase a corner, 1 dB steps
 from about P1dB - 14 dB, 0.25 dB steps over +-1.5 dB around the estimated P1dB drive, then
@@ -266,9 +293,17 @@ and the upper levels entered by a 1 dB step (coarse levels 8 to 10 and the first
 36 ns; the overdrive level 60 ns. The split comes from scratch runs with every level at
 24 ns (fast and fast_hot): there coarse levels 1 to 7 read at most 0.69 of their settling
 tolerance, the first level 0.76, and the upper 1 dB levels 0.64 to 1.29, since a 1 dB step
-moves the junction more the higher the drive. Each level is judged settled on DC quantities (a side's emitter
-current to 20 uA, VB to 0.5 mV, a pair unit's junction rise to 0.05 K) over two windows 12 ns
-apart. The drive at the window's centre comes from the small-signal gain of an AC run at the
+moves the junction more the higher the drive. Each level is judged settled on DC quantities outside the core over
+two windows of exactly 30 periods 12 ns apart: a side's emitter current at its strap (6 uA on
+the coarse levels, 4 uA on the fine ones, 20 uA at the overdrive), a side's base current at its
+bus lead (2 uA) and VB (0.5 mV). The emitter tolerances stand for the junction rise's 0.05 K,
+which the extraction does not keep: in a typical schematic run 1 K of junction rise moved a
+side's emitter current 128 to 151 uA on the coarse levels and 81 to 138 uA on the fine ones,
+and there the outside test read at least the junction-rise test's ratio on all 24 levels below
+the overdrive (af80938, d76e973). At the overdrive 1 K moves it only 13 to 30 uA, so that level
+is held more loosely than 0.05 K; no row reads it. Every mean, and the Fourier of each window,
+is read from running integrals of the waveforms at the window's exact ends, interpolated
+between the simulator's points, so a window is whole periods whatever the step. The drive at the window's centre comes from the small-signal gain of an AC run at the
 trimmed code and an output P1dB estimate of 10.06 dBm + 20 log((VCC - 0.45 V) / 0.75 V)
 + 0.25 min(g_ss - 19.65 dB, 0), g_ss the AC run's gain (doc/failures.md, 16); a P1dB
 outside the window, or an overdrive level more than 0.5 dB from P1dB + 6 dB, reruns the

@@ -136,3 +136,21 @@ Each design failure met, with its cause and fix, oldest first.
     and its strap (5.6 pH, 0.35 ohm); the sp deck now steps the supply lead from stiff to 5 nH
     and keeps the worst K and Delta: K cm 1.64 or more and abs(Delta) cm 0.811 or less at the
     five corners (``sp``, each corner, on 21bc0c4's schematic).
+21. **op lost its probes when the core's inner nets went** (``op`` at b67bbe6: "no such vector
+    v(xdut.xcore.bi_p)"). Cause: it read the nets of the removed wire-load cell, and inner
+    device names that the extraction renumbers. Fix (8a9c928): the core's pins and the leads'
+    branches only; device figures where the netlist holds the schematic's devices.
+22. **schematic_probes read 0 on the schematic.** Cause: ngspice's backquote substitution broke
+    a grep pattern holding ( and |. Fix: plain -e patterns.
+23. **The junction rise and a side's emitter current do not keep one ratio.** 1 K of junction
+    rise moves the emitter current 128 to 151 uA on the coarse levels, 81 to 138 on the fine
+    ones and 13 to 30 at the overdrive (a typical schematic run of p1db), so no single emitter
+    tolerance stands for 0.05 K. Fix (af80938, d76e973): a tolerance for each kind of level;
+    the overdrive level stays looser, and no row reads it.
+24. **p1db was refused at fast on the extraction, fine level 19** (residue 3.59 of its
+    tolerance: a side's emitter current 12.6 uA and its base current 2.2 uA apart between the
+    windows, the measured drive 4 to 5 mdB off its nominal at the same levels). Cause: the
+    windows' ends were snapped to the simulator's points, so a window was not whole periods;
+    on an emitter current carrying milliamperes of ripple, a fraction of a step at each end
+    moves the mean by microamperes, the size of the new outside tolerances. Fix: every mean
+    and Fourier term read from running integrals at the windows' exact ends.
