@@ -133,3 +133,81 @@ again on 0d63f46 and read as below.
        6 pH and 0.1 ohm in series with each neutralisation cap; in every bench's netlist.
        From the drawn geometry, and in the x0.5 and x2 reruns, with the layout
      - fixed as hand estimates; the drawn values come with the layout (signoff/pending)
+   * - R16
+     - an inductor inside the drawn core
+     - the trap (pa_trap: rsil, two 250 pH ind_q15, one 0.5 pF cap_cmim) sits outside
+       pa_core at its base pins; pa_core holds only kit devices (40 + 6 npn13G2, hv MOS, rppd,
+       two cap_cmim); LVS of pa_core matched (``signoff run signoff/pa_core.toml``, 8799394)
+     - fixed
+   * - R17
+     - the DAC drawn unit by unit lengthens every simulation
+     - each DAC mirror leg two or three devices of equal fingers in the schematic
+       (dac_inl 0.088 LSB, dac_dnl 0.149 LSB, worst of 30 samples at typ on the schematic,
+       ``dac``, b67bbe6); the extraction's 703 MOS stripes merged into 30 devices
+       (layout/merge.tcl): 82 kit-device instances against the schematic's 95
+     - fixed; p1db time on the extraction: see R24
+   * - R18
+     - vce_peak and AM-PM close to their limits before extraction
+     - retuned on the extraction; figures in the README's results table (whole sign-off)
+     - see the results table
+   * - R19
+     - the buses' series L vanishes with the wire-load cell
+     - pa_leads holds the base bus, collector bus and emitter strap L and R from the drawn
+       geometry, each with its formula (2dfbfd2); the neutralisation wire's 6 pH: with it,
+       k_core 2.23 to 2.27 at typ and 1.73 to 1.77 at fast, K dm 4.08 to 4.22 and 3.36 to 3.53,
+       s21 +0.1 dB, s22 0.5 dB worse (scratch copies of the sp decks on 21bc0c4's schematic):
+       about +0.2 fF of neutralisation at 30 GHz, left out of the netlist
+     - fixed; x0.5 and x2 reruns: see R6
+   * - R20
+     - the output network's VCC an ideal 10 pF
+     - pa_decap: 16 cap_cmim (21.7 pF) behind 1.0 ohm of rsil and its strap, outside the core;
+       sp steps the supply lead from stiff to 5 nH and keeps the worst K and Delta; K cm 1.64
+       or more, abs(Delta) cm 0.811 or less at the five corners on the schematic (``sp``, each
+       corner, 21bc0c4); the ideal 10 pF on the same bench gave K cm 0.93 at slow
+       (doc/failures.md 20)
+     - fixed
+   * - R21
+     - the p1db figures are not converged in the time step
+     - doc/failures.md 18
+     - open: the converged reference comes with the model
+   * - R22
+     - nothing checks power-up
+     - benches/powerup.sp in both orders, rows powerup_peak and powerup_settle at every
+       corner; first run on the extraction: Iq settled within 1.12 us at every corner, but
+       the collector current peaked at 2.07 to 3.05 times its quiescent value (VCC first)
+       through the DAC's cascode bias starting high (doc/failures.md 25)
+     - see the results table
+   * - R23
+     - the benches probe nets and devices that the extraction renames
+     - every row's figure read from the core's pins, IB and the cells outside the core;
+       device figures only where the netlist holds them (schematic_probes); p1db's settling
+       test outside the core (doc/design.md, Benches); every bench run on the extraction
+     - fixed
+   * - R24
+     - a device a gate stripe
+     - 703 stripes merged into 30 MOS (layout/merge.tcl); p1db on the extraction against the
+       schematic: see the README
+     - fixed
+   * - R25
+     - the core alone stable only within about 1 fF of B-C balance
+     - a 12.6 ohm rppd at each base pin, neutralisation 33.9 fF: k_core 1.73 to 2.59 at the
+       five corners on the schematic (``sp``, each corner, 4dff750), at or above 1.2 from about
+       -2.7 to +2.3 fF of neutralisation error; with 0.5 fF same-side and 1 fF crossed B-C
+       added, 2.40 at typ and 1.96 at fast; the extraction adds 0.36 fF same-side and 1.12 fF
+       crossed a side (doc/design.md, The drawn core)
+     - fixed
+   * - R26
+     - planted faults in the schematic stop being simulated
+     - three patches to copies of layout/pa_core.tcl, rebuilt by ``make extraction``:
+       XRRB strapped on Metal1 (idd_trim fails at slow: 6.24 to 8.24 % over the supply pairs),
+       the neutralisation caps on their own side's collector (s21 fails at every corner; k_dm
+       stays met at 1.24 to 1.62, so s21 catches it), the P side's collector bus doubled on
+       Metal5 over its base bus, 17.6 fF of B_P-C_P (s11 fails at fast and fast_hot). The
+       first two also change the schematic to the same nets, since signoff extracts only a
+       layout that matches it. The same bus doubled on TopMetal1 (9.7 fF) is caught by no row:
+       s11 -8.85 dB and s21 10.16 dB at their worst corners (scratch runs)
+     - fixed; the TopMetal1 variant is a miss, recorded here
+   * - R27
+     - the P1dB window estimate fitted to the schematic
+     - refitted on the extracted sweep (benches/p1db.tcl)
+     - see the results table

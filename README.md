@@ -3,25 +3,30 @@
 bight-relay is a 30 GHz differential class-A power amplifier hard macro on IHP SG13G2,
 for the transmit path of a 64-QAM point-to-point millimetre-wave link. It is an npn13G2
 pseudo-differential common-emitter pair with no tail (20 single-emitter units a side,
-cross-coupled neutralisation, a stabilising trap across the bases), one replica bias stack
-shared by both sides on the 3.3 V rail, a 5-bit trim DAC, input and output matching
-networks, a production trim procedure and (to come) a SystemVerilog complex-envelope model.
-Its user drops it into a transmitter and trims its quiescent current on a tester.
+cross-coupled neutralisation), one replica bias stack shared by both sides on the 3.3 V rail,
+a 5-bit trim DAC, a stabilising trap and damping at the base pins, input and output matching
+networks, the VCC decoupling, a production trim procedure and (to come) a SystemVerilog
+complex-envelope model. Its user drops it into a transmitter and trims its quiescent current
+on a tester. The core (pair, bias, DAC) is drawn in Magic Tcl (layout/pa_core.tcl) and every
+bench simulates its extraction; the networks around it are schematic cells.
 
 ```
- VDDB 3.3 V                                                                 VCC 1.2 V
-    |                                                                           |
- IREF 10 uA -> [pa_dac 5 bit] -- IB --> [pa_bias] one replica stack (6 units)   |
- T4..T0 ----->  cascoded out            diode hv NMOS, a follower a side,       |
- (1.2 V CMOS)                           gates joined, an rppd a side            |
-                                            | VB_P, VB_N (DC)                   |
- RFIN_P/N -> [pa_match_in] -- B_P, B_N --> [pa_pair] -- C_P, C_N --> [pa_match_out] -> RFOUT_P/N
- 100 ohm     DC block, shunt L             20 npn13G2 a side,        L feed from VCC,
-             whose cold end is VB          neutralised; trap         load line 69 ohm
-                                           across the bases          a collector
-                                                 | E_P, E_N
-                                           [pa_leads] emitter straps and ground lead
-             |<------------ pa_core: pair, bias, DAC, trap, wires ----------->|
+ VDDB 3.3 V, IREF 10 uA, T4..T0 (1.2 V CMOS)                               VCC 1.2 V
+       |                                                                         |
+ +-----|---------- pa_core: drawn (layout/pa_core.tcl), extracted ----------+   |
+ |  [pa_dac 5 bit] -- IB --> [pa_bias] one replica stack (6 units),         |   |
+ |   cascoded outputs         a follower and an rppd a side ---------------- VB_P, VB_N
+ |                                                                          |   |
+ |   B_P, B_N ----> [pa_pair] 20 npn13G2 a side, crossed neutralisation ---- C_P, C_N
+ |                         | E_P, E_N                                       |   |
+ +-------------------------|------------------------------------------------+   |
+   each pin through [pa_leads]: base damping rppd, bus L and R, emitter straps, |
+   ground lead (L and R from the drawn geometry)                                |
+                                                                                 |
+ RFIN_P/N -> [pa_match_in] -> [pa_trap] -> B pins    C pins -> [pa_match_out] <--+
+ 100 ohm     DC block,        series R-L-C                     L feed, load line    [pa_decap]
+             shunt L to VB    across the bases                 69 ohm a collector   on VCC
+                                                               -> RFOUT_P/N 100 ohm
 ```
 
 ## Results
@@ -68,22 +73,42 @@ failures met on the way, with cause and fix, in doc/failures.md.
 
 ## Set-up
 
-    make p1db        # the 30 GHz compression staircase at the typical corner (about 25 minutes)
-    make test        # the procedure's tests, the measurements' known answers, then the sign-off
+    make layout lvs pex   # draw the core, DRC, LVS and its own row, then sp and p1db on the extraction
+    make p1db             # the 30 GHz compression staircase at the typical corner (about 25 minutes)
+    make test             # the procedure's tests, the measurements' known answers, the layout's
+                          # picture, then the sign-off of the core and of the amplifier
+
+`make layout` runs layout/pa_core.tcl in Magic and writes build/layout/pa_core.gds (nothing
+built is committed). `make lvs` runs `signoff run signoff/pa_core.toml`: the kit's KLayout
+DRC, LVS by Magic and netgen, the C-only extraction and the core's own row. `make pex` (and
+every bench target) first makes build/extracted/pa_core.spice: Magic's extraction from
+`signoff extract`, each MOS's gate stripes merged into one device by layout/merge.tcl; it then
+runs sp and p1db on it at CORNER. `make plot` draws doc/pa_core_layout.png from the GDS.
 
 Other everyday commands: `make sp CORNER=slow TEMP=-40`, `make op`, `make dac`,
-`make trimbench`, `make trim IDD0=17.7 IDD31=24.8` (prints 10). `make layout lvs pex` and
-`make model evm` say that those parts are not built yet.
+`make powerup`, `make trimbench`, `make trim IDD0=17.7 IDD31=24.8` (prints 10).
+`make model evm` says that those parts are not built yet.
+
+## Integration
+
+The core needs VCC decoupled at the macro: at least 10 pF in series with about 1 ohm of
+damping. pa_decap gives 21.7 pF (16 cap_cmim of 30 um x 30 um behind a 1.0 ohm rsil and a
+5.6 pH, 0.35 ohm strap); with it sp holds K cm 1.64 or more and abs(Delta) cm 0.811 or less at
+every corner for any supply lead from stiff to 5 nH, where an undamped ideal 10 pF gives K cm
+0.93 at slow (`sp` at each corner on the schematic of 21bc0c4; the bench steps the lead).
+IREF is 10 uA into the pin; Iq follows its drift.
 
 ## Tools
 
 The project needs `signoff`, the machine's sign-off command: `signoff run signoff/pa.toml`
 judges every row of the specification against the locked limits (signoff/pa.limits.toml,
-an equal copy of the specification's lock). Its last line is the verdict, and only
-SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the
-pending list. The benches also need ngspice 45 with the kit's OSDI models, and tclsh with
-tcllib, with the IHP SG13G2 kit under PDK_ROOT. `.ci/run` installs the Debian packages the
-tests use and runs `make test` with an empty HOME.
+an equal copy of the specification's lock), and `signoff run signoff/pa_core.toml` the drawn
+core. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means
+that everything that failed is on the pending list. The benches also need ngspice 45 with the
+kit's OSDI models, and tclsh with tcllib, with the IHP SG13G2 kit under PDK_ROOT; the layout
+needs Magic (with the kit's magicrc), and signoff's DRC and LVS run KLayout and netgen. The
+picture needs Xvfb (Magic's plot wants a display) and netpbm. `.ci/run` installs the Debian
+packages the tests use and runs `make test` with an empty HOME.
 
 ## Trim procedure
 
@@ -98,6 +123,8 @@ exit status 2.
 
 ## Repository
 
-cells/ (one subcircuit a file), benches/ (ngspice decks and their Tcl drivers), trim/,
-signoff/ (pa.toml, the locked limits, pending), tests/cases (inputs written here),
-tests/faults (deliberate test bugs), doc/ (design.md, design_review.rst, failures.md).
+cells/ (one subcircuit a file), layout/ (the core's Magic script, the stripe merge, the
+picture), benches/ (ngspice decks and their Tcl drivers), trim/, signoff/ (pa.toml,
+pa_core.toml, the locked limits, pending), tests/cases (inputs written here), tests/faults
+(deliberate test bugs), doc/ (design.md, design_review.rst, failures.md, the layout's
+picture).
