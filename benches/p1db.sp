@@ -33,6 +33,7 @@ VT0  t0 0 {vdd*b0}
 .param odb = 6               $ overdrive above the window centre
 .param nod = 2.5             $ dwells of the overdrive level: its step is the largest
 .param strict = 1            $ 0: estimate run, settling reported, not enforced
+.param odonly = 0            $ 1: the overdrive level alone, after two warm-up levels at pin_fine (the P1dB drive)
 .param probes = 1            $ 1: the schematic's devices are there to probe (junction rise, followers); 0: an extraction or a stand-in
 .param nwin = 30             $ RF periods a window (1 ns)
 .param tsep = {dwell/2}      $ settling windows one time constant apart
@@ -61,6 +62,7 @@ VT0  t0 0 {vdd*b0}
 .csparam nfine = {nfine}
 .csparam nlev = {nlev}
 .csparam strict = {strict}
+.csparam odonly = {odonly}
 .csparam probes = {probes}
 .csparam nwin = {nwin}
 .csparam tsep = {tsep}
@@ -305,9 +307,18 @@ while k < nlev
   let tolv[1] = tolv[0]
   let r = vecmax(dq/tolv)
   let lv_res[k] = r
-  if r > res_max
-    let res_max = r
-    let res_lev = k
+  * the first warm-up level of an overdrive-only run starts cold: not judged
+  let judged = 1
+  if odonly > 0
+    if k = 0
+      let judged = 0
+    end
+  end
+  if judged > 0
+    if r > res_max
+      let res_max = r
+      let res_lev = k
+    end
   end
   let x_rie = 1e6*lv_rie[k]
   let x_rib = 1e6*lv_rib[k]
@@ -327,6 +338,37 @@ if settled = 0
     echo "p1db error: level $&res_lev has not settled (residue $&res_max of its tolerance)"
     quit 1
   end
+end
+
+* overdrive-only run: the overdrive level against the warm-up level at the P1dB drive
+if odonly > 0
+  let ko = nlev - 1
+  let kp = ko - 1
+  let od_db = lv_pin[ko] - lv_pin[kp]
+  let vce_peak_od_v = lv_vce[ko]
+  let ib_od_p_ua = 1e6*lv_ibp[ko]
+  let ib_od_n_ua = 1e6*lv_ibn[ko]
+  let vb_od_p_mv = 1e3*(lv_vb[ko] - lv_vb[kp])
+  let vb_od_n_mv = 1e3*(lv_vbn[ko] - lv_vbn[kp])
+  let iddb_od_ua = 1e6*(lv_iddb[ko] - lv_iddb[kp])
+  let settle_ratio = res_max
+  let levels = nlev
+  foreach fig od_db vce_peak_od_v ib_od_p_ua ib_od_n_ua vb_od_p_mv vb_od_n_mv iddb_od_ua settle_ratio
+    let finite = 0
+    if abs($fig) < 1e30
+      let finite = 1
+    end
+    if finite = 0
+      echo "p1db error: $fig is not a number"
+      quit 1
+    end
+  end
+  print od_db vce_peak_od_v ib_od_p_ua ib_od_n_ua vb_od_p_mv vb_od_n_mv iddb_od_ua settle_ratio levels
+  if probes > 0
+    let ifollow_min_ua = 1e6*lv_ifol[ko]
+    print ifollow_min_ua
+  end
+  quit 0
 end
 
 * first level 1 dB below the lowest level's gain
@@ -392,6 +434,9 @@ end
 let vbqp = lv_vb[ka] + fr*(lv_vb[kx] - lv_vb[ka]) - lv_vb[0]
 let vbqn = lv_vbn[ka] + fr*(lv_vbn[kx] - lv_vbn[ka]) - lv_vbn[0]
 let vb_shift_p1db_mv = 1e3*vbqp
+let vb_p1db_p_mv = 1e3*vbqp
+let vb_p1db_n_mv = 1e3*vbqn
+let iddb_p1db_shift_ua = 1e6*(lv_iddb[ka] + fr*(lv_iddb[kx] - lv_iddb[ka]) - lv_iddb[0])
 if abs(vbqn) > abs(vbqp)
   let vb_shift_p1db_mv = 1e3*vbqn
 end
@@ -456,6 +501,9 @@ print ib_od_min_ua
 print iddb_od_shift_ua
 print vb_shift_mv
 print vb_shift_p1db_mv
+print vb_p1db_p_mv
+print vb_p1db_n_mv
+print iddb_p1db_shift_ua
 print od_db
 print window_ok
 print od_ok

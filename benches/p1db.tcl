@@ -36,7 +36,8 @@ foreach name {dwell ncoarse nlow cstep nfine fstep nod pin_fine} {
 }
 set figs [tester::run $deck {*}$params]
 tester::want $figs p1db $names
-for {set n 0} {![dict get $figs window_ok] || ![dict get $figs od_ok]} {incr n} {
+# a P1dB outside the fine window: the staircase again, centred on it
+for {set n 0} {![dict get $figs window_ok]} {incr n} {
     if {$n >= $reruns} {
         tester::fail "the P1dB drive [dict get $figs pin1db_dbm] dBm is still outside the fine window after $reruns reruns"
     }
@@ -45,8 +46,32 @@ for {set n 0} {![dict get $figs window_ok] || ![dict get $figs od_ok]} {incr n} 
     tester::want $figs p1db $names
 }
 
+# an overdrive level off P1dB + 6 dB: that level alone, warmed up at the P1dB drive
+set odb 6
+set od_rerun 0
+if {![dict get $figs od_ok]} {
+    set od [tester::run $deck {*}$params odonly 1 ncoarse 1 nlow 0 cstep 0 nfine 1 \
+                pin_fine [format %.3f [dict get $figs pin1db_dbm]]]
+    tester::want $od p1db_od {od_db vce_peak_od_v ib_od_p_ua ib_od_n_ua vb_od_p_mv vb_od_n_mv iddb_od_ua settle_ratio}
+    if {abs([dict get $od od_db] - $odb) >= 0.5} {
+        tester::fail "the overdrive-only level is [dict get $od od_db] dB above the P1dB drive, not $odb"
+    }
+    # shifts from the lowest level: the staircase's to the P1dB drive, then this run's from it
+    set vp [expr {[dict get $figs vb_p1db_p_mv] + [dict get $od vb_od_p_mv]}]
+    set vn [expr {[dict get $figs vb_p1db_n_mv] + [dict get $od vb_od_n_mv]}]
+    dict set figs vb_shift_mv [expr {abs($vn) > abs($vp) ? $vn : $vp}]
+    dict set figs iddb_od_shift_ua [expr {[dict get $figs iddb_p1db_shift_ua] + [dict get $od iddb_od_ua]}]
+    foreach name {od_db vce_peak_od_v ib_od_p_ua ib_od_n_ua} { dict set figs $name [dict get $od $name] }
+    dict set figs ib_od_min_ua [expr {min([dict get $od ib_od_p_ua], [dict get $od ib_od_n_ua])}]
+    if {$probes} { dict set figs ifollow_min_ua [dict get $od ifollow_min_ua] }
+    dict set figs settle_ratio_od [dict get $od settle_ratio]
+    dict set figs od_ok 1
+    set od_rerun 1
+}
+
 tester::relay $figs
 tester::figure schematic_probes $probes
 tester::figure reruns $n
+tester::figure od_rerun $od_rerun
 tester::figure g_ss_db [dict get $ac g_ss_db]
 tester::figure code $code

@@ -129,6 +129,22 @@ foreach {name value} {window_ok 1 od_ok 1 levels 27 probes 0} {
     verdict $ok "known: $name = $value"
 }
 
+# --- known answer: the overdrive level alone, warmed up at the P1dB drive ---
+set pin1 [dict get $want pin1db_dbm]
+lassign [run odonly [file join $cases p1db_compressor.spice] dwell 22n odonly 1 ncoarse 1 nlow 0 \
+             cstep 0 nfine 1 pin_fine [format %.4f $pin1]] status figs text
+verdict [expr {$status == 0}] "odonly: the deck runs on the compressor"
+set wod [dict create od_db 6.0 vce_peak_od_v [vcepk [udrive [expr {$pin1 + 6}]]] ib_od_p_ua 50.0 \
+             vb_od_p_mv 0.0 iddb_od_ua 0.0 levels 3]
+# the peak falls between 64 samples a period, and the overdrive sharpens it
+foreach {name tol} {od_db 0.01 vce_peak_od_v 0.015 ib_od_p_ua 0.001 vb_od_p_mv 0.001 iddb_od_ua 0.001 levels 0} {
+    set w [dict get $wod $name]
+    set ok [expr {[dict exists $figs $name] && abs([dict get $figs $name] - $w) <= $tol}]
+    set got [expr {[dict exists $figs $name] ? [dict get $figs $name] : "missing"}]
+    verdict $ok "odonly: $name $got, closed form [format %.4f $w], tolerance $tol"
+}
+verdict [expr {![dict exists $figs p1db_dbm]}] "odonly: no P1dB of its own"
+
 # --- inputs that must be refused ---
 proc refused {tag what netlist pattern args} {
     lassign [run $tag $netlist {*}$args] status figs text
