@@ -28,10 +28,10 @@ XSB3   NSUM T3   DB3  GND  sg13_hv_nmos w=64u l=1u ng=8
 XMB4A  DB4  NG   GND  GND  sg13_hv_nmos w=32u l=8u ng=16
 XMB4B  DB4  NG   GND  GND  sg13_hv_nmos w=32u l=8u ng=16
 XSB4   NSUM T4   DB4  GND  sg13_hv_nmos w=128u l=1u ng=16
-* PMOS cascode bias VCP: 8 units (2.4 uA) into a weak PMOS diode
-XMNB   DBB  NG   GND  GND  sg13_hv_nmos w=16u l=8u ng=8
-XMNBC  VCP  IREF DBB  GND  sg13_hv_nmos w=32u l=1u ng=4
-XMPB   VCP  VCP  VDDB VDDB sg13_hv_pmos w=1u l=4u ng=1     $ l=4u: at code 31 and slow the mirrors keep 0.33 V and the cascodes 0.37 V over VDSAT
+* PMOS cascode bias VCP: 32 units (9.7 uA) into a weak PMOS diode
+XMNB   DBB  NG   GND  GND  sg13_hv_nmos w=64u l=8u ng=32   $ 32 units: VCP slews down onto the output cascodes' gates within the power-up ramp
+XMNBC  VCP  IREF DBB  GND  sg13_hv_nmos w=128u l=1u ng=16  $ 8 um a unit, as the other cascodes
+XMPB   VCP  VCP  VDDB VDDB sg13_hv_pmos w=4u l=4u ng=4     $ 1u x 4u a unit at 2.4 uA: at code 31 and slow the mirrors keep 0.32 V and the cascodes 0.36 V over VDSAT
 * PMOS output mirror, wide-swing cascode: 4 units in, 63 to each output (15.75: IDD 15.2 and 26.7 mA at codes 0 and 31, typ)
 XMPD   PXD  NSUM VDDB VDDB sg13_hv_pmos w=80u l=1u ng=4    $ units of w=20u, one a finger
 XMPCD  NSUM VCP  PXD  VDDB sg13_hv_pmos w=80u l=0.5u ng=4
