@@ -426,7 +426,7 @@ proc dpair {west east} {
 # Mirror legs
 # gate NG, sources GND, 2 um x 8 um fingers; units spread evenly through the array
 set units {}
-foreach {net n nf} {NG 11 3  D0 20 4  DB4 8 4  DB3 4 4  DB2 2 4  DB1 2 2  DB0 2 1  DBB 8 4} {
+foreach {net n nf} {NG 11 3  D0 11 7  DB4 8 4  DB3 4 4  DB2 2 4  DB1 2 2  DB0 2 1  DBB 8 4} {
   for {set i 0} {$i < $n} {incr i} { lappend units [list [expr {($i + 0.5) / $n}] $net $nf] }
 }
 set units [lsort -real -index 0 $units]
@@ -472,9 +472,9 @@ dpair {sg13_hv_nmos 8 1 {NSUM 1} T0 DB0} [list sg13_hv_nmos 8 1 {NSUM 2} T1 DB1 
 # XMPCD with the XMPB diode beside it; XMPD, XMPOP, XMPON one row (gates NSUM, sources
 # VDDB), interleaved
 dpair {sg13_hv_pmos 20 0.5 {NSUM 4} VCP PXD} [list sg13_hv_pmos 1 4 {VCP 4} VCP VDDB $xe 5]
-drow sg13_hv_pmos 20 1 {PXP 21 PXN 21 PXD 4 PXP 21 PXN 21 PXP 21 PXN 21} NSUM VDDB
+drow sg13_hv_pmos 20 1 {PXP 22 PXN 22 PXD 4 PXP 22 PXN 22 PXP 22 PXN 22} NSUM VDDB
 # XMPCP, XMPCN: cascodes to IB, drawn source up (S and D of a MOS are alike)
-drow sg13_hv_pmos 20 0.5 {PXP 21 PXN 21 PXP 21 PXN 21 PXP 21 PXN 21} VCP IB
+drow sg13_hv_pmos 20 0.5 {PXP 22 PXN 22 PXP 22 PXN 22 PXP 22 PXN 22} VCP IB
 set ybot $ytop
 foreach net $sn {
   set xs [dict get $spine $net]

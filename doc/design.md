@@ -108,12 +108,17 @@ the pair's common heating, which holds the electro-thermal loop gain under 0.15.
 resistance from a base to its source is about 313 ohm (inductor 0.05, wires 0.4, rppd 296,
 node X 16).
 
-The DAC gives IB = (40 + code) LSB, an LSB being two NMOS mirror units (32 um2) for INL
-<= 0.15 LSB over 30 samples. The offset is 40 LSB, not 42, because IDD is slightly compressed
-against IB: 40 puts code 0 at 15.2 mA and code 31 at 26.7 mA at typ. The PMOS output mirror
-is 4 : 63 with 20u units, a wide-swing cascode whose bias (a 1u x 4u PMOS diode) splits the
-headroom at code 31 between mirror and cascode. In the bit legs the bit itself is the NMOS
-cascode's gate (1.2 V on, 0 V off), so the logic only steers and needs no level shifter.
+The DAC gives IB = (38.5 + code) LSB, an LSB being two NMOS mirror units (32 um2) for INL
+<= 0.15 LSB over 30 samples. The PMOS output mirror is 4 : 66 with 20u units, a wide-swing
+cascode whose bias splits the headroom at code 31 between mirror and cascode. Offset and
+mirror ratio place codes 0 and 31 either side of the trim split with equal margins: the drawn
+emitter straps (0.13 ohm a side, pa_leads) degenerate the pair by about 6 % of Iq at code 31,
+so the schematic's 40 LSB and 4 : 63 left code 31 at 26.02 mA against 26.4 on the extraction
+(doc/failures.md 26); 38.5 LSB (77 offset units) and 4 : 66 give 15.03 and 26.66 mA (``trim``,
+typ, on the extraction). The cascode bias VCP is 32 units (9.7 uA) into a PMOS diode of four
+1u x 4u units, so that it comes down with VDDB's power-up ramp (doc/failures.md 25). In the bit
+legs the bit itself is the NMOS cascode's gate (1.2 V on, 0 V off), so the logic only steers
+and needs no level shifter.
 
 The self-heated stack does not always find its operating point from zero; pa_bias carries
 .nodeset hints for X, IB and the cascode gate.
@@ -162,8 +167,8 @@ or more (``sp``); with the cap held and Cbc moved -+13 %, K dm reads 1.02 and 1.
 ## The drawn core
 
 layout/pa_core.tcl (Magic Tcl, `make layout`, 2.4 s) draws pa_core and writes
-build/layout/pa_core.gds; no GDS is committed. The core is 258.4 x 477.3 um (the script's own
-print, commit 8799394): the pair along the top, the bias stack below its centre, the DAC below
+build/layout/pa_core.gds; no GDS is committed. The core is 258.4 x 492.2 um (the script's own
+print): the pair along the top, the bias stack below its centre, the DAC below
 that (doc/pa_core_layout.png, made by `make plot` from the same GDS).
 
 - Pair: 20 kit npn13G2 cells a side (the kit's Nx = 1 cell from sg13g2_pr.gds, read after
@@ -180,7 +185,7 @@ that (doc/pa_core_layout.png, made by `make plot` from the same GDS).
   the diode NMOS and the two followers split into five groups of five fingers each, in three rows
   ordered A B C A B / C A B C A / B C A B C; cascodes, the cascode-gate diodes and the 100 um XRC
   (straight) below them; each side's rppd from X to its VB pin.
-- DAC: ten NMOS mirror rows, units spread evenly along each row, a GND-tied dummy at both ends
+- DAC: eleven NMOS mirror rows, units spread evenly along each row, a GND-tied dummy at both ends
   of every row; cascodes and bit switches two to a band; the two PMOS rows interleaved; every
   terminal to a Metal4 spine on the west side.
 - One substrate ground (GND) for every tap; every NMOS and npn body on GND, every PMOS well on
@@ -192,11 +197,11 @@ that (doc/pa_core_layout.png, made by `make plot` from the same GDS).
 Checks: `signoff run signoff/pa_core.toml` (kind analog) runs the kit's KLayout DRC (main and
 extra rules), LVS by Magic and netgen, the C-only extraction, and the core's own row core_iq
 (the core alone at the mid code from DC feeds, 16 to 25 mA; benches/core.sp). On 8799394:
-drc 0 markers, lvs matched, wiring 5785 fF (`signoff run signoff/pa_core.toml --only
-drc,lvs,pex`).
+drc 0 markers, lvs matched, wiring 6189 fF (`signoff run signoff/pa_core.toml --only
+drc,lvs,pex`, on the commit that set the DAC's offset at 38.5 LSB).
 
-Extraction for the benches. Magic writes a device a gate stripe: 755 instances, of which 703
-MOS stripes (20 of them GND-tied dummies). Every drawn device is an instance in every bench,
+Extraction for the benches. Magic writes a device a gate stripe: 805 instances, of which 753
+MOS stripes (22 of them GND-tied dummies). Every drawn device is an instance in every bench,
 so `make extraction` takes Magic's flat netlist from `signoff extract signoff/pa_core.toml`
 and layout/merge.tcl joins the stripes of a MOS (same model, length, gate, bulk and either
 order of drain and source) into one device whose w and junction terms are the stripes' sums

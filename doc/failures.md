@@ -154,3 +154,20 @@ Each design failure met, with its cause and fix, oldest first.
     on an emitter current carrying milliamperes of ripple, a fraction of a step at each end
     moves the mean by microamperes, the size of the new outside tolerances. Fix: every mean
     and Fourier term read from running integrals at the windows' exact ends.
+25. **At power-up the collector current overshot to 2.07 to 3.05 times its quiescent value**
+    (``powerup`` on the first extraction, every corner, the VCC-first order worst; the row
+    allows 2). Cause: the DAC's PMOS cascode bias VCP (2.4 uA into a 1u x 4u diode) follows
+    VDDB up to 2.8 V and takes microseconds to come down; meanwhile the input leg's cascode
+    starves the mirror diode, NSUM falls to 1.58 V, and when the output cascodes turn on IB
+    overshoots (2.19 V against 1.955 V), VB rises about 45 mV and Ic peaks. Fix (7a395be): VCP
+    at four times the current (32 units, 9.7 uA, into four 1u x 4u units), the current per
+    width unchanged so its headroom stays: 1.00 to 1.19 at the five corners, settled within
+    0.74 us (``powerup``, each corner, on the extraction); the headroom at slow 0.322 V or more
+    over 30 samples (``dac --schematic``, slow).
+26. **The drawn emitter straps pulled code 31 below the trim split** (``trim``, typ, on the
+    extraction of 7a395be: 26.02 mA against 26.4; code 0 14.91 mA). Cause: pa_leads' emitter
+    straps from the drawn geometry are 0.13 ohm a side, not the 0.05 ohm of the first hand
+    estimate, and degenerate the pair by about 6 % of Iq at code 31 (13 mA x 0.13 ohm over
+    VT); the base damping rppd adds about 0.7 %. A 4 : 64 output mirror alone gave 15.14 and
+    26.42 mA (a 0.02 mA margin). Fix: offset 38.5 LSB (77 units) and a 4 : 66 mirror, 15.03 and
+    26.66 mA.
