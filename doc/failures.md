@@ -152,8 +152,11 @@ Each design failure met, with its cause and fix, oldest first.
     windows, the measured drive 4 to 5 mdB off its nominal at the same levels). Cause: the
     windows' ends were snapped to the simulator's points, so a window was not whole periods;
     on an emitter current carrying milliamperes of ripple, a fraction of a step at each end
-    moves the mean by microamperes, the size of the new outside tolerances. Fix: every mean
-    and Fourier term read from running integrals at the windows' exact ends.
+    moves the mean by microamperes, the size of the new outside tolerances. Fix (187a816):
+    every mean and Fourier term read from running integrals at the windows' exact ends; the
+    same corner then settled with the largest residue 0.80 of its tolerance (level 7), the
+    windows' span error 0.006 of a step (``signoff sim signoff/pa.toml p1db --corner fast`` on
+    the extraction of 7a395be's core: P1dB 10.25 dBm, VCE peak 2.149 V, AM-PM 0.45 deg).
 25. **At power-up the collector current overshot to 2.07 to 3.05 times its quiescent value**
     (``powerup`` on the first extraction, every corner, the VCC-first order worst; the row
     allows 2). Cause: the DAC's PMOS cascode bias VCP (2.4 uA into a 1u x 4u diode) follows
