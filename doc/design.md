@@ -309,10 +309,14 @@ the overdrive (af80938, d76e973). At the overdrive 1 K moves it only 13 to 30 uA
 is held more loosely than 0.05 K; no row reads it. Every mean, and the Fourier of each window,
 is read from running integrals of the waveforms at the window's exact ends, interpolated
 between the simulator's points, so a window is whole periods whatever the step. The drive at the window's centre comes from the small-signal gain of an AC run at the
-trimmed code and an output P1dB estimate of 10.06 dBm + 20 log((VCC - 0.45 V) / 0.75 V)
-+ 0.25 min(g_ss - 19.65 dB, 0), g_ss the AC run's gain (doc/failures.md, 16); a P1dB
-outside the window, or an overdrive level more than 0.5 dB from P1dB + 6 dB, reruns the
-staircase centred on it, twice at most. A corner takes 1.40 to 1.54 million time points, 64 a
+trimmed code and an output P1dB estimate of 9.28 dBm + 20 log((VCC - 0.45 V) / 0.75 V)
++ 0.218 (g_ss - 14.73 dB) + 0.0042 dB/K (T - 27 C), g_ss the AC run's gain, fitted on the
+extracted core's five corners (doc/failures.md 16 and 27). A P1dB outside the fine window
+reruns the staircase centred on it, twice at most; an overdrive level more than 0.5 dB from
+P1dB + 6 dB reruns that level alone: two warm-up levels at the P1dB drive (36 ns each, the
+first not judged, since it starts cold), then the overdrive level, 132 ns in place of the
+staircase's 640, its VB and VDDB shifts added to the staircase's own from the lowest level to
+the P1dB drive. A corner takes 1.40 to 1.54 million time points, 64 a
 period (more where the simulator shortens its step at high drive), and 25 to 29 minutes of
 one core (``signoff sim signoff/pa.toml p1db`` at typ, fast and fast_hot, three at once on 8
 cores); the KLU solver takes about 5 % less time a point than Sparse 1.3 (a scratch run

@@ -174,3 +174,13 @@ Each design failure met, with its cause and fix, oldest first.
     VT); the base damping rppd adds about 0.7 %. A 4 : 64 output mirror alone gave 15.14 and
     26.42 mA (a 0.02 mA margin). Fix: offset 38.5 LSB (77 units) and a 4 : 66 mirror, 15.03 and
     26.66 mA.
+27. **The schematic's P1dB estimate missed the extraction by up to 0.85 dB** (the whole
+    sign-off of aad17a6: P1dB 9.34 / 8.37 / 7.93 / 10.25 / 10.51 dBm at typ / slow / slow_hot /
+    fast / fast_hot against estimates 0.51 / 0.34 / 0.59 / -0.14 / 0.85 dB off), so the
+    overdrive level at typ, slow_hot and fast_hot fell 0.57 to 0.89 dB short of P1dB + 6 dB.
+    The overdrive level alone reran there (fd73a31), about a fifth of a staircase each, not the
+    staircase. Cause: the extraction and the drawn buses lower the gain 1 to 5 dB (s21 at typ
+    19.65 dB on the first schematic, 14.73 dB now) without lowering P1dB in proportion, and hot
+    corners compress later than the supply says. Fix: a refit on those five runs with the
+    AC gain and the temperature, 9.28 dBm + 20 log((VCC - 0.45) / 0.75) + 0.218 (g_ss -
+    14.73) + 0.0042 (T - 27): errors -0.20 to +0.17 dB in P1dB, at most 0.23 dB in the drive.
