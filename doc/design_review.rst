@@ -1,8 +1,10 @@
 Design review
 =============
 
-One line for each finding of the plan's review (R1-R15) and of its second review (cases
-1-3), with what shows it on this design and its status. Figures name the run that made
+One line for each finding of the plan's review (R1-R15), of its second review (cases
+1-3) and of the review of the whole amplifier before drawing (R16-R27), with what shows it on
+this design and its status. R1-R15 were shown on the schematic, before the core was drawn;
+R16-R27 on the drawn core. Figures name the run that made
 them: ``signoff sim signoff/pa.toml BENCH --corner C`` (a single bench; with ``--at
 temp=T`` where a temperature is given), or the whole sign-off, ``signoff run
 signoff/pa.toml`` as ``make test`` runs it, here the clean-clone CI runs of commits f03ad01
@@ -148,8 +150,11 @@ again on 0d63f46 and read as below.
      - fixed; p1db time on the extraction: see R24
    * - R18
      - vce_peak and AM-PM close to their limits before extraction
-     - retuned on the extraction; figures in the README's results table (whole sign-off)
-     - see the results table
+     - on the extraction at every corner (the whole sign-off of aad17a6): vce_peak 2.179 V at
+       worst (fast_hot), AM-PM 2.16 deg at worst (fast_hot), P1dB 7.93 dBm at worst
+       (slow_hot): the design targets 2.3 V, 5 deg and 7 dBm are met without a retune of the
+       networks; s21 11.66 dB at worst (slow_hot), s11 -10.49 dB
+     - fixed
    * - R19
      - the buses' series L vanishes with the wire-load cell
      - pa_leads holds the base bus, collector bus and emitter strap L and R from the drawn
@@ -175,8 +180,10 @@ again on 0d63f46 and read as below.
      - benches/powerup.sp in both orders, rows powerup_peak and powerup_settle at every
        corner; first run on the extraction: Iq settled within 1.12 us at every corner, but
        the collector current peaked at 2.07 to 3.05 times its quiescent value (VCC first)
-       through the DAC's cascode bias starting high (doc/failures.md 25)
-     - see the results table
+       through the DAC's cascode bias starting high (doc/failures.md 25); with VCP at four
+       times its current, the whole sign-off of aad17a6: peak 1.19 at worst (slow), settled
+       within 0.71 us (slow_hot)
+     - fixed
    * - R23
      - the benches probe nets and devices that the extraction renames
      - every row's figure read from the core's pins, IB and the cells outside the core;
@@ -185,8 +192,9 @@ again on 0d63f46 and read as below.
      - fixed
    * - R24
      - a device a gate stripe
-     - 703 stripes merged into 30 MOS (layout/merge.tcl); p1db on the extraction against the
-       schematic: see the README
+     - 753 stripes merged into 30 MOS (layout/merge.tcl); a p1db corner on the extraction
+       takes 23 to 27 minutes of one core against 26 at typ on the schematic (the same bench,
+       runs with other work on the machine), within the budget of 1.3 times
      - fixed
    * - R25
      - the core alone stable only within about 1 fF of B-C balance
@@ -199,15 +207,20 @@ again on 0d63f46 and read as below.
    * - R26
      - planted faults in the schematic stop being simulated
      - three patches to copies of layout/pa_core.tcl, rebuilt by ``make extraction``:
-       XRRB strapped on Metal1 (idd_trim fails at slow: 6.24 to 8.24 % over the supply pairs),
-       the neutralisation caps on their own side's collector (s21 fails at every corner; k_dm
-       stays met at 1.24 to 1.62, so s21 catches it), the P side's collector bus doubled on
-       Metal5 over its base bus, 17.6 fF of B_P-C_P (s11 fails at fast and fast_hot). The
-       first two also change the schematic to the same nets, since signoff extracts only a
-       layout that matches it. The same bus doubled on TopMetal1 (9.7 fF) is caught by no row:
-       s11 -8.85 dB and s21 10.16 dB at their worst corners (scratch runs)
-     - fixed; the TopMetal1 variant is a miss, recorded here
+       XRRB strapped on Metal1 (idd_trim 6.78 % at slow), the neutralisation caps on their
+       own side's collector (s21 0.09 dB at slow_hot; k_dm stays met, so s21 catches it): both
+       caught in the whole sign-off of aad17a6. The first two also change the schematic to
+       the same nets, since signoff extracts only a layout that matches it. The P side's
+       collector bus doubled over its base bus: on Metal5 (17.6 fF of B_P-C_P) it failed s11
+       at fast and fast_hot with the first estimates of the bus leads, but with the drawn
+       ones no row catches it (s11 -8.43 dB at worst, s21 9.19 dB, k_core 1.51 at fast: the
+       sign-off's fault run and scratch sp runs); on Metal4 (49 fF) s11 fails (-6.62 dB at
+       fast, scratch runs); on TopMetal1 (9.7 fF) no row (scratch runs, first estimates)
+     - the Metal5 fault is a listed miss (signoff/pending); the Metal4 one stands beside it
    * - R27
      - the P1dB window estimate fitted to the schematic
-     - refitted on the extracted sweep (benches/p1db.tcl)
-     - see the results table
+     - the schematic's estimate missed the extraction by up to 0.85 dB (the whole sign-off of
+       aad17a6), so three corners reran their overdrive level alone, warmed at the P1dB
+       drive (a fifth of a staircase each); refitted on those five runs with gain and
+       temperature terms: drive errors at most 0.23 dB (doc/failures.md 27)
+     - fixed
