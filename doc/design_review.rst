@@ -59,9 +59,10 @@ again on 0d63f46 and read as below.
      - fixed for the bias; the trap's 1.45 dB is the price of the core-alone K
    * - R6
      - C-only extraction drops the core's lead inductance
-     - pa_leads holds the emitter straps (5 pH, 0.05 ohm a side) and the ground lead outside
-       the core; sp and p1db with the leads at x0.5 and x2 come with the layout
-     - not built yet (signoff/pending: layout)
+     - pa_leads holds the base and collector buses, the emitter straps and the ground lead
+       outside the core, from the drawn geometry (2dfbfd2): base bus 4.8 pH and 0.25 ohm,
+       collector bus 4.6 pH and 0.25 ohm, emitter strap 2.8 pH and 0.13 ohm a side
+     - open: the sp and p1db reruns with the leads at x0.5 and x2 (signoff/pending: layout)
    * - R7
      - past P1dB the base current reverses and a follower cannot sink it
      - the followers' sources sit on the replica, which sinks any reversed base current; each
@@ -131,10 +132,9 @@ again on 0d63f46 and read as below.
      - fixed
    * - second review 3
      - series R and L of the base, collector and neutralisation wiring are in no simulation
-     - pa_wires: base bus 11 pH and 0.4 ohm, collector bus 8 pH and 0.1 ohm a side; pa_pair:
-       6 pH and 0.1 ohm in series with each neutralisation cap; in every bench's netlist.
-       From the drawn geometry, and in the x0.5 and x2 reruns, with the layout
-     - fixed as hand estimates; the drawn values come with the layout (signoff/pending)
+     - from the drawn geometry in pa_leads, as R6; the neutralisation wire's 6 pH left out of
+       the netlist after one run with and without it (R19)
+     - fixed; the x0.5 and x2 reruns open (R6)
    * - R16
      - an inductor inside the drawn core
      - the trap (pa_trap: rsil, two 250 pH ind_q15, one 0.5 pF cap_cmim) sits outside
