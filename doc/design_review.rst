@@ -62,7 +62,14 @@ again on 0d63f46 and read as below.
      - pa_leads holds the base and collector buses, the emitter straps and the ground lead
        outside the core, from the drawn geometry (2dfbfd2): base bus 4.8 pH and 0.25 ohm,
        collector bus 4.6 pH and 0.25 ohm, emitter strap 2.8 pH and 0.13 ohm a side
-     - open: the sp and p1db reruns with the leads at x0.5 and x2 (signoff/pending: layout)
+       sp with every lead at x0.5 and x2 at the five corners (scratch copies, lscale passed to
+       the leads, on 2dfbfd2's cells): x0.5 meets every sp row (k_core 2.26 or more); at x2,
+       K dm 0.66 at fast (row failed) and the core alone unstable at every corner but slow_hot
+       (k_core -1.44 fast, -0.31 slow, -0.08 typ, -0.01 fast_hot, 1.36 slow_hot), K falling
+       with frequency and negative above 48 GHz; p1db at x2, fast: 9.85 dBm, 2.122 V, 0.50 deg
+       (first staircase). Not run: p1db at x0.5, and at x2 at fast_hot and slow_hot
+     - open: the core's stability does not hold a doubling of the leads (doc/failures.md 28;
+       signoff/pending: leads_x2)
    * - R7
      - past P1dB the base current reverses and a follower cannot sink it
      - the followers' sources sit on the replica, which sinks any reversed base current; each

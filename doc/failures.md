@@ -184,3 +184,14 @@ Each design failure met, with its cause and fix, oldest first.
     corners compress later than the supply says. Fix: a refit on those five runs with the
     AC gain and the temperature, 9.28 dBm + 20 log((VCC - 0.45) / 0.75) + 0.218 (g_ss -
     14.73) + 0.0042 (T - 27): errors -0.20 to +0.17 dB in P1dB, at most 0.23 dB in the drive.
+28. **The core's stability does not hold a doubling of its leads.** Open. With every pa_leads
+    inductance at x2 (scratch copies, lscale passed to the leads, on 2dfbfd2's cells), K dm
+    reads 0.66 at fast and the core alone is unstable at every corner but slow_hot (k_core
+    -1.44 at fast); K falls with frequency and turns negative above 48 GHz. A larger base
+    damper makes it worse (l = 2.0 um: -2.71). The neutralisation caps' own path is not
+    modelled: the crossing wire is about 15 pH and the bus run to the caps about 40 pH more,
+    and 15 pH in series with each cap alone makes the core unstable at fast (k_core -0.80, a
+    scratch copy of the extraction). Candidate fixes, not yet made: smaller neutralisation
+    caps (4.4 um x 4.4 um, about 30 fF, gave k_core 1.55 at x1 and 1.46 at x2 at fast, 1.05 at
+    x2 with 15 pH of path L), and the caps' path brought out of the core so that its L sits in
+    pa_leads.
