@@ -125,44 +125,52 @@ The self-heated stack does not always find its operating point from zero; pa_bia
 
 ## Matching networks
 
-Input: each base has about 9 ohm in series with a capacitance, and the core's trap (below)
-puts about 10 + j42 ohm from each base to the differential ground at 30 GHz. A 340 pH shunt
-inductor to VB raises this to 50 ohm, and a 430 fF series DC block cancels what reactance is
-left. The bias
-comes in through the inductor, whose cold end is decoupled by 1.35 pF to a centre tap;
-differential current cancels at the tap, so the 20 ohm from the tap to ground is loss that
-only the common mode sees. A 480 ohm rppd on each RF input holds abs(Delta) below 10 GHz,
-where the DC blocks open and both ports would otherwise reflect fully; it costs about
-0.45 dB of gain and no output power.
+Input: at each base pin sit the trap (below), a base damping rppd of about 19 ohm ahead of
+the base bus, and the base itself; together the pin looks like about 29 ohm in parallel with
+44 fF a side, which bounds s11 near -11.7 dB for this topology. A 1 nH shunt inductor to VB,
+nearly a choke, and a 726 fF series DC block make the match; s11 is -10.49 dB or better at
+every corner on the extraction (``sp``, each corner, 2dfbfd2). The bias comes in through the
+inductor, whose cold end is decoupled by 1.35 pF to a centre tap; differential current
+cancels at the tap, so the 20 ohm from the tap to ground is loss that only the common mode
+sees. A 480 ohm rppd on each RF input holds abs(Delta) below 10 GHz, where the DC blocks open
+and both ports would otherwise reflect fully; it costs about 0.45 dB of gain and no output
+power.
 
-Output and load line: Ropt is 69 ohm a side, from the knee at slow. The collector sees
-109 fF from the core and 25 fF from the tap cap, plus the 51 fF parallel equivalent of a
-133 fF series block into 50 ohm; a 152 pH feed resonates all of it, and its Q = 15 loss
-(about 430 ohm) in parallel with the transformed load gives 68.9 ohm at each collector. The
-network loses 0.76 dB. Two common-mode paths damp the output without touching the
-differential mode: 25 fF from each collector to a node with 59 ohm to ground, and a 400 pH
-supply choke shunted by 20 ohm.
+Output and load line: Ropt is 69 ohm a side from the knee at slow; the drawn core's larger
+collector capacitance moved the network to about 50 ohm at the collector. A 124.7 pH feed
+resonates the extracted core's 154 fF, the 25 fF tap cap and the 47 fF parallel equivalent
+of a 174 fF series block at 30 GHz; the feed's Q = 15 loss (about 352 ohm) and the core's own
+output conductance with the transformed load give about 50 ohm at each collector. Two
+common-mode paths damp the output without touching the differential mode: 25 fF from each
+collector to a node with 59 ohm to ground, and a 400 pH supply choke shunted by 20 ohm.
 
-Neutralisation: crossed cap_cmim of 31 fF, plus the 3 fF wire crossing, cancels Cbc. The
-wires are short (6 pH), because series L raises the cap's effective value with frequency
-while the device's Cbc falls. The kit moves the MIM cap with its cap corner (+-10 %) and Cbc
-with its hbt corner (+-13 %), so at the five corners they move together.
+Neutralisation: crossed cap_cmim of 33.9 fF (4.7 um x 4.7 um), with the extraction's 1.12 fF
+of crossing, cancel Cbc; the value sits in the middle of the core-alone K window (k_core 1.2
+or more from about -2.7 to +2.3 fF of error at every corner, on the schematic of 4dff750).
+The kit moves the MIM cap with its cap corner (+-10 %) and Cbc with its hbt corner (+-13 %),
+so at the five corners they move together. The caps' own path (the 1 um crossing wires,
+about 15 pH, and the bus run to them) is not in any netlist: one run with 6 pH in each
+branch moved k_core by +0.04 at typ, but 15 pH made the core alone unstable at fast in a
+scratch copy (doc/failures.md 28).
 
-Bus parasitics: 20 instances a side in a row at a 3 um pitch make 60 um buses fed at their
-centre; taps spread along a bus see a third of each half's R and L, and the two halves are in
-parallel. Base: a Metal3 bus (3.5 pH) and a TopMetal1 strap (7.5 pH), 11 pH and 0.4 ohm in
-all. Collector: a TopMetal1 bus (2.3 pH) and a TopMetal2 strap (6 pH), 8 pH and 0.1 ohm. The
-crossed neutralisation wires: 6 pH and 0.1 ohm each, in series with their caps inside
-pa_pair. These are hand estimates; once the core is drawn, extraction replaces the shunt C
-but not the R and L, since it gives no inductance.
+Buses and straps (pa_leads, from the drawn geometry): every bus and strap is fed at the
+centre of its 20 taps, 55.1 um to the farthest. A bus's L is mu0 l / (12 pi) (ln(2 l / (w + t))
+- 0.48) with l = 55.1 um, within 0.3 % of Grover's partial inductances summed over the tap
+segments with both halves fed at the centre; its R is Rsq x 9.72 um / w, with the kit's
+typical sheet and cut resistances (Metal1 0.110, Metal2-5 0.088, TopMetal1 0.018, TopMetal2
+0.011 ohm/sq; cuts 9, 2.2 and 1.1 ohm) and the cuts counted in the drawing. Base bus 4.8 pH
+and 0.25 ohm, collector bus 4.6 pH and 0.25 ohm, emitter strap 2.8 pH and 0.13 ohm a side
+(six layers in parallel at 30 GHz), coupled bus to strap by k = -0.37 (B-E), -0.42 (C-E) and
++0.17 (B-C); the ground lead, seen by the common mode only, 10 pH and 0.05 ohm. Extraction
+supplies the shunt and coupling capacitance but no R or L.
 
 Stabiliser: alone, the neutralised core has 24 dB of gain at 10 GHz with nearly lossless
-ports, and its K fell to 0.40-0.51 there. A series trap across the two bases inside pa_core
-(about 10 ohm of rsil, 0.25 nH and half of one 0.5 pF cap_cmim a side) resonates at 10 GHz,
-where it loads each base with about 10 ohm, and is mostly inductive at 30 GHz. It is
-differential only: the common mode does not see it. It costs about 1.4 dB of S21 at typ
-and lifts the core-alone K to 1.08 or more at every corner and the amplifier's K dm to 2.05
-or more (``sp``); with the cap held and Cbc moved -+13 %, K dm reads 1.02 and 1.42.
+ports. A series trap across the two base pins (pa_trap, outside the drawn core: 14.5 ohm of
+rsil a side, 0.25 nH and half of one 0.5 pF cap_cmim a side) resonates at 10 GHz, where it
+loads each base, and is mostly inductive at 30 GHz; it is differential only. Outside the core
+it sits behind the base bus, so each pin also has its base damping rppd (about 19 ohm): with
+both, k_core is 1.26 (fast) to 3.17 (slow_hot) on the extraction (``sp``, each corner,
+2dfbfd2; doc/failures.md 19).
 
 ## The drawn core
 
