@@ -105,7 +105,7 @@ replica's diode connection is an rppd of (20/6) x 296 + VT (1 + 40/6) / 3 mA = 1
 which copies both the drop and the base current that the pair takes out of the replica; both
 terms scale with 1/beta, so the copy tracks over temperature. The 296 ohm also degenerates
 the pair's common heating, which holds the electro-thermal loop gain under 0.15. DC
-resistance from a base to its source is about 313 ohm (inductor 0.05, wires 0.4, rppd 296,
+resistance from a base to its source is about 332 ohm (inductor 0.4, base damping 19, bus 0.25, rppd 296,
 node X 16).
 
 The DAC gives IB = (38.5 + code) LSB, an LSB being two NMOS mirror units (32 um2) for INL
