@@ -31,45 +31,65 @@ bench simulates its extraction; the networks around it are schematic cells.
 
 ## Results
 
-Figures are from the schematic (pa_core is not drawn yet), on commits 7c8389e to be316d0,
-whose netlists are this commit's (later commits change comments and docs only), each from
-the run named beside it: `signoff sim signoff/pa.toml BENCH --corner C` (one bench,
-one corner), or the whole sign-off `signoff run signoff/pa.toml` that `make test` runs.
-Corners: typ (tt, 1.2 V, 27 C), slow (ss, 1.14 V, -40 C), slow_hot (ss, 1.14 V, 85 C),
-fast (ff, 1.26 V, -40 C), fast_hot (ff, 1.26 V, 85 C). Every RF and trim figure is at the
-code that the trim procedure gives from the part's own readings.
+Every row is judged on the drawn core: the sign-off simulates Magic's extraction of
+layout/pa_core.tcl (C only, MOS stripes merged) inside the schematic networks around it.
+The extracted figure at each row's worst corner is from the whole sign-off, `make test` as
+`.ci/run` runs it on a clean clone of 0bc09f9 (later commits change README, doc/ and the
+pending list's own rows only). The schematic figure beside it is the same bench at the same corner
+with `--schematic` (`signoff sim signoff/pa.toml BENCH --corner C --schematic`, same netlist),
+so the two columns differ by the drawing alone. Corners: typ (tt, 1.2 V, 27 C), slow (ss,
+1.14 V, -40 C), slow_hot (ss, 1.14 V, 85 C), fast (ff, 1.26 V, -40 C), fast_hot (ff, 1.26 V,
+85 C). Every RF and trim figure is at the code that the trim procedure gives from the part's
+own readings.
 
-| row | limit | typ | worst corner | run |
+| row | limit | extracted, worst corner | schematic, same corner | bench |
 |---|---|---|---|---|
-| s21 | >= 6 dB | 19.65 dB | 16.81 dB (slow_hot) | `sp`, each corner |
-| s11 | <= -8 dB | -16.8 dB | -13.3 dB (slow_hot) | `sp`, each corner |
-| k_dm, delta_dm | > 1, < 1 | 2.23, 0.88 | 2.05 (slow), 0.89 (slow_hot) | `sp`, each corner |
-| k_cm, delta_cm | > 1, < 1 | 1.17, 0.79 | 1.14 (slow), 0.80 (slow) | `sp`, each corner |
-| k_core (own row) | >= 1 | 1.25 | 1.08 (fast) | `sp`, each corner |
-| p1db | >= 5 dBm | 10.06 dBm | 8.60 dBm (slow_hot) | whole sign-off |
-| vce_peak | < 2.4 V | 2.13 V | 2.35 V (fast) | whole sign-off |
-| ampm | <= 6 deg | 2.42 deg | 5.78 deg (fast_hot) | whole sign-off |
-| pae (stretch) | >= 15 % | 24.6 % | 19.4 % (slow_hot) | whole sign-off |
-| idd_trim | <= 5 % | 1.17 % (supply pairs) | 3.09 % (fast, 1.14 V and 3.135 V) | whole sign-off |
-| idd_trim_mismatch | <= 5 % | 0.89 % (30 samples) | 2.96 % (fast_hot, 30 samples) | `trim` at typ; whole sign-off |
-| imbalance (own row) | 3 sigma <= 12 % | 9.03 % | 9.58 % (fast) | `trim` at typ; whole sign-off, 30 samples |
-| dc_power | <= 54 mW | 34.2 mW | | `trim`, typ |
-| trim split (own rows) | code 0 <= 15.3 mA, code 31 >= 26.4 mA | 15.20 mA, 26.72 mA | | `trim`, typ |
-| dac_inl, dac_dnl (own rows) | <= 0.15 LSB, <= 0.5 LSB | 0.097 LSB, 0.181 LSB (30 samples) | | `dac`, typ |
+| s21 | >= 6 dB | 11.66 dB (slow_hot) | 11.99 dB | sp |
+| s11 | <= -8 dB | -10.49 dB (slow_hot) | -11.55 dB | sp |
+| k_dm | > 1 | 4.07 (fast) | 3.49 | sp |
+| delta_dm | < 1 | 0.863 (slow_hot) | 0.862 | sp |
+| k_cm | > 1 | 1.78 (fast) | 1.58 | sp |
+| delta_cm | < 1 | 0.802 (slow) | 0.802 | sp |
+| k_core (own row) | >= 1 | 1.26 (fast) | 1.65 | sp |
+| p1db | >= 5 dBm | 7.96 dBm (slow_hot) | 7.57 dBm | p1db |
+| vce_peak | < 2.4 V | 2.182 V (fast_hot) | 2.243 V | p1db |
+| ampm | <= 6 deg | 2.18 deg (fast_hot) | 3.33 deg | p1db |
+| pae (stretch) | >= 15 % | 15.45 % (slow_hot) | 13.89 % (missed) | p1db |
+| idd_trim | <= 5 % | 2.56 % (fast_hot, 1.26 V and 3.465 V) | 2.56 % | trim |
+| idd_trim_mismatch | <= 5 % | 3.10 % (fast_hot, 30 samples) | 2.98 % | trim |
+| imbalance (own row) | 3 sigma <= 12 % | 8.84 % (fast, 30 samples) | 8.37 % | trim |
+| dc_power | <= 54 mW | 34.28 mW (typ) | 34.28 mW | trim |
+| trim split (own rows) | code 0 <= 15.3 mA, code 31 >= 26.4 mA | 15.03 mA, 26.66 mA (typ) | 15.03 mA, 26.66 mA | trim |
+| dac_inl, dac_dnl (own rows) | <= 0.15 LSB, <= 0.5 LSB | 0.103 LSB, 0.170 LSB (typ, 30 samples) | 0.098 LSB, 0.139 LSB | dac |
+| powerup_peak (own row) | <= 2 | 1.19 (slow) | 1.49 | powerup |
+| powerup_settle (own row) | <= 10 us | 0.71 us (slow_hot) | 0.46 us | powerup |
+| core_iq (pa_core.toml) | 16 to 25 mA | 21.19 mA (fast) | 21.19 mA | core |
 | model_agreement, evm | <= 0.5 dB, <= 3 % | not built | | signoff/pending |
 | trim procedure cases | all pass | 43 passed, 0 failed | | `make test-trim` |
 
-The whole sign-off is the run of `.ci/run` on a clean clone of be316d0: SIGNOFF OPEN, every
-row met but model_agreement (not built); the whole CI run took 31 minutes on 8 cores, its
-spec check 1824 s. The p1db rows (p1db, vce_peak, ampm, pae) are from that run; the others
-are equal in it to the earlier run of f03ad01. The p1db bench's own numerical error, from
-scratch runs at tighter tolerance, is in doc/design.md (p1db).
+That run: `signoff run signoff/pa_core.toml` SIGNOFF PASS (DRC 0 markers, LVS matched, the
+core's row met at typ, slow and fast); `signoff run signoff/pa.toml` SIGNOFF OPEN, every spec
+row met at every corner but model_agreement (not built). Of the planted faults,
+trim_truncates, layout_rrb_strap (idd_trim 6.78 % at slow), layout_neut_same_side (s21
+0.09 dB at slow_hot) and layout_cbus_m4_over_bbus (s11 -6.62 dB at fast) were caught;
+layout_cbus_over_bbus, the same bus on Metal5, was not and is a listed miss in
+signoff/pending. Every p1db corner settled in one staircase (no rerun; largest residue 0.58
+of its tolerance, fast_hot). The whole CI run took 31 minutes on 8 cores, 129 CPU-minutes
+(`time make test`, user and system), the five p1db corners most of it; a p1db corner on the
+extraction takes about the schematic's time (23 to 27 minutes of one core, against 26 at typ
+on the schematic, with other work on the machine). The schematic figures were run on the
+same netlist (0bc09f9's cells) with other work on the machine.
 
-The four extreme corners' mismatch rows (idd_trim_mismatch, imbalance, 30 samples each) and
-every row at every corner are run by the whole sign-off; what is not met or not built yet
-is listed in `signoff/pending`, which `make test` prints. The design facts, budgets and
-bench definitions are in doc/design.md, the review table in doc/design_review.rst, and the
-failures met on the way, with cause and fix, in doc/failures.md.
+With every lead at twice its drawn inductance the amplifier is not stable at fast (K dm 0.66)
+and the core alone is not stable at four corners; the neutralisation caps' own path, about 15
+to 55 pH and in no netlist, does the same at fast. Every row holds as drawn, but this margin is
+open (signoff/pending: leads_x2; doc/failures.md 28).
+
+The p1db bench's own numerical error, from scratch runs at tighter tolerance, is in
+doc/design.md (p1db). What is not met or not built yet is listed in `signoff/pending`, which
+`make test` prints. The design facts, budgets and bench definitions are in doc/design.md, the
+review table in doc/design_review.rst, and the failures met on the way, with cause and fix, in
+doc/failures.md.
 
 ## Set-up
 
