@@ -152,7 +152,7 @@ again on 0d63f46 and read as below.
      - the DAC drawn unit by unit lengthens every simulation
      - each DAC mirror leg two or three devices of equal fingers in the schematic
        (dac_inl 0.088 LSB, dac_dnl 0.149 LSB, worst of 30 samples at typ on the schematic,
-       ``dac``, b67bbe6); the extraction's 703 MOS stripes merged into 30 devices
+       ``dac``, b67bbe6); the extraction's 753 MOS stripes merged into 30 devices
        (layout/merge.tcl): 82 kit-device instances against the schematic's 95
      - fixed; p1db time on the extraction: see R24
    * - R18
