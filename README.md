@@ -78,7 +78,9 @@ of its tolerance, fast_hot). The whole CI run took 31 minutes on 8 cores, 129 CP
 (`time make test`, user and system), the five p1db corners most of it; a p1db corner on the
 extraction takes about the schematic's time (23 to 27 minutes of one core, against 26 at typ
 on the schematic, with other work on the machine). The schematic figures were run on the
-same netlist (0bc09f9's cells) with other work on the machine.
+same netlist (0bc09f9's cells) with other work on the machine. A last clean-clone run of 354bf7b (README, doc/, the pending list's
+own rows and the DAC rows' words changed since) read the same figures and took 28 minutes,
+125 CPU-minutes.
 
 With every lead at twice its drawn inductance the amplifier is not stable at fast (K dm 0.66)
 and the core alone is not stable at four corners; the neutralisation caps' own path, about 15
