@@ -8,6 +8,7 @@ AT     := $(if $(TEMP),--at temp=$(TEMP),)
 
 MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 GDS    := build/layout/pa_core.gds
+LEADS  := build/layout/pa_core_leads.spice
 EXTRACTED := build/extracted/pa_core.spice
 
 # one bench at one corner on the drawn core: make sp CORNER=slow TEMP=-40
@@ -25,17 +26,18 @@ trim:
 test-trim:
 	tclsh tests/run_trim.tcl
 
-# known answers for the benches' own measurements
-test-measure:
+# known answers for the benches' own measurements (the cells read the drawn leads)
+test-measure: $(LEADS)
 	tclsh tests/sp_known.tcl
 	tclsh tests/p1db_known.tcl
 
-# the drawn core: GDS from the Magic script
+# the drawn core: GDS and its leads' L and R from the Magic script
 layout: $(GDS)
-$(GDS): layout/pa_core.tcl cells/pa_pair.spice
+$(GDS) $(LEADS) &: layout/pa_core.tcl layout/leads.tcl cells/pa_pair.spice
 	@mkdir -p build/layout
 	$(MAGIC) layout/pa_core.tcl </dev/null
-	@test -s $@ || { echo "make layout: no $@" >&2; exit 1; }
+	@test -s $(GDS) || { echo "make layout: no $(GDS)" >&2; exit 1; }
+	@test -s $(LEADS) || { echo "make layout: no $(LEADS)" >&2; exit 1; }
 
 # picture of the drawn core: Magic's plot needs a display, Xvfb gives it one
 plot: doc/pa_core_layout.png

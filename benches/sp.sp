@@ -5,10 +5,12 @@
 .param b2 = {floor(code/4) - 2*floor(code/8)}
 .param b1 = {floor(code/2) - 2*floor(code/4)}
 .param b0 = {code - 2*floor(code/2)}
+* every drawn L of the leads: 1 as drawn, 0.5 and 2 for k_drawn_l
+.param lscale = 1
 .include cells/bight_relay.spice
 
 * the amplifier, four 50 ohm ports
-XDUT rfin_p rfin_n rfout_p rfout_n vcc vddb iref t4 t3 t2 t1 t0 0 bight_relay
+XDUT rfin_p rfin_n rfout_p rfout_n vcc vddb iref t4 t3 t2 t1 t0 0 bight_relay lscale={lscale}
 * supply through its lead: stiff here, stepped over 0.03 to 5 nH below
 VCC  vsup 0 {vdd}
 LSUP vsup vcc 1e-15
@@ -134,9 +136,10 @@ let delta_max_dm = $ddw
 let k_min_cm = $kcw
 let delta_max_cm = $dcw
 let s21_cm_db = {$wide}.s21_cm_db
+let s11_cm_db = vecmax(db(c11))
 * a figure that is not a number stops the deck
 let bad = 0
-foreach f s21_db s11_max_db s22_db k_min_dm delta_max_dm k_min_cm delta_max_cm s21_cm_db
+foreach f s21_db s11_max_db s22_db k_min_dm delta_max_dm k_min_cm delta_max_cm s21_cm_db s11_cm_db
   if $f <> $f
     echo "sp: error: $f is not a number"
     let bad = 1
@@ -145,6 +148,6 @@ end
 if bad
   quit 1
 end
-print s21_db s11_max_db s22_db k_min_dm delta_max_dm k_min_cm delta_max_cm s21_cm_db
+print s21_db s11_max_db s22_db k_min_dm delta_max_dm k_min_cm delta_max_cm s21_cm_db s11_cm_db
 .endc
 .end

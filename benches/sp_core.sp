@@ -5,11 +5,13 @@
 .param b2 = {floor(code/4) - 2*floor(code/8)}
 .param b1 = {floor(code/2) - 2*floor(code/4)}
 .param b0 = {code - 2*floor(code/2)}
+* every drawn L of the leads: 1 as drawn, 0.5 and 2 for k_drawn_l
+.param lscale = 1
 .include cells/bight_relay.spice
 
 * core with its trap and leads, ports on the base and collector pins
-XCORE bi_p bi_n ci_p ci_n e_p e_n vb_p vb_n vddb iref t4 t3 t2 t1 t0 0 pa_core
-XLEAD b_p b_n c_p c_n bi_p bi_n ci_p ci_n e_p e_n 0 pa_leads
+XCORE bi_p bi_n ci_p ci_n e_p e_n nb_p nb_n nc_p nc_n vb_p vb_n vddb iref t4 t3 t2 t1 t0 0 pa_core
+XLEAD b_p b_n c_p c_n bi_p bi_n ci_p ci_n e_p e_n nb_p nb_n nc_p nc_n 0 pa_leads lscale={lscale}
 XTRAP b_p b_n 0 pa_trap
 VCC  vcc  0 {vdd}
 VDDB vddb 0 {vddb}

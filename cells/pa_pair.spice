@@ -1,5 +1,5 @@
 * pa_pair: neutralised npn13G2 power pair
-.subckt pa_pair B_P B_N C_P C_N E_P E_N GND
+.subckt pa_pair B_P B_N C_P C_N E_P E_N NB_P NB_N NC_P NC_N GND
 * P side: 20 units
 XQP1  C_P B_P E_P GND npn13G2 Nx=1  $ separate units: 10 % area spread averages to 2.2 % a side; Nx 20 keeps the knee near 0.45 V
 XQP2  C_P B_P E_P GND npn13G2 Nx=1
@@ -42,7 +42,7 @@ XQN17 C_N B_N E_N GND npn13G2 Nx=1
 XQN18 C_N B_N E_N GND npn13G2 Nx=1
 XQN19 C_N B_N E_N GND npn13G2 Nx=1
 XQN20 C_N B_N E_N GND npn13G2 Nx=1
-* crossed neutralisation, Cbc 1.8 fF a unit, 36 fF a side; caps in the gap between the mirrored halves
-XCNP  B_P C_N cap_cmim w=4.7u l=4.7u     $ 33.9 fF: centres the core-alone K window (K >= 1.2 over -2.7..+2.3 fF); the kit moves cmim with cjc
-XCNN  B_N C_P cap_cmim w=4.7u l=4.7u
+* crossed neutralisation, Cbc 1.8 fF a unit, 36 fF a side; each plate a pin, its path in pa_leads
+XCNP  NB_P NC_N cap_cmim w=4.7u l=4.7u   $ 33.9 fF: mid-window with its drawn path (4.0 to 5.0 um all hold k_drawn_l >= 1.67; 5.2 um oscillates at fast); the kit moves cmim with cjc
+XCNN  NB_N NC_P cap_cmim w=4.7u l=4.7u
 .ends pa_pair

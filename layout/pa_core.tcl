@@ -1,21 +1,21 @@
 # pa_core layout
 
-# Pair geometry (um); the buses' L and R follow from these
+# Pair geometry (um); the leads' L and R follow from these
 set pitch   5.8   ;# the kit cell's 0.5 um substrate rings shared by neighbours
-set xg      10.0  ;# half gap between the halves, for the crossed caps
-set nunit   20
-set e_layer "Metal2 to TopMetal2"  ;# emitter strap, stacked over the row (Metal2 to Metal5 1.55 um wide)
-set e_y1   -2.0 ; set e_y2 2.0     ;# TopMetal1 and TopMetal2 4 um wide
-set c_layer "TopMetal1"            ;# collector bus, north of the row
-set c_y1    4.5 ; set c_y2 10.5    ;# collector bus, 6 um wide
-set b_layer "Metal3"               ;# base bus, south of the row
-set b_y1  -10.5 ; set b_y2 -4.5    ;# base bus, 6 um wide
-set pin_x   [expr {$xg + 2.9 + $pitch * ($nunit - 1) / 2.0}]  ;# bus feed: centre of the 20 taps
-set bus_len [expr {$pitch * ($nunit - 1) / 2.0}]              ;# feed to the farthest tap
-set bus_out [expr {$xg + 2.9 + $pitch * ($nunit - 1) + 1.925}] ;# buses' outer ends
-set c_in    8.0   ;# collector buses' inner ends, clear of the caps
-set b_in    1.5   ;# base buses' inner ends, under the caps' top-plate drops
-set pin_len 3.0   ;# pin stubs, 6 um wide, from the buses' outer edges
+set ncol    5     ;# units a row: four rows of five a side
+set rows    {0 0  15 1  30 0  45 1}   ;# row y and flip: row pairs share a collector bar
+set e_y1   -2.0 ; set e_y2 2.0        ;# emitter strap over a row: TopMetal1 and TopMetal2 4 um wide
+set bw      6.0                       ;# base and collector bars, 6 um wide
+set bars_b  {-7.5 22.5 52.5}          ;# base bars (Metal3): row 0, rows 1 and 2, row 3
+set bars_c  {7.5 37.5}                ;# collector bars (TopMetal1): rows 0 and 1, rows 2 and 3
+set xb1 4.0  ; set xb2 8.0    ;# base spine (Metal3), next to the caps
+set xc1 9.5  ; set xc2 15.5   ;# collector spine (TopMetal1)
+set ux0 19.5                  ;# inner unit, clear of the collector spine
+set xe1 48.0 ; set xe2 54.0   ;# emitter spine (TopMetal2), outside the rows
+set yfeed  22.5               ;# feeds (pins) at the spines' centres
+set ycap   4.5                ;# caps at yfeed +- ycap on the centre line
+set xtab1  3.9 ; set xtab2 6.3 ;# bottom plate's stack to TopMetal2: 1.64 um clear of the top plate, 2.2 um for a TopVia2
+set wcx    4.0                ;# collector-side crossing, TopMetal2
 
 # Kit cells and generators
 drc off
@@ -112,70 +112,202 @@ proc vias {a b x1 y1 x2 y2} {
 }
 
 # ---------------------------------------------------------------- pair
-puts "pair: pitch $pitch um, base bus $b_layer [expr {$b_y2-$b_y1}] um wide, collector bus $c_layer [expr {$c_y2-$c_y1}] um wide, emitter strap $e_layer [expr {$e_y2-$e_y1}] um wide, feed to farthest tap $bus_len um, feeds at x = +-$pin_x um"
+puts "pair: $ncol x [expr {[llength $rows]/2}] units a side at a $pitch um pitch, caps $cn_w x $cn_l um"
 
-# Units in a row a side
+# Units: four rows of five a side
+# row pairs mirrored about their shared collector bar; collector stubs to it, base stubs away
+set ux {}
+for {set k 0} {$k < $ncol} {incr k} { lappend ux [expr {$ux0 + $pitch * $k}] }
+set xi [expr {$ux0 - 0.925}]                       ;# rows' inner ends
+set xo [expr {[lindex $ux end] + 0.925}]           ;# rows' outer ends
+set xbar [expr {[lindex $ux end] + 1.925}]         ;# bars' outer ends
 foreach s {-1 1} {
-  for {set k 0} {$k < $nunit} {incr k} {
-    set x [expr {$s * ($xg + 2.9 + $pitch * $k)}]
-    at npn13G2 $x 0
-    # collector stub up, base stub down (Metal1, never over each other)
-    rect metal1 [expr {$x-0.925}] 1.01 [expr {$x+0.925}] 6.0
-    vias 1 6 [expr {$x-0.8}] 4.7 [expr {$x+0.8}] 5.9
-    rect metal1 [expr {$x-0.975}] -6.0 [expr {$x+0.975}] -1.02
-    vias 1 3 [expr {$x-0.8}] -5.9 [expr {$x+0.8}] -4.7
+  foreach {y f} $rows {
+    set d [expr {$f ? -1 : 1}]
+    foreach u $ux {
+      set x [expr {$s * $u}]
+      at npn13G2 $x $y [expr {$f ? "v" : "0"}]
+      rect metal1 [expr {$x-0.925}] [expr {$y+$d*1.01}] [expr {$x+0.925}] [expr {$y+$d*6.0}]
+      vias 1 6 [expr {$x-0.8}] [expr {$y+$d*4.7}] [expr {$x+0.8}] [expr {$y+$d*5.9}]
+      rect metal1 [expr {$x-0.975}] [expr {$y-$d*6.0}] [expr {$x+0.975}] [expr {$y-$d*1.02}]
+      vias 1 3 [expr {$x-0.8}] [expr {$y-$d*5.9}] [expr {$x+0.8}] [expr {$y-$d*4.7}]
+    }
+    # emitter strap: Metal2 on the emitters, stacked to TopMetal2, out to the spine
+    set xa [expr {$s*$xo}] ; set xb [expr {$s*$xi}]
+    rect metal2 $xa [expr {$y-0.785}] $xb [expr {$y+0.785}]
+    vias 2 3 [expr {$xa - $s*0.1}] [expr {$y-0.65}] [expr {$xb + $s*0.1}] [expr {$y+0.65}]
+    vias 3 6 [expr {$xa - $s*0.6}] [expr {$y-0.78}] [expr {$xb + $s*0.6}] [expr {$y+0.78}]
+    vias 6 7 [expr {$xa - $s*0.5}] [expr {$y+$e_y1+0.5}] [expr {$xb + $s*0.5}] [expr {$y+$e_y2-0.5}]
+    rect metal6 $xa [expr {$y+$e_y1}] $xb [expr {$y+$e_y2}]
+    rect metal7 [expr {$s*$xe2}] [expr {$y+$e_y1}] $xb [expr {$y+$e_y2}]
+    # substrate tie beyond the outer unit
+    set xt [expr {$s*($xo + 4.0)}]
+    ptap $xt [expr {$y-3.0}] [expr {$xt + $s*1.0}] [expr {$y+3.0}]
   }
-  # outer and inner ends of the row
-  set xo [expr {$s * ($xg + 2.9 + $pitch * ($nunit - 1) + 0.925)}]
-  set xi [expr {$s * ($xg + 2.9 - 0.925)}]
-  # emitter strap: Metal2 on the units' emitters, then stacked to TopMetal2
-  rect metal2 $xo -0.785 $xi 0.77
-  vias 2 3 [expr {$xo - $s*0.1}] -0.65 [expr {$xi + $s*0.1}] 0.65
-  # Metal3 to Metal5 kept narrow over the base and collector bars
-  vias 3 6 [expr {$xo - $s*0.6}] -0.78 [expr {$xi + $s*0.6}] 0.78
-  vias 6 7 [expr {$xo - $s*0.5}] [expr {$e_y1+0.5}] [expr {$xi + $s*0.5}] [expr {$e_y2-0.5}]
-  rect metal6 $xo $e_y1 $xi $e_y2
-  rect metal7 $xo $e_y1 $xi $e_y2
-  # collector and base buses, carried in toward the caps
-  rect metal6 [expr {$s*$bus_out}] $c_y1 [expr {$s*$c_in}] $c_y2
-  rect metal3 [expr {$s*$bus_out}] $b_y1 [expr {$s*$b_in}] $b_y2
-  # substrate tie beyond the outer unit
-  set xt [expr {$xo + $s*4.0}]
-  ptap $xt -3.0 [expr {$xt + $s*1.0}] 3.0
+  # bars from the inner spines out over the rows' span
+  foreach yb $bars_b { rect metal3 [expr {$s*$xb1}] [expr {$yb-$bw/2}] [expr {$s*$xbar}] [expr {$yb+$bw/2}] }
+  foreach yc $bars_c { rect metal6 [expr {$s*$xc1}] [expr {$yc-$bw/2}] [expr {$s*$xbar}] [expr {$yc+$bw/2}] }
+  # spines
+  rect metal3 [expr {$s*$xb1}] [expr {[lindex $bars_b 0]-$bw/2}] [expr {$s*$xb2}] [expr {[lindex $bars_b end]+$bw/2}]
+  rect metal6 [expr {$s*$xc1}] [expr {[lindex $bars_c 0]-$bw/2}] [expr {$s*$xc2}] [expr {[lindex $bars_c end]+$bw/2}]
+  rect metal7 [expr {$s*$xe1}] [expr {[lindex $rows 0]+$e_y1}] [expr {$s*$xe2}] [expr {[lindex $rows end-1]+$e_y2}]
 }
 
-# Pair pins: feeds at the buses' centres, on the core's edge
-pin C_P metal6 [expr {-$pin_x-3}] $c_y2 [expr {-$pin_x+3}] [expr {$c_y2+$pin_len}]
-pin C_N metal6 [expr {$pin_x-3}]  $c_y2 [expr {$pin_x+3}]  [expr {$c_y2+$pin_len}]
-pin B_P metal3 [expr {-$pin_x-3}] [expr {$b_y1-$pin_len}] [expr {-$pin_x+3}] $b_y1
-pin B_N metal3 [expr {$pin_x-3}]  [expr {$b_y1-$pin_len}] [expr {$pin_x+3}]  $b_y1
-pin E_P metal7 [expr {-$pin_x-3}] $e_y1 [expr {-$pin_x+3}] $e_y2
-pin E_N metal7 [expr {$pin_x-3}]  $e_y1 [expr {$pin_x+3}]  $e_y2
+# Pair pins: feeds at the spines' centres
+foreach {s sfx} {-1 P 1 N} {
+  pin B_$sfx metal3 [expr {$s*$xb1}] [expr {$yfeed-1}] [expr {$s*$xb2}] [expr {$yfeed+1}]
+  pin C_$sfx metal6 [expr {$s*$xc1}] [expr {$yfeed-1}] [expr {$s*$xc2}] [expr {$yfeed+1}]
+  pin E_$sfx metal7 [expr {$s*$xe1}] [expr {$yfeed-1}] [expr {$s*$xe2}] [expr {$yfeed+1}]
+}
 
 # Crossed neutralisation caps
-# top plate (TopMetal1) to its own side's base, bottom plate (Metal5) to the other side's
-# collector; caps low in the gap, clear of the collector buses (same-side B-C coupling)
+# on the centre line, XCNP above the feeds and XCNN below, turned 180 degrees about them; each
+# plate's run ends on a pad over a spine, which the top level joins to it (Via3 for a base pad,
+# TopVia2 for a collector pad): pins NB_P, NC_N (XCNP) and NB_N, NC_P (XCNN)
 set cap [mkdev cap_cmim [list w $cn_w l $cn_l]]
-set ca 4.5                                  ;# cap centres at x = -+ca
-set cy -3.0                                 ;# and y = cy
-set ch [expr {$cn_l / 2.0 + 0.6}]           ;# half height of the Metal5 plate
-foreach s {-1 1} {
-  set x [expr {$s * $ca}]
-  at $cap $x $cy
-  # top plate down to the base bus (TopMetal1, stacked to Metal3)
-  rect metal6 [expr {$x-1.2}] [expr {$cy-1.0}] [expr {$x+1.2}] -9.0
-  vias 3 6 [expr {$x-0.9}] -8.4 [expr {$x+0.9}] -6.6
+set cb [expr {$cn_w / 2.0 + 0.6}]           ;# half width of the Metal5 plate
+set xcs [expr {($xc1 + $xc2) / 2.0}]
+set xbs [expr {($xb1 + $xb2) / 2.0}]
+set xtab [expr {($xtab1 + $xtab2) / 2.0}]
+# XCNP's runs from its centre, {x y} points: top plate west to the base spine, bottom plate
+# east on TopMetal2 from its tab to the collector spine
+set run_top [list [list 0 0] [list [expr {-$xbs}] 0]]
+set run_bot [list [list $xtab 0] [list $xcs 0]]
+# a run of straight pieces, each a box of its width
+proc run {layer w cx cy s pts} {
+  set prev ""
+  foreach p $pts {
+    set x [expr {$cx + $s*[lindex $p 0]}] ; set y [expr {$cy + $s*[lindex $p 1]}]
+    if {$prev ne ""} {
+      lassign $prev x0 y0
+      rect $layer [expr {min($x0,$x)-$w/2.0}] [expr {min($y0,$y)-$w/2.0}] [expr {max($x0,$x)+$w/2.0}] [expr {max($y0,$y)+$w/2.0}]
+    }
+    set prev [list $x $y]
+  }
+  return $prev
 }
-# XCNP: bottom plate at -ca on Metal5, up and across to C_N's bus end
-rect metal5 -4.0 [expr {$cy+$ch-0.6}] -3.0 4.2
-rect metal5 -4.0 3.2 9.7 4.2
-rect metal5 8.5 3.2 9.7 6.0
-vias 5 6 8.6 4.7 9.6 5.9
-# XCNN: bottom plate at +ca, down to Metal4, up and across to C_P's bus end
-vias 4 5 3.1 [expr {$cy+$ch-0.9}] 3.9 [expr {$cy+$ch-0.1}]
-rect metal4 3.0 [expr {$cy+$ch-1.0}] 4.0 6.2
-rect metal4 -9.7 5.2 4.0 6.2
-vias 4 6 -9.6 5.2 -8.6 6.1
+set ends [dict create]
+foreach {s top bot} {1 NB_P NC_N  -1 NB_N NC_P} {
+  set cy [expr {$yfeed + $s*$ycap}]
+  at $cap 0 $cy
+  # top plate to a Metal4 pad over a base spine
+  lassign [run metal6 2.4 0 $cy $s $run_top] xe ye
+  rect metal6 [expr {$xe-1.8}] [expr {$ye-1.2}] [expr {$xe+1.8}] [expr {$ye+1.2}]
+  pin $top metal4 [expr {$xe-1.8}] [expr {$ye-1.1}] [expr {$xe+1.8}] [expr {$ye+1.1}]
+  vias 4 6 [expr {$xe-1.35}] [expr {$ye-0.7}] [expr {$xe+1.35}] [expr {$ye+0.7}]
+  dict set ends $top [list $xe $ye]
+  # bottom plate: a Metal5 tab up to TopMetal2, then across to a pad over a collector spine
+  rect metal5 [expr {$s*($cb-0.6)}] [expr {$cy-1.3}] [expr {$s*$xtab2}] [expr {$cy+1.3}]
+  vias 5 7 [expr {$s*$xtab1}] [expr {$cy-1.1}] [expr {$s*($xtab2-0.2)}] [expr {$cy+1.1}]
+  lassign [run metal7 $wcx 0 $cy $s $run_bot] xe ye
+  pin $bot metal7 [expr {$xe-2.5}] [expr {$ye-$wcx/2}] [expr {$xe+2.5}] [expr {$ye+$wcx/2}]
+  dict set ends $bot [list $xe $ye]
+}
+
+# ---------------------------------------------------------------- leads
+# L and R of the buses, straps and cap paths as drawn above (layout/leads.tcl), written
+# where pa_leads reads them: the N side's, the P side being its mirror image
+source layout/leads.tcl
+set xes [expr {($xe1 + $xe2) / 2.0}]
+# cuts in a via box at the kit's least size and space (um), within an enclosure
+proc cuts {w h size space enc} {
+  set nx [expr {int(($w - 2*$enc + $space) / ($size + $space))}]
+  set ny [expr {int(($h - 2*$enc + $space) / ($size + $space))}]
+  expr {max($nx, 1) * max($ny, 1)}
+}
+# base: spine (Metal3) from the feed to each bar, bars out to the units
+set lb_segs [list [leads::seg y $xbs $yfeed -7.5 4 0.49 0.25 0.088] [leads::seg y $xbs $yfeed 52.5 4 0.49 0.25 0.088]]
+foreach yb $bars_b sh {0.25 0.5 0.25} { lappend lb_segs {*}[leads::bar x $yb $xbs $ux $bw 0.49 0.088 $sh] }
+# collector: spine (TopMetal1) to both bars, bars out to the units
+set lc_segs [list [leads::seg y $xcs $yfeed 7.5 6 2.0 0.5 0.018] [leads::seg y $xcs $yfeed 37.5 6 2.0 0.5 0.018]]
+foreach yc $bars_c { lappend lc_segs {*}[leads::bar x $yc $xcs $ux $bw 2.0 0.018 0.5] }
+# emitter: spine (TopMetal2) to the four straps, straps in to the units
+set le_segs [list [leads::seg y $xes $yfeed 15 6 3.0 0.5 0.011] [leads::seg y $xes 15 0 6 3.0 0.25 0.011] \
+                  [leads::seg y $xes $yfeed 30 6 3.0 0.5 0.011] [leads::seg y $xes 30 45 6 3.0 0.25 0.011]]
+foreach {y f} $rows { lappend le_segs {*}[leads::bar x $y $xes $ux 4.0 3.0 0.011 0.25] }
+# cap paths: each run as drawn, then down the spine under its pad to the feed
+proc desc {name segs} {
+  set out {}
+  foreach g $segs { lappend out [format "%s %.1f x %.2f um" $name [lindex $g 4] [expr {[lindex $g 3] - [lindex $g 2]}]] }
+  join $out ", "
+}
+proc runsegs {cx cy s pts w t rsq} {
+  set segs {}
+  set prev ""
+  foreach p $pts {
+    set x [expr {$cx + $s*[lindex $p 0]}] ; set y [expr {$cy + $s*[lindex $p 1]}]
+    if {$prev ne ""} {
+      lassign $prev x0 y0
+      if {$y0 == $y} { lappend segs [leads::seg x $y $x0 $x $w $t 1 $rsq] } else { lappend segs [leads::seg y $x $y0 $y $w $t 1 $rsq] }
+    }
+    set prev [list $x $y]
+  }
+  return $segs
+}
+# the spine a pad lies over: its node in pa_leads
+proc target {x} {
+  global xb1 xb2 xc1 xc2
+  foreach {lo hi node} [list $xb1 $xb2 DB $xc1 $xc2 CO] {
+    if {abs($x) >= $lo && abs($x) <= $hi} { return $node[expr {$x < 0 ? "P" : "N"}] }
+  }
+  error "a cap's pad at x = $x lies over no spine"
+}
+# unit stubs and cuts, 20 in parallel (Metal1 stubs, Via1 to TopVia2 cuts of each unit)
+set lb [expr {[leads::l $lb_segs] + 0.23e-12}]   ;# Metal1 stubs 1.95 x 4.7 um 0.19 pH, cuts 0.04
+set lc [expr {[leads::l $lc_segs] + 0.40e-12}]   ;# Metal1 stubs 1.85 x 4.7 um 0.19 pH, cut stacks 0.21
+set le [leads::l $le_segs]
+set rb [expr {[leads::r $lb_segs] + 0.088}]      ;# a unit's stub 0.265 and 12 Via1 + 12 Via2, 1.50 ohm, / 20
+set rc [expr {[leads::r $lc_segs] + 0.219}]      ;# stub 0.279 and 12 each of Via1-Via4 + 2 TopVia1, 4.10 ohm, / 20
+set re [expr {[leads::r $le_segs] + 0.116}]      ;# 8 Via1, Via2-Via4, TopVia1, TopVia2, 2.32 ohm, / 20
+set kbe [expr {-[leads::lm $lb_segs $le_segs] / sqrt($lb * $le)}]
+set kce [expr {-[leads::lm $lc_segs $le_segs] / sqrt($lc * $le)}]
+set kbc [expr {[leads::lm $lb_segs $lc_segs] / sqrt($lb * $lc)}]
+# pad cuts: Via4 and TopVia1 under the top plate's pad, the top level's Via3; TopVia1 and TopVia2 at
+# the tab, the top level's TopVia2 over the collector spine
+set rt_cuts [expr {9.0/[cuts 2.7 1.4 0.19 0.22 0.05] + 2.2/[cuts 2.7 1.4 0.42 0.42 0.1] + 9.0/[cuts 3.6 2.2 0.19 0.22 0.05]}]
+set rw_cuts [expr {2.2/[cuts [expr {$xtab2-$xtab1-0.2}] 2.2 0.42 0.42 0.1] + 1.1/[cuts [expr {$xtab2-$xtab1-0.2}] 2.2 0.9 1.06 0.5] + 1.1/[cuts 5.0 $wcx 0.9 1.06 0.5]}]
+set paths {}
+foreach {s top bot} {1 NB_P NC_N  -1 NB_N NC_P} {
+  set cy [expr {$yfeed + $s*$ycap}]
+  lassign [dict get $ends $top] xt yt
+  set tsegs [runsegs 0 $cy $s $run_top 2.4 2.0 0.018]
+  lappend tsegs [leads::seg y $xt $yt $yfeed 4 0.49 1 0.088]
+  lassign [dict get $ends $bot] xw yw
+  set bsegs [list [leads::seg x $cy [expr {$s*$cn_w/2.0}] [expr {$s*$xtab}] 2.6 0.49 1 0.088]]
+  lappend bsegs {*}[runsegs 0 $cy $s $run_bot $wcx 3.0 0.011]
+  lappend bsegs [leads::seg y $xw $yw $yfeed 6 2.0 1 0.018]
+  set td "[desc TopMetal1 [lrange $tsegs 0 end-1]], Metal3 spine [desc {} [lrange $tsegs end end]]"
+  set bd "Metal5 tab [desc {} [lrange $bsegs 0 0]], [desc TopMetal2 [lrange $bsegs 1 end-1]], TopMetal1 spine [desc {} [lrange $bsegs end end]]"
+  lappend paths $top [target $xt] [leads::l $tsegs] [expr {[leads::r $tsegs] + $rt_cuts}] $td \
+                $bot [target $xw] [leads::l $bsegs] [expr {[leads::r $bsegs] + $rw_cuts}] $bd
+}
+set fh [open build/layout/pa_core_leads.spice w]
+puts $fh "* pa_core_leads: drawn L and R of the core's leads
+* generated by layout/pa_core.tcl with layout/leads.tcl from the drawing: built, not edited
+* L: Neumann's integral over every pair of parallel straight segments, each weighted by the
+* share of the path's current it carries (a bar's own GMD 0.2235 (w + t)); R: Rsq l / w x share^2
+* and the cuts at the kit's typical resistance (Via1-Via4 9, TopVia1 2.2, TopVia2 1.1 ohm)"
+puts $fh [format ".param lb = %.4g \$ base: Metal3 spine 4 um wide, feed at y = %.1f, bars %.0f um wide to 5 taps, %.1f um of wire; stubs 0.23 pH" $lb $yfeed $bw [leads::len $lb_segs]]
+puts $fh [format ".param rb = %.4g" $rb]
+puts $fh [format ".param lc = %.4g \$ collector: TopMetal1 spine 6 um wide, bars %.0f um wide, %.1f um of wire; stubs 0.40 pH" $lc $bw [leads::len $lc_segs]]
+puts $fh [format ".param rc = %.4g" $rc]
+puts $fh [format ".param le = %.4g \$ emitter: TopMetal2 spine 6 um wide, straps 4 um wide, %.1f um of wire" $le [leads::len $le_segs]]
+puts $fh [format ".param re = %.4g" $re]
+puts $fh [format ".param kbe = %.4f \$ base out, emitter back" $kbe]
+puts $fh [format ".param kce = %.4f \$ collector out, emitter back" $kce]
+puts $fh [format ".param kbc = %.4f \$ both out" $kbc]
+puts $fh "* the caps' paths: each plate's pad to the feed of the spine it lies over"
+puts $fh ".subckt pa_core_paths NB_P NB_N NC_P NC_N DBP DBN COP CON lscale=1"
+foreach {pin node l r len} $paths {
+  set tag [string map {_ ""} $pin]
+  puts $fh [format "L%s %s X%s {%.4g*lscale} \$ %s" $tag $pin $tag $l [string map {"  " " "} $len]]
+  puts $fh [format "R%s X%s %s %.4g \$ the runs' sheets and cuts, the top level's bridge included" $tag $tag $node $r]
+}
+puts $fh ".ends pa_core_paths"
+close $fh
+puts [format "leads: base %.2f pH %.3f ohm, collector %.2f pH %.3f ohm, emitter %.2f pH %.3f ohm, k %.3f %.3f %.3f" \
+  [expr {$lb*1e12}] $rb [expr {$lc*1e12}] $rc [expr {$le*1e12}] $re $kbe $kce $kbc]
+foreach {pin node l r len} $paths { puts [format "cap path %s to %s: %.2f pH %.3f ohm" $pin $node [expr {$l*1e12}] $r] }
 
 # MOS row: groups {net nf ...} of one gate and one source net
 # fingers w x l; gate bar (Metal1) on top with Metal3 pads at both ends, source bus

@@ -39,10 +39,17 @@ set known {
     k_min_dm      1.200  0.005
     delta_max_dm  0.500  0.005
     s21_cm_db    -0.828  0.01
+    s11_cm_db   -20.83   0.05
     k_min_cm      1.000  0.005
     delta_max_cm  0.818  0.005
     k_min_core    1.200  0.005
     delta_max_core 0.500 0.005
+    k_drawn_l     1.000  0.005
+    k_drawn_l_dm  1.200  0.005
+    k_drawn_l_cm  1.000  0.005
+    k_drawn_l_core 1.200 0.005
+    s11_x0p5_db -22.92   0.05
+    s11_x2_db   -22.92   0.05
 }
 set header [file join $cases sp_header.spice]
 lassign [bench resistive [file join $cases sp_resistive.spice] $header] rc figs out
@@ -66,6 +73,7 @@ foreach {name netlist hdr} [list \
     letters   [file join $cases sp_letters.spice] $header \
     truncated [file join $cases sp_truncated.spice] $header \
     open      [file join $cases sp_open.spice] $header \
+    nolscale  [file join $cases sp_nolscale.spice] $header \
     noheader  [file join $cases sp_resistive.spice] [file join $cases sp_nonexistent.spice]] {
     lassign [bench $name $netlist $hdr] rc figs out
     result [expr {$rc != 0 && ![dict exists $figs s21_db]}] must_fail.$name "the bench passed: $out"

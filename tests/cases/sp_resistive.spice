@@ -1,8 +1,10 @@
 * sp_resistive: known-answer network for the sp deck
 * Each side 10 ohm in series, 200 ohm across the outputs: at any frequency, 50 ohm ports,
 * differential S21 -2.923 dB, S11 -22.92 dB, S22 -16.90 dB, K 1.200, |Delta| 0.500;
-* common mode (the 200 ohm carries none) S21 -0.828 dB, K 1.000, |Delta| 0.818.
-.subckt bight_relay RFIN_P RFIN_N RFOUT_P RFOUT_N VCC VDDB IREF T4 T3 T2 T1 T0 GND
+* common mode (the 200 ohm carries none) S21 -0.828 dB, S11 -20.83 dB (10 + 50 ohm on 50 ohm), K 1.000,
+* |Delta| 0.818. No L: at lscale 0.5 and 2 the same, so k_drawn_l 1.000 (dm 1.200, cm 1.000, core 1.200)
+* and S11 at each scale -22.92 dB.
+.subckt bight_relay RFIN_P RFIN_N RFOUT_P RFOUT_N VCC VDDB IREF T4 T3 T2 T1 T0 GND lscale=1
 RSP RFIN_P RFOUT_P 10
 RSN RFIN_N RFOUT_N 10
 RX  RFOUT_P RFOUT_N 200
@@ -16,7 +18,7 @@ R1  T1 GND 1k
 R0  T0 GND 1k
 .ends bight_relay
 * the same network between bases and collectors, so the core's K is 1.200 too
-.subckt pa_core B_P B_N C_P C_N E_P E_N VB_P VB_N VDDB IREF T4 T3 T2 T1 T0 GND
+.subckt pa_core B_P B_N C_P C_N E_P E_N NC_P1 NC_N1 NC_P2 NC_N2 VB_P VB_N VDDB IREF T4 T3 T2 T1 T0 GND
 RSP B_P C_P 10
 RSN B_N C_N 10
 RX  C_P C_N 200
@@ -24,6 +26,10 @@ RVP VB_P GND 1k
 RVN VB_N GND 1k
 REP E_P GND 1k
 REN E_N GND 1k
+RP1 NC_P1 GND 1k
+RN1 NC_N1 GND 1k
+RP2 NC_P2 GND 1k
+RN2 NC_N2 GND 1k
 RB  VDDB GND 1k
 RI  IREF GND 1k
 R4  T4 GND 1k
@@ -32,7 +38,7 @@ R2  T2 GND 1k
 R1  T1 GND 1k
 R0  T0 GND 1k
 .ends pa_core
-.subckt pa_leads BO_P BO_N CO_P CO_N B_P B_N C_P C_N E_P E_N GND
+.subckt pa_leads BO_P BO_N CO_P CO_N B_P B_N C_P C_N E_P E_N NC_P1 NC_N1 NC_P2 NC_N2 GND lscale=1
 * the pins straight through to the core
 RBP BO_P B_P 1m
 RBN BO_N B_N 1m
@@ -40,6 +46,11 @@ RCP CO_P C_P 1m
 RCN CO_N C_N 1m
 RLP E_P GND 1
 RLN E_N GND 1
+* no cap paths: the caps' plates tied off
+RP1 NC_P1 GND 1k
+RN1 NC_N1 GND 1k
+RP2 NC_P2 GND 1k
+RN2 NC_N2 GND 1k
 .ends pa_leads
 * no trap: an open across the bases
 .subckt pa_trap B_P B_N GND

@@ -1,5 +1,5 @@
 * sp_truncated: the resistive network cut off before .ends
-.subckt bight_relay RFIN_P RFIN_N RFOUT_P RFOUT_N VCC VDDB IREF T4 T3 T2 T1 T0 GND
+.subckt bight_relay RFIN_P RFIN_N RFOUT_P RFOUT_N VCC VDDB IREF T4 T3 T2 T1 T0 GND lscale=1
 RSP RFIN_P RFOUT_P 10
 RSN RFIN_N RFOUT_N 10
 RX  RFOUT_P RFOUT_N 200
