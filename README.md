@@ -17,11 +17,12 @@ bench simulates its extraction; the networks around it are schematic cells.
  |  [pa_dac 5 bit] -- IB --> [pa_bias] one replica stack (6 units),         |   |
  |   cascoded outputs         a follower and an rppd a side ---------------- VB_P, VB_N
  |                                                                          |   |
- |   B_P, B_N ----> [pa_pair] 20 npn13G2 a side, crossed neutralisation ---- C_P, C_N
+ |   B_P, B_N ----> [pa_pair] 4 x 5 npn13G2 a side, crossed caps' plates --- C_P, C_N, NB_x, NC_x
  |                         | E_P, E_N                                       |   |
  +-------------------------|------------------------------------------------+   |
    each pin through [pa_leads]: base damping rppd, bus L and R, emitter straps, |
-   ground lead (L and R from the drawn geometry)                                |
+   the caps' paths (NB_x, NC_x to their spines' feeds), ground lead    |
+   (every L and R from the drawing: layout/pa_core.tcl)                        |
                                                                                  |
  RFIN_P/N -> [pa_match_in] -> [pa_trap] -> B pins    C pins -> [pa_match_out] <--+
  100 ohm     DC block,        series R-L-C                     L feed, load line    [pa_decap]
@@ -82,10 +83,10 @@ same netlist (0bc09f9's cells) with other work on the machine. A last clean-clon
 own rows and the DAC rows' words changed since) read the same figures and took 28 minutes,
 125 CPU-minutes.
 
-With every lead at twice its drawn inductance the amplifier is not stable at fast (K dm 0.66)
-and the core alone is not stable at four corners; the neutralisation caps' own path, about 15
-to 55 pH and in no netlist, does the same at fast. Every row holds as drawn, but this margin is
-open (signoff/pending: leads_x2; doc/failures.md 28).
+Every inductance that the extraction drops is in the netlist: the buses', straps' and the
+neutralisation caps' paths, each computed by layout/pa_core.tcl from what it draws
+(layout/leads.tcl). The row k_drawn_l reruns the small-signal decks with all of them at half
+and at twice their drawn value (doc/design.md, sp; doc/failures.md 28 to 32).
 
 The p1db bench's own numerical error, from scratch runs at tighter tolerance, is in
 doc/design.md (p1db). What is not met or not built yet is listed in `signoff/pending`, which
@@ -112,6 +113,26 @@ Other everyday commands: `make sp CORNER=slow TEMP=-40`, `make op`, `make dac`,
 `make model evm` says that those parts are not built yet.
 
 ## Integration
+
+The core's neutralisation is finished by the top level. Each crossed cap's two plates are
+pins of pa_core that end on pads over the spines they belong to, not joined to them inside
+the core, so that the path from each plate to its spine's feed (a few pH, the largest part
+of what makes the pair's stability window) is in the netlist that every bench simulates
+(pa_leads, with the L and R that `make layout` computes from the drawing). The top level
+draws four via arrays, each over its pad and the spine under it (coordinates in the core's
+own frame, um; the N side's pads are the P side's turned 180 degrees about the feeds):
+
+| pin | pad | join it to | with |
+|---|---|---|---|
+| NB_P | Metal4, x -7.8 to -4.2, y 25.9 to 28.1 | B_P's base spine (Metal3, x -8 to -4) | Via3 over the pad |
+| NC_N | TopMetal2, x 10.0 to 15.0, y 25.0 to 29.0 | C_N's collector spine (TopMetal1, x 9.5 to 15.5) | TopVia2 over the pad |
+| NB_N | Metal4, x 4.2 to 7.8, y 16.9 to 19.1 | B_N's base spine (Metal3, x 4 to 8) | Via3 over the pad |
+| NC_P | TopMetal2, x -15.0 to -10.0, y 16.0 to 20.0 | C_P's collector spine (TopMetal1, x -15.5 to -9.5) | TopVia2 over the pad |
+
+Without them the pair is not neutralised. pa_leads counts the arrays at the kit's least via
+size and space over the pad (its R includes them). The feeds of the pair, B_P, C_P, E_P and
+B_N, C_N, E_N, are on their spines at y = 22.5 um; the input and output networks, the trap
+and the ground lead connect there, and their own L is theirs, not the core's.
 
 The core needs VCC decoupled at the macro: at least 10 pF in series with about 1 ohm of
 damping. pa_decap gives 21.7 pF (16 cap_cmim of 30 um x 30 um behind a 1.0 ohm rsil and a

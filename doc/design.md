@@ -144,51 +144,64 @@ output conductance with the transformed load give about 50 ohm at each collector
 common-mode paths damp the output without touching the differential mode: 25 fF from each
 collector to a node with 59 ohm to ground, and a 400 pH supply choke shunted by 20 ohm.
 
-Neutralisation: crossed cap_cmim of 33.9 fF (4.7 um x 4.7 um), with the extraction's 1.12 fF
-of crossing, cancel Cbc; the value sits in the middle of the core-alone K window (k_core 1.2
-or more from about -2.7 to +2.3 fF of error at every corner, on the schematic of 4dff750).
-The kit moves the MIM cap with its cap corner (+-10 %) and Cbc with its hbt corner (+-13 %),
-so at the five corners they move together. The caps' own path (the 1 um crossing wires,
-about 15 pH, and the bus run to them) is not in any netlist: one run with 6 pH in each
-branch moved k_core by +0.04 at typ, but 15 pH made the core alone unstable at fast in a
-scratch copy (doc/failures.md 28).
+Neutralisation: crossed cap_cmim of 33.9 fF (4.7 um x 4.7 um) cancel Cbc, each plate brought
+out to a pin of the core so that its drawn path (the runs from the plate to the spine it is
+joined to, and down the spine to the feed) sits in pa_leads with its L and R, and the buses'
+own L then carries the caps' current on to the units, as on silicon. The crossed branch from
+the P units' bases to the N units' collectors is then about 22 pH as drawn: the top plate's run
+3.3 pH, the bottom plate's 4.7 pH, the base and collector distribution 7.5 and 6.2 pH. A series
+L raises a neutralisation cap's effective value by 1 / (1 - w^2 L C), so the window moves with
+the path: on the extraction with every drawn L in the netlist, 4.0 to 5.0 um caps all hold
+k_drawn_l at 1.67 or more at every corner, and 5.2 um oscillates at fast (k_core -0.48);
+4.7 um sits in the window with 18 % of area to its upper edge, and buys back the gain and the
+match that a smaller cap spends (4.0 um: s21 7.54 dB and s11 -8.76 dB at slow_hot; 4.7 um:
+9.48 and -10.04 dB). Scratch runs on copies of the extraction, doc/failures.md 29. The kit
+moves the MIM cap with its cap corner (+-10 %) and Cbc with its hbt corner (+-13 %), so at the
+five corners they move together.
 
-Buses and straps (pa_leads, from the drawn geometry): every bus and strap is fed at the
-centre of its 20 taps, 55.1 um to the farthest. A bus's L is mu0 l / (12 pi) (ln(2 l / (w + t))
-- 0.48) with l = 55.1 um, within 0.3 % of Grover's partial inductances summed over the tap
-segments with both halves fed at the centre; its R is Rsq x 9.72 um / w, with the kit's
-typical sheet and cut resistances (Metal1 0.110, Metal2-5 0.088, TopMetal1 0.018, TopMetal2
-0.011 ohm/sq; cuts 9, 2.2 and 1.1 ohm) and the cuts counted in the drawing. Base bus 4.8 pH
-and 0.25 ohm, collector bus 4.6 pH and 0.25 ohm, emitter strap 2.8 pH and 0.13 ohm a side
-(six layers in parallel at 30 GHz), coupled bus to strap by k = -0.37 (B-E), -0.42 (C-E) and
-+0.17 (B-C); the ground lead, seen by the common mode only, 10 pH and 0.05 ohm. Extraction
-supplies the shunt and coupling capacitance but no R or L.
-
-Stabiliser: alone, the neutralised core has 24 dB of gain at 10 GHz with nearly lossless
-ports. A series trap across the two base pins (pa_trap, outside the drawn core: 14.5 ohm of
-rsil a side, 0.25 nH and half of one 0.5 pF cap_cmim a side) resonates at 10 GHz, where it
-loads each base, and is mostly inductive at 30 GHz; it is differential only. Outside the core
-it sits behind the base bus, so each pin also has its base damping rppd (about 19 ohm): with
-both, k_core is 1.26 (fast) to 3.17 (slow_hot) on the extraction (``sp``, each corner,
-2dfbfd2; doc/failures.md 19).
+Leads, buses and straps (pa_leads, from the drawing): layout/pa_core.tcl writes every L, R
+and k into build/layout/pa_core_leads.spice as it draws (built, never committed), with
+layout/leads.tcl: a path is a list of straight segments, each carrying its share of the
+path's current (a bar fed at one end loses an equal part at each unit's tap); L is Neumann's
+integral over every pair of parallel segments, share times share times their mutual, a bar's
+own GMD 0.2235 (w + t) for itself and for segments on its own track; R is Rsq l / w times the
+share squared, with the kit's typical sheet and cut resistances (Metal1 0.110, Metal2-5
+0.088, TopMetal1 0.018, TopMetal2 0.011 ohm/sq; cuts 9, 2.2 and 1.1 ohm) and the cuts counted
+at the kit's least size and space in each via box. On the old single-row buses the sum gave
+4.32 pH for the base bus, the value that mu0 l / (12 pi) (ln(2 l / (w + t)) - 0.48) gave
+there. As drawn now, a side: base 7.47 pH and 0.283 ohm, collector 6.20 pH and 0.262 ohm,
+emitter 4.60 pH and 0.137 ohm, coupled by k = +0.33 (B-E), +0.32 (C-E) and +0.39 (B-C), each
+sign from the currents' directions as drawn; each cap's top-plate path 3.26 pH and 1.58 ohm,
+bottom-plate path 4.73 pH and 2.05 ohm (the top level's bridge cuts included); the ground
+lead, seen by the common mode only, 10 pH and 0.05 ohm (`make layout` on this commit's
+drawing). Extraction supplies the shunt and coupling capacitance but no R or L. Which node a
+cap's path reaches is read from the drawing too: the script finds the spine under each pad
+and writes the path's far node, so a pad drawn over the wrong spine moves the netlist.
 
 ## The drawn core
 
 layout/pa_core.tcl (Magic Tcl, `make layout`, 2.4 s) draws pa_core and writes
-build/layout/pa_core.gds; no GDS is committed. The core is 258.4 x 492.2 um (the script's own
+build/layout/pa_core.gds and build/layout/pa_core_leads.spice; neither is committed. The core is 244.5 x 534.2 um (the script's own
 print): the pair along the top, the bias stack below its centre, the DAC below
 that (doc/pa_core_layout.png, made by `make plot` from the same GDS).
 
 - Pair: 20 kit npn13G2 cells a side (the kit's Nx = 1 cell from sg13g2_pr.gds, read after
-  `gds readonly true`) in one row a side at a 5.8 um pitch, mirrored about the centre line; the
-  two sides' buses never meet, and a side's base bus (Metal3, 6 um, below the row) and collector
-  bus (TopMetal1, 6 um, above it) never overlap. Every bus and strap is fed at the centre of its
-  20 taps (x = +-68 um), the farthest tap 55.1 um away; the B and C pins are 6 x 3 um stubs on
-  their buses there, the E pins TopMetal2 over the row. The emitter strap stacks Metal2 to
-  TopMetal2 over the whole row. The neutralisation caps sit in the gap between the halves,
-  crossed on 1 um wires of about 20 um (Metal5 for XCNP, Metal4 for XCNN); their size is read
-  from the XCNP line of cells/pa_pair.spice (or `cn_w=`, `cn_l=` on the command line), so the
-  drawing and the schematic never disagree.
+  `gds readonly true`) in four rows of five at a 5.8 um pitch, rows 15 um apart, each side a
+  mirror image of the other about the centre line. Rows pair up about a shared collector bar
+  (TopMetal1, 6 um), the second row of a pair flipped; three base bars (Metal3, 6 um) serve row
+  0, rows 1 and 2, and row 3; the base and collector bars never overlap. The bars run out from
+  two spines at the array's inner edge, the base spine (Metal3, x 4 to 8 um) beside the caps
+  and the collector spine (TopMetal1, x 9.5 to 15.5 um) next to it; each row's emitter strap
+  (Metal2 to TopMetal2 over the row) runs out on TopMetal2 to the emitter spine at the outer
+  edge (x 48 to 54 um). The B, C and E pins are on their spines at the feed, y = 22.5 um.
+- Crossed caps: on the centre line, XCNP 4.5 um above the feeds and XCNN 4.5 um below, one
+  the other turned 180 degrees about the feeds. A cap's top plate runs on TopMetal1 to a Metal4
+  pad over its own side's base spine (pin NB_P or NB_N); its bottom plate runs from a Metal5
+  tab up to TopMetal2 and across to a pad over the other side's collector spine (pin NC_N or
+  NC_P). Neither pad touches its spine in the core: the top level joins them (README,
+  Integration), and pa_leads carries each path's L and R to the spine's feed. The caps' size is
+  read from the XCNP line of cells/pa_pair.spice (or `cn_w=`, `cn_l=` on the command line), so
+  the drawing and the schematic never disagree.
 - Bias: the six replica units and the 1067 ohm rppd XRRB on the centre line below the pair;
   the diode NMOS and the two followers split into five groups of five fingers each, in three rows
   ordered A B C A B / C A B C A / B C A B C; cascodes, the cascode-gate diodes and the 100 um XRC
@@ -251,7 +264,7 @@ point.
 |---|---|---|
 | op | deck, code 16 | idd_ma, iddb_ma, pdc_mw, vbe_v, vce_v, vb_v, ib_p_ua, ib_n_ua, vknee_v; schematic only: dtj_k, loop_gain, vb_drop_mv, ifollow_ma, idiode_ma |
 | dac | deck, all 32 codes, outputs loaded by the real stack | inl_lsb, dnl_lsb, min_step_lsb (from VDDB's current); schematic only: the outputs' own INL, DNL, LSB, range and headroom |
-| sp | command | s21_db, s11_max_db, s22_db, k_min_dm, delta_max_dm, k_min_cm, delta_max_cm, s21_cm_db; k_min_core from the core alone; code |
+| sp | command | s21_db, s11_max_db, s22_db, k_min_dm, delta_max_dm, k_min_cm, delta_max_cm, s21_cm_db, s11_cm_db; k_min_core from the core alone; code; k_drawn_l with k_drawn_l_dm, _cm, _core, s11_x0p5_db, s11_x2_db |
 | p1db | command | p1db_dbm, pin1db_dbm, gain_db, ampm_deg, vce_peak_v, pae_pct, h3_dbc, idd_p1db_ma; at P1dB + 6 dB: vce_peak_od_v, ib_od_min_ua, iddb_od_shift_ua, vb_shift_mv; schematic only: ifollow_min_ua, the junction-rise residues |
 | trim | command | idd0_ma, idd31_ma, code, idd_trimmed_ma, idd_error_pct, idd_untrimmed_ma, imbalance_pct, didd_dvcc_pct, didd_dvddb_pct, pdc_mw |
 | powerup | command | for each order of the supplies: the peak and reverse collector and base currents of each side, ic_peak_ratio, settle_us; the rows take the worse order |
@@ -284,7 +297,14 @@ sp: four 50 ohm ports (100 ohm differential, 25 ohm common mode), 1 to 60 GHz an
 28.5-31.5 GHz; the core alone (with its leads, ideal feeds) in a second four-port deck, since
 ngspice's sp analysis slows by about seven times a port past four (8 ports of plain
 resistors took 15 s, 4 ports 0.01 s); mixed-mode Sdd and Scc from the 4-port matrix; K = (1 - |S11|^2 - |S22|^2 +
-|Delta|^2) / (2 |S12 S21|), Delta = S11 S22 - S12 S21, for each mode.
+|Delta|^2) / (2 |S12 S21|), Delta = S11 S22 - S12 S21, for each mode. s11_cm_db is the largest
+common-mode S11 over 28.5-31.5 GHz at the stiff supply. k_drawn_l reruns both decks at the
+same code with every drawn L of pa_leads (buses, straps, ground lead and the caps' paths)
+scaled by lscale 0.5 and 2, and takes the least of K dm and K cm over 1-60 GHz (the supply-lead
+steps included) and of the core's K over 10-60 GHz; k_drawn_l_dm, _cm and _core say which one
+sets it, and s11_x0p5_db and s11_x2_db give the match at each scale. Its point: the formulas
+are good to tens of per cent, so a drawn L off by a factor of 2 must not make the part
+oscillate. Its known answer: on the resistive stand-in any scale gives the same K, 1.000.
 
 powerup: a command bench at the tester's code. One quiescent transient at the corner gives
 each side's collector current; then, in the same ngspice run (alterparam and reset, one

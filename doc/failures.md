@@ -184,7 +184,8 @@ Each design failure met, with its cause and fix, oldest first.
     corners compress later than the supply says. Fix: a refit on those five runs with the
     AC gain and the temperature, 9.28 dBm + 20 log((VCC - 0.45) / 0.75) + 0.218 (g_ss -
     14.73) + 0.0042 (T - 27): errors -0.20 to +0.17 dB in P1dB, at most 0.23 dB in the drive.
-28. **The core's stability does not hold a doubling of its leads.** Open. With every pa_leads
+28. **The core's stability does not hold a doubling of its leads.** Closed by the redraw of
+    failures 29 to 32 (the compact pair, the caps' paths in the netlist; the row k_drawn_l). With every pa_leads
     inductance at x2 (scratch copies, lscale passed to the leads, on 2dfbfd2's cells), K dm
     reads 0.66 at fast and the core alone is unstable at every corner but slow_hot (k_core
     -1.44 at fast); K falls with frequency and turns negative above 48 GHz. A larger base
@@ -195,3 +196,31 @@ Each design failure met, with its cause and fix, oldest first.
     caps (4.4 um x 4.4 um, about 30 fF, gave k_core 1.55 at x1 and 1.46 at x2 at fast, 1.05 at
     x2 with 15 pH of path L), and the caps' path brought out of the core so that its L sits in
     pa_leads.
+29. **The drawn path moved the neutralisation window, and the first cap chosen for it lost the
+    gain and the match.** With each cap's plates brought out as pins and every drawn path in
+    pa_leads (about 22 pH from the P units' bases through the cap to the N units' collectors),
+    4.0 um caps held k_drawn_l at 1.68 or more at every corner, but s21 fell to 7.54 dB and s11
+    to -8.76 dB at slow_hot (``sp``, five corners, on the first extraction of the compact pair).
+    Cause: under-neutralised by about 8 fF, the pair keeps less of its gain, and the input's
+    real part falls further below 50 ohm. Fix: a sweep of the cap on copies of the extraction
+    (4.0 to 5.8 um, each rebuilt and extracted): 4.0 to 5.0 um all hold k_drawn_l 1.67 or more,
+    5.2 um oscillates at fast (k_core -0.48, K dm 1.52), 5.5 um at every corner; 4.7 um (33.9 fF)
+    gives s21 9.48 dB and s11 -10.04 dB at slow_hot with k_drawn_l 1.68 at fast.
+30. **The caps' bottom plates were left open in the first drawing** (LVS: "port NC_N lacks 1
+    cap_cmim bottom plate"). Cause: the plate's stack to TopMetal2 was a 1.5 um box, and Magic
+    writes a TopVia2 cut only in a box of 1.9 um or more, so the stack had no cut. Fix: a 2.2 um
+    box, one TopVia2.
+31. **Two DRC faults in the first drawing of the caps' runs**: TM1.b (the top plate's run ended
+    1.3 um from the other side's collector spine; 1.64 um is the least) and TV1.d (the top
+    plate's pad held its TopVia1 cuts 0.2 um inside TopMetal1; 0.42 um is the least). Fix: the
+    run ends 1.7 um from the spine, and the via box sits 0.45 um inside the pad.
+32. **The buses miss their 5 pH budget as drawn.** Open as a budget; no row misses on it.
+    The compact pair is fed from spines at its inner edge, next to the caps, so the caps' own
+    paths are short (3.26 and 4.73 pH), but the base and collector currents now cross the array
+    from that edge: base 7.47 pH, collector 6.20 pH a side (emitter 4.60), against 4.8 and 4.6
+    on the old centre-fed row. The spines alone are 1.84 and 1.95 pH; the bars, fed at one end,
+    with a 13.5 um run to the first unit past the collector spine, make the rest (the script's
+    own sum, layout/leads.tcl). Units 3 um closer would give 6.46 and 5.20 pH, 7 um bars 7.26
+    and 6.05 (the same sum, not drawn). k_drawn_l holds with these at x2: 1.68 or more at every
+    corner. Meeting the budget would take bars fed from both ends or a base spine under the
+    collector spine, which blocks the caps' pads; not tried.
