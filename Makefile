@@ -4,7 +4,7 @@ TEMP   ?=
 CONFIG := signoff/pa.toml
 AT     := $(if $(TEMP),--at temp=$(TEMP),)
 
-.PHONY: sp p1db op dac powerup trimbench trim test test-trim test-measure signoff layout plot lvs pex extraction model evm
+.PHONY: sp p1db op dac powerup trimbench trim test test-trim test-measure signoff layout plot lvs pex extraction model evm logic flow
 
 MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 GDS    := build/layout/pa_core.gds
@@ -66,6 +66,13 @@ signoff: $(EXTRACTED)
 
 # The README's test command, which .ci/run calls.
 test: test-trim test-measure plot signoff
+
+# the trim register: its bench, then its flow to the routed design
+logic:
+	tclsh logic/logic.tcl
+
+flow:
+	tclsh logic/flow.tcl
 
 model evm:
 	@echo "make $@: not built yet (signoff/pending lists it)" >&2; exit 1

@@ -2,7 +2,8 @@ Design review
 =============
 
 One line for each finding of the plan's review (R1-R15), of its second review (cases
-1-3) and of the review of the whole amplifier before drawing (R16-R27), with what shows it on
+1-3), of the review of the whole amplifier before drawing (R16-R27) and of the review of the
+drawn core (R28-R34), with what shows it on
 this design and its status. R1-R15 were shown on the schematic, before the core was drawn;
 R16-R27 on the drawn core. Figures name the run that made
 them: ``signoff sim signoff/pa.toml BENCH --corner C`` (a single bench; with ``--at
@@ -231,3 +232,47 @@ again on 0d63f46 and read as below.
        drive (a fifth of a staircase each); refitted on those five runs with gain and
        temperature terms: drive errors at most 0.23 dB (doc/failures.md 27)
      - fixed
+   * - R28
+     - the neutralisation caps' path inductance in no netlist
+     - each cap's two plates are pins of the core; layout/pa_core.tcl writes each plate's path
+       (its runs as drawn, down the spine to the feed) into the leads it generates, with the
+       far node read from the spine under the pad: 3.26 pH and 1.58 ohm (top plate), 4.73 pH
+       and 2.05 ohm (bottom plate); the buses' L then carries the caps' current on to the units
+       (``make layout``; doc/design.md, Neutralisation and Leads)
+     - fixed
+   * - R29
+     - stability does not hold a doubling of the drawn leads
+     - the row k_drawn_l, every drawn L (buses, straps, ground lead, caps' paths) at x0.5 and
+       x2: 1.68 or more at every corner (``sp``, each corner, on the extraction of efa3c82;
+       the whole sign-off in README, Results)
+     - fixed
+   * - R30
+     - no common-mode S11
+     - s11_cm_db, the largest over 28.5-31.5 GHz, printed beside s21_cm_db; known answer
+       -20.83 dB on the resistive 4-port (``tclsh tests/sp_known.tcl``: 24 passed)
+     - fixed
+   * - R31
+     - a 10 pH cap-path budget fails; each cap path <= 5 pH, each bus and strap <= 5 pH
+     - a compact pair (four rows of five a side, fed from inner spines, the caps on the centre
+       line): the caps' paths 3.26 and 4.73 pH; the emitter 4.60 pH; the base 7.47 pH and the
+       collector 6.20 pH miss the bus budget (doc/failures.md 32); k_drawn_l holds at 1.68
+       or more with all of them at x2
+     - caps' paths fixed; bus budget open, no row misses on it
+   * - R32
+     - a series R in the crossed path is no damping
+     - no damping added: none was needed at x2 (k_drawn_l above); the caps' paths carry only
+       their drawn R (1.6 and 2.1 ohm)
+     - not needed
+   * - R33
+     - k_core undamped below 10 GHz
+     - k_drawn_l takes K dm and K cm over 1-60 GHz and the core's K over 10-60 GHz
+       (benches/sp.tcl)
+     - fixed
+   * - R34
+     - a smaller cap spends S11
+     - the cap swept on copies of the extraction (doc/failures.md 29): 4.0 um, s11 -8.76 dB at
+       slow_hot; 4.7 um kept, s11 -10.04 dB at slow_hot, -9.93 and -10.30 dB at x0.5 and x2
+       (``sp``, five corners, on the cap sweep's copies); pa_match_in not retuned (a 19 to 26 um
+       series cap moved s11 by 0.06 dB at most)
+     - fixed
+

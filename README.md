@@ -110,7 +110,9 @@ runs sp and p1db on it at CORNER. `make plot` draws doc/pa_core_layout.png from 
 
 Other everyday commands: `make sp CORNER=slow TEMP=-40`, `make op`, `make dac`,
 `make powerup`, `make trimbench`, `make trim IDD0=17.7 IDD31=24.8` (prints 10).
-`make model evm` says that those parts are not built yet.
+`make logic` runs the trim register's bench (logic/pa_ctrl.sv, Icarus) and `make flow` takes it
+through the OpenROAD flow (about a minute); `make model evm` says that those parts are not
+built yet.
 
 ## Integration
 
@@ -166,8 +168,8 @@ exit status 2.
 
 ## Repository
 
-cells/ (one subcircuit a file), layout/ (the core's Magic script, the stripe merge, the
-picture), benches/ (ngspice decks and their Tcl drivers), trim/, signoff/ (pa.toml,
+cells/ (one subcircuit a file), layout/ (the core's Magic script, the leads' inductance
+sums, the stripe merge, the picture), logic/ (the trim register, its bench and its flow), benches/ (ngspice decks and their Tcl drivers), trim/, signoff/ (pa.toml,
 pa_core.toml, the locked limits, pending), tests/cases (inputs written here), tests/faults
 (deliberate test bugs), doc/ (design.md, design_review.rst, failures.md, the layout's
 picture).

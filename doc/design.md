@@ -238,6 +238,36 @@ crossed 1.12 (beside the 33.9 fF cap), B_P-B_N 0.37, C_P-C_N 0.58; B-E 12.6, C-E
 E each 30 to 32 to GND. About 0.35 fF of the same-side B-C is the kit's cell and its stubs
 (an extraction with no caps drawn).
 
+## Trim register and its flow
+
+logic/pa_ctrl.sv is the serial register that the tester writes: on each rising clock edge sdi
+shifts into a 5-bit shift register, T4 first (the MSB of the code that trim/trim.tcl prints);
+a clock edge with ld high copies the shift register, as it stood before that edge, into
+T4..T0 at once, so the DAC never sees a partial code. The tester sends five clocks of data,
+then one clock with ld high. The asynchronous reset (rst_n low) sets T4..T0 to code 16, the
+DAC's middle, and clears the shift register.
+
+logic/pa_ctrl_tb.sv checks it in Icarus (231 checks): no X or Z and code 16 after a reset
+released after time zero; every code 0 to 31 loaded; T4..T0 still at every clock while a new
+code shifts in without ld; 10000 sent gives 16, not 1; a reset in operation returns 16.
+logic/logic.tcl compiles and runs it and prints failures and checks (``signoff sim
+signoff/pa.toml logic`` on this commit: 0 failures, 231 checks, about 1 s); a missing tool, a
+compile error or a missing count fails the bench. The planted fault logic_load_ignored (T4..T0
+following the shift register) gives 180 failures.
+
+logic/flow.tcl takes it through the kit's stock OpenROAD flow (platform ihp-sg13g2, slang
+front end, OR_SEED 7) in build/logic_flow, afresh each run, at the slow and fast Liberty
+corners with the SDC's 5 % derate (early 0.95, late 1.05), a 10 ns clock, 0.2 / 0.05 ns of
+setup / hold uncertainty, port delays of 20 % of the period, and 0.65 pF on each output (T4's
+DAC switch, about 128 um2 of gate, and its wire); HOLD_SLACK_MARGIN 0.1 ns. The platform's
+default floorplan fails its power grid on so small a block (the TopMetal straps want a core
+wider than 54 um), so the die is 110 x 110 um with a 74 um core. It prints the worst setup and
+hold slack over both corners, the detailed router's violations and the cell area
+(``signoff sim signoff/pa.toml flow`` on this commit: setup 6.587 ns, hold 0.113 ns (fast),
+0 violations, 889 um2, 58 s wall). The flow's `make lvs` is not run (it fails as installed).
+Not built yet: the mixed-signal run of the register through d_cosim into the transistor DAC
+(signoff/pending).
+
 ## Trim procedure
 
 trim/trim.tcl is product code. Input: IDD0 and IDD31 in mA, read at codes 0 and 31, 27 C,
