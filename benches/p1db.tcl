@@ -25,11 +25,11 @@ print g_ss_db
 set ac [tester::ngspice p1db_ac [tester::compose $deck [tester::corner_header] [list code $code] $acctl]]
 tester::want $ac p1db_ac {g_ss_db}
 set vdd [tester::need SIGNOFF_VDD]
-# estimate, fitted on the extracted core's five corners: 9.28 dBm at typ, the swing above a
-# 0.45 V knee, 0.218 dB a dB of small-signal gain, 0.0042 dB a kelvin
+# estimate, fitted on the compact pair's five extracted corners: 10.04 dBm at typ, the swing
+# above a 0.45 V knee, 0.219 dB a dB of small-signal gain, -0.0002 dB a kelvin
 set g_ss [dict get $ac g_ss_db]
 set temp [tester::need SIGNOFF_TEMP]
-set p1db_est [expr {9.28 + 20*log10(($vdd - 0.45)/0.75) + 0.218*($g_ss - 14.73) + 0.0042*($temp - 27)}]
+set p1db_est [expr {10.04 + 20*log10(($vdd - 0.45)/0.75) + 0.219*($g_ss - 11.87) - 0.0002*($temp - 27)}]
 set params [list code $code probes $probes pin_fine [format %.2f [expr {$p1db_est - $g_ss + 1}]]]
 # schedule set from the command line (signoff sim --at dwell=120n)
 foreach name {dwell ncoarse nlow cstep nfine fstep nod pin_fine} {
