@@ -33,55 +33,53 @@ bench simulates its extraction; the networks around it are schematic cells.
 ## Results
 
 Every row is judged on the drawn core: the sign-off simulates Magic's extraction of
-layout/pa_core.tcl (C only, MOS stripes merged) inside the schematic networks around it.
-The extracted figure at each row's worst corner is from the whole sign-off, `make test` as
-`.ci/run` runs it on a clean clone of 0bc09f9 (later commits change README, doc/ and the
-pending list's own rows only). The schematic figure beside it is the same bench at the same corner
-with `--schematic` (`signoff sim signoff/pa.toml BENCH --corner C --schematic`, same netlist),
-so the two columns differ by the drawing alone. Corners: typ (tt, 1.2 V, 27 C), slow (ss,
-1.14 V, -40 C), slow_hot (ss, 1.14 V, 85 C), fast (ff, 1.26 V, -40 C), fast_hot (ff, 1.26 V,
-85 C). Every RF and trim figure is at the code that the trim procedure gives from the part's
-own readings.
+layout/pa_core.tcl (C only, MOS stripes merged) inside the schematic networks around it, with
+every drawn L and R of the leads and the caps' paths from the drawing. The figures below are
+the worst corner of the whole sign-off, `make test` as `.ci/run` runs it on a clean clone of
+59dc0a7 (the compact pair; the same cells and benches as now but for the p1db window estimate).
+That run ended in SIGNOFF FAIL: p1db errored at fast (a rerun staircase left a level
+unsettled, doc/failures.md 33), so the p1db figures here are from single-bench runs
+(`signoff sim signoff/pa.toml p1db --corner C`, each corner, on efa3c82's drawing, whose leads
+differ from now by at most 0.3 ohm in the caps' paths). Corners: typ (tt, 1.2 V, 27 C), slow
+(ss, 1.14 V, -40 C), slow_hot (ss, 1.14 V, 85 C), fast (ff, 1.26 V, -40 C), fast_hot (ff,
+1.26 V, 85 C). Every RF and trim figure is at the code that the trim procedure gives from the
+part's own readings.
 
-| row | limit | extracted, worst corner | schematic, same corner | bench |
-|---|---|---|---|---|
-| s21 | >= 6 dB | 11.66 dB (slow_hot) | 11.99 dB | sp |
-| s11 | <= -8 dB | -10.49 dB (slow_hot) | -11.55 dB | sp |
-| k_dm | > 1 | 4.07 (fast) | 3.49 | sp |
-| delta_dm | < 1 | 0.863 (slow_hot) | 0.862 | sp |
-| k_cm | > 1 | 1.78 (fast) | 1.58 | sp |
-| delta_cm | < 1 | 0.802 (slow) | 0.802 | sp |
-| k_core (own row) | >= 1 | 1.26 (fast) | 1.65 | sp |
-| p1db | >= 5 dBm | 7.96 dBm (slow_hot) | 7.57 dBm | p1db |
-| vce_peak | < 2.4 V | 2.182 V (fast_hot) | 2.243 V | p1db |
-| ampm | <= 6 deg | 2.18 deg (fast_hot) | 3.33 deg | p1db |
-| pae (stretch) | >= 15 % | 15.45 % (slow_hot) | 13.89 % (missed) | p1db |
-| idd_trim | <= 5 % | 2.56 % (fast_hot, 1.26 V and 3.465 V) | 2.56 % | trim |
-| idd_trim_mismatch | <= 5 % | 3.10 % (fast_hot, 30 samples) | 2.98 % | trim |
-| imbalance (own row) | 3 sigma <= 12 % | 8.84 % (fast, 30 samples) | 8.37 % | trim |
-| dc_power | <= 54 mW | 34.28 mW (typ) | 34.28 mW | trim |
-| trim split (own rows) | code 0 <= 15.3 mA, code 31 >= 26.4 mA | 15.03 mA, 26.66 mA (typ) | 15.03 mA, 26.66 mA | trim |
-| dac_inl, dac_dnl (own rows) | <= 0.15 LSB, <= 0.5 LSB | 0.103 LSB, 0.170 LSB (typ, 30 samples) | 0.098 LSB, 0.139 LSB | dac |
-| powerup_peak (own row) | <= 2 | 1.19 (slow) | 1.49 | powerup |
-| powerup_settle (own row) | <= 10 us | 0.71 us (slow_hot) | 0.46 us | powerup |
-| core_iq (pa_core.toml) | 16 to 25 mA | 21.19 mA (fast) | 21.19 mA | core |
-| model_agreement, evm | <= 0.5 dB, <= 3 % | not built | | signoff/pending |
-| trim procedure cases | all pass | 43 passed, 0 failed | | `make test-trim` |
+| row | limit | extracted, worst corner | bench |
+|---|---|---|---|
+| s21 | >= 6 dB | 9.48 dB (slow_hot) | sp |
+| s11 | <= -8 dB | -10.05 dB (slow_hot) | sp |
+| k_dm | > 1 | 5.48 (fast) | sp |
+| delta_dm | < 1 | 0.863 (slow_hot) | sp |
+| k_cm | > 1 | 1.98 (fast) | sp |
+| delta_cm | < 1 | 0.803 (slow) | sp |
+| k_core (own row) | >= 1 | 2.91 (fast_hot) | sp |
+| k_drawn_l (own row) | >= 1 | 1.68 (fast) | sp |
+| p1db | >= 5 dBm | 8.63 dBm (slow_hot; single-bench run) | p1db |
+| vce_peak | < 2.4 V | 2.252 V (fast; single-bench run) | p1db |
+| ampm | <= 6 deg | 1.23 deg (fast_hot; single-bench run) | p1db |
+| pae (stretch) | >= 15 % | 16.54 % (slow_hot; single-bench run) | p1db |
+| idd_trim | <= 5 % | 2.40 % (fast_hot, 1.26 V and 3.465 V) | trim |
+| idd_trim_mismatch | <= 5 % | 3.18 % (fast_hot, 30 samples) | trim |
+| imbalance (own row) | 3 sigma <= 12 % | 8.81 % (fast, 30 samples) | trim |
+| dc_power | <= 54 mW | 34.25 mW (typ) | trim |
+| trim split (own rows) | code 0 <= 15.3 mA, code 31 >= 26.4 mA | 15.01 mA, 26.61 mA (typ) | trim |
+| dac_inl, dac_dnl (own rows) | <= 0.15 LSB, <= 0.5 LSB | 0.103 LSB, 0.170 LSB (typ, 30 samples) | dac |
+| powerup_peak (own row) | <= 2 | 1.18 (slow) | powerup |
+| powerup_settle (own row) | <= 10 us | 0.71 us (slow_hot) | powerup |
+| core_iq (pa_core.toml) | 16 to 25 mA | SIGNOFF PASS, DRC 0, LVS matched | core |
+| logic, flow (own rows) | 0 failures; slack >= 0; 0 DRC | 0 of 231; setup 6.59 ns, hold 0.113 ns; 0; 889 um2 | logic, flow (single-bench runs on 30be609) |
+| model_agreement, evm | <= 0.5 dB, <= 3 % | not built | signoff/pending |
 
-That run: `signoff run signoff/pa_core.toml` SIGNOFF PASS (DRC 0 markers, LVS matched, the
-core's row met at typ, slow and fast); `signoff run signoff/pa.toml` SIGNOFF OPEN, every spec
-row met at every corner but model_agreement (not built). Of the planted faults,
-trim_truncates, layout_rrb_strap (idd_trim 6.78 % at slow), layout_neut_same_side (s21
-0.09 dB at slow_hot) and layout_cbus_m4_over_bbus (s11 -6.62 dB at fast) were caught;
-layout_cbus_over_bbus, the same bus on Metal5, was not and is a listed miss in
-signoff/pending. Every p1db corner settled in one staircase (no rerun; largest residue 0.58
-of its tolerance, fast_hot). The whole CI run took 31 minutes on 8 cores, 129 CPU-minutes
-(`time make test`, user and system), the five p1db corners most of it; a p1db corner on the
-extraction takes about the schematic's time (23 to 27 minutes of one core, against 26 at typ
-on the schematic, with other work on the machine). The schematic figures were run on the
-same netlist (0bc09f9's cells) with other work on the machine. A last clean-clone run of 354bf7b (README, doc/, the pending list's
-own rows and the DAC rows' words changed since) read the same figures and took 28 minutes,
-125 CPU-minutes.
+Of the planted faults in that run, layout_rrb_strap, layout_neut_same_side and
+layout_cbus_m4_over_bbus were caught; layout_cbus_over_bbus (Metal5) and layout_cap_path_long
+were not and are listed misses in signoff/pending; trim_truncates is caught by the trim
+procedure's tests. With every drawn L at half and at twice its value, p1db holds at the worst
+corners: slow_hot 8.53 / 8.75 dBm, fast VCE peak 2.243 / 2.279 V (single-bench runs on
+efa3c82's drawing with the leads scaled). That run took 78 minutes and 268 CPU-minutes, with
+other work on the machine and three staircases run twice; with the refitted estimate no
+staircase reruns, and the expected cost is the earlier runs' 28 to 31 minutes and about 135
+CPU-minutes, not yet shown by a clean-clone run of this commit.
 
 Every inductance that the extraction drops is in the netlist: the buses', straps' and the
 neutralisation caps' paths, each computed by layout/pa_core.tcl from what it draws

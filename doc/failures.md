@@ -224,3 +224,13 @@ Each design failure met, with its cause and fix, oldest first.
     and 6.05 (the same sum, not drawn). k_drawn_l holds with these at x2: 1.68 or more at every
     corner. Meeting the budget would take bars fed from both ends or a base spine under the
     collector spine, which blocks the caps' pads; not tried.
+33. **The clean-clone CI run of 59dc0a7 failed at p1db fast** (SIGNOFF FAIL; 78 minutes, 268
+    CPU-minutes with other work on the machine). Cause: the P1dB window estimate, fitted on the
+    old drawing, missed the compact pair by 1.0 to 1.8 dB (its gain is about 3 dB lower, s21
+    11.9 against 14.7 dB at typ), so typ, slow and fast reran their whole staircase, and fast's
+    rerun left fine level 23 unsettled (residue 1.19 of its tolerance; single-bench runs of the
+    same drawing had settled, largest residue 0.81). Fix (6c41ffa): the estimate refitted on the
+    five single-bench runs of the compact pair, 10.04 dBm + 20 log((VCC - 0.45) / 0.75) +
+    0.219 (g_ss - 11.87) - 0.0002 (T - 27), residues within 0.15 dB, so every staircase is centred
+    at the first try. Whether fast then settles on every level is shown only by the next run.
+
