@@ -367,9 +367,9 @@ the overdrive (af80938, d76e973). At the overdrive 1 K moves it only 13 to 30 uA
 is held more loosely than 0.05 K; no row reads it. Every mean, and the Fourier of each window,
 is read from running integrals of the waveforms at the window's exact ends, interpolated
 between the simulator's points, so a window is whole periods whatever the step. The drive at the window's centre comes from the small-signal gain of an AC run at the
-trimmed code and an output P1dB estimate of 9.28 dBm + 20 log((VCC - 0.45 V) / 0.75 V)
-+ 0.218 (g_ss - 14.73 dB) + 0.0042 dB/K (T - 27 C), g_ss the AC run's gain, fitted on the
-extracted core's five corners (doc/failures.md 16 and 27). A P1dB outside the fine window
+trimmed code and an output P1dB estimate of 10.04 dBm + 20 log((VCC - 0.45 V) / 0.75 V)
++ 0.219 (g_ss - 11.87 dB) - 0.0002 dB/K (T - 27 C), g_ss the AC run's gain, fitted on the
+compact pair's five extracted corners (doc/failures.md 16, 27 and 33). A P1dB outside the fine window
 reruns the staircase centred on it, twice at most; an overdrive level more than 0.5 dB from
 P1dB + 6 dB reruns that level alone: two warm-up levels at the P1dB drive (36 ns each, the
 first not judged, since it starts cold), then the overdrive level, 132 ns in place of the
