@@ -4,7 +4,7 @@ TEMP   ?=
 CONFIG := signoff/pa.toml
 AT     := $(if $(TEMP),--at temp=$(TEMP),)
 
-.PHONY: sp p1db op dac powerup trimbench trim test test-trim test-measure signoff layout plot lvs pex extraction model evm logic flow
+.PHONY: sp p1db op dac powerup trimbench trim test test-trim test-measure test-model signoff layout plot lvs pex extraction model evm curves datasheet logic flow
 
 MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 GDS    := build/layout/pa_core.gds
@@ -65,7 +65,7 @@ signoff: $(EXTRACTED)
 	tclsh tests/signoff.tcl $(CONFIG)
 
 # The README's test command, which .ci/run calls.
-test: test-trim test-measure plot signoff
+test: test-trim test-measure test-model plot signoff
 
 # the trim register: its bench, then its flow to the routed design
 logic:
@@ -74,5 +74,25 @@ logic:
 flow:
 	tclsh logic/flow.tcl
 
-model evm:
-	@echo "make $@: not built yet (signoff/pending lists it)" >&2; exit 1
+# the model's table at one corner from its own staircase (about 25 minutes): make model CORNER=fast
+model: $(EXTRACTED)
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER)
+	cp build/model/$(CORNER)/spec/model/$(CORNER)/pa_$(CORNER).tbl model/tables/pa_$(CORNER).tbl
+
+# the model at one corner: its P1dB and 64-QAM EVM at 6 dB back-off
+evm:
+	@mkdir -p build/evm
+	tclsh model/model.tcl model/tables/pa_$(CORNER).tbl -out build/evm/constellation_$(CORNER).txt
+
+# the model's and the EVM measure's known answers
+test-model:
+	tclsh tests/model_known.tcl
+
+# the datasheet's sweeps at the five corners, then its plots
+curves: $(EXTRACTED)
+	signoff sim $(CONFIG) curves --corner typ,slow,slow_hot,fast,fast_hot --out build/curves
+
+datasheet:
+	@test -d build/curves || { echo "make datasheet: run make curves first" >&2; exit 1; }
+	$(MAKE) evm CORNER=typ
+	tclsh doc/plots.tcl build/curves/spec/curves build/evm/constellation_typ.txt
