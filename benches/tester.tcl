@@ -3,6 +3,8 @@
 namespace eval tester {
     variable root [pwd]
     variable runs 0
+    # command prefix for ngspice: a time-out around a co-simulation that can hang
+    variable guard {}
     # tester's conditions for the trim readings
     variable trim_temp 27
     variable trim_vdd 1.2
@@ -92,12 +94,13 @@ proc tester::compose {deck header params control} {
 
 # ngspice run, printed figures
 proc tester::ngspice {tag text} {
+    variable guard
     set dir [need SIGNOFF_DIR]
     set cir [file join $dir $tag.cir]
     set log [file join $dir $tag.log]
     spit $cir $text
     spiceinit $dir
-    set rc [catch {exec ngspice -b $cir -o $log 2>@1} out]
+    set rc [catch {exec {*}$guard ngspice -b $cir -o $log 2>@1} out]
     if {![file exists $log]} { fail "$tag: ngspice wrote no log: $out" }
     set figs [dict create]
     foreach line [split [slurp $log] \n] {

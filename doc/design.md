@@ -265,8 +265,26 @@ wider than 54 um), so the die is 110 x 110 um with a 74 um core. It prints the w
 hold slack over both corners, the detailed router's violations and the cell area
 (``signoff sim signoff/pa.toml flow`` on this commit: setup 6.587 ns, hold 0.113 ns (fast),
 0 violations, 889 um2, 58 s wall). The flow's `make lvs` is not run (it fails as installed).
-Not built yet: the mixed-signal run of the register through d_cosim into the transistor DAC
-(signoff/pending).
+benches/cosim.tcl runs the register in the amplifier: logic/pa_ctrl_cosim.sv (pa_ctrl
+unchanged, its ports in the order d_cosim maps them: inputs as declared, then T4..T0, MSB
+first) is compiled by iverilog -g2012 into the run folder, and benches/cosim.sp runs it in
+Icarus through d_cosim inside bight_relay at the corner. The register's pins come from PWL
+sources through adc_bridges at VDD/2 (20 ns clock, reset from 10 to 50 ns, after time zero),
+its T4..T0 go to the DAC through dac_bridges at 0 and VDD. Code 5 is shifted in MSB first and
+loaded, then code 27, each followed by 1.5 us; IDD is the mean of VCC's current over the last
+0.3 us before the next shift or the end, and the 0.3 us before that must agree within 0.1 %.
+The deck reads the code on T4..T0 at VDD/2 after the reset (16, or it quits with status 3: a
+register that never ran leaves T4..T0 at 0), after each load, and counts every change of it
+from the reset's release to the first load and from half a clock after it to the second. The
+command then runs the trim deck's quiescent block at each code at the same corner. Figures:
+idd_error_pct (the worse load, against the static IDD), glitches, each code loaded and read
+back (a mismatch exits 1), idd_a_ma, idd_b_ma and the static ones. The co-simulation runs
+under a 300 s time-out, and a port count that Icarus does not match fails. Rows cosim_idd
+(at most 2 %) and cosim_glitches (0), at typ. On the extraction of this commit: 0.0004 %, 0
+glitches, 16.902 and 25.131 mA against 16.902 and 25.131 mA static, settled within 0.1 % 0.43
+and 0.61 us after the loads; about 15 s wall and CPU (``signoff sim signoff/pa.toml cosim
+--corner typ``). With logic_load_ignored it counts 12 glitches, reads 0 after both loads and
+exits 1.
 
 ## Trim procedure
 

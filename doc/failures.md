@@ -233,4 +233,10 @@ Each design failure met, with its cause and fix, oldest first.
     five single-bench runs of the compact pair, 10.04 dBm + 20 log((VCC - 0.45) / 0.75) +
     0.219 (g_ss - 11.87) - 0.0002 (T - 27), residues within 0.15 dB, so every staircase is centred
     at the first try. Whether fast then settles on every level is shown only by the next run.
-
+34. **The first mixed-signal run read code 0's IDD (15.01 mA) after loading codes 5 and 27**,
+    though T4..T0 read back right and VDDB's current followed the code. Cause: the deck's own
+    `.param lb` (the load edge of code B, 89) replaced the leads' global `lb` (the base bus L,
+    7.47 pH), so each base lead was 89 H and the bases never moved from their starting point;
+    ngspice gives no warning. Fix: the deck's names are clear of every global parameter of the
+    cells, the leads and the kit's model files (bit_a4, nload_b, tload_b and so on); the run then
+    agrees with the trim deck within 0.0004 %.
