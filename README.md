@@ -36,14 +36,13 @@ Every row is judged on the drawn core: the sign-off simulates Magic's extraction
 layout/pa_core.tcl (C only, MOS stripes merged) inside the schematic networks around it, with
 every drawn L and R of the leads and the caps' paths from the drawing. The figures below are
 the worst corner of the whole sign-off, `make test` as `.ci/run` runs it on a clean clone of
-59dc0a7 (the compact pair; the same cells and benches as now but for the p1db window estimate).
-That run ended in SIGNOFF FAIL: p1db errored at fast (a rerun staircase left a level
-unsettled, doc/failures.md 33), so the p1db figures here are from single-bench runs
-(`signoff sim signoff/pa.toml p1db --corner C`, each corner, on efa3c82's drawing, whose leads
-differ from now by at most 0.3 ohm in the caps' paths). Corners: typ (tt, 1.2 V, 27 C), slow
+5c9645f (the circuit, layout and benches as now; the model, its bench and the mixed-signal run
+came later): exit 0, `signoff run signoff/pa_core.toml` SIGNOFF PASS, `signoff run
+signoff/pa.toml` SIGNOFF OPEN with only model_agreement (not built then) and the two listed
+fault misses open; every staircase ran once and settled. Corners: typ (tt, 1.2 V, 27 C), slow
 (ss, 1.14 V, -40 C), slow_hot (ss, 1.14 V, 85 C), fast (ff, 1.26 V, -40 C), fast_hot (ff,
 1.26 V, 85 C). Every RF and trim figure is at the code that the trim procedure gives from the
-part's own readings.
+part's own readings. The datasheet (doc/datasheet.md) has the schematic's figures beside these.
 
 | row | limit | extracted, worst corner | bench |
 |---|---|---|---|
@@ -55,12 +54,13 @@ part's own readings.
 | delta_cm | < 1 | 0.803 (slow) | sp |
 | k_core (own row) | >= 1 | 2.91 (fast_hot) | sp |
 | k_drawn_l (own row) | >= 1 | 1.68 (fast) | sp |
-| p1db | >= 5 dBm | 8.63 dBm (slow_hot; single-bench run) | p1db |
-| vce_peak | < 2.4 V | 2.252 V (fast; single-bench run) | p1db |
-| ampm | <= 6 deg | 1.23 deg (fast_hot; single-bench run) | p1db |
-| pae (stretch) | >= 15 % | 16.54 % (slow_hot; single-bench run) | p1db |
+| p1db | >= 5 dBm | 8.67 dBm (slow_hot) | p1db |
+| vce_peak | < 2.4 V | 2.253 V (fast) | p1db |
+| ampm | <= 6 deg | 1.26 deg (fast_hot) | p1db |
+| pae (stretch) | >= 15 % | 16.69 % (slow_hot) | p1db |
 | idd_trim | <= 5 % | 2.40 % (fast_hot, 1.26 V and 3.465 V) | trim |
 | idd_trim_mismatch | <= 5 % | 3.18 % (fast_hot, 30 samples) | trim |
+| idd_untrimmed (reported) | mean -+ 3 sigma | 17.88 to 24.67 mA (slow, 30 samples) | trim |
 | imbalance (own row) | 3 sigma <= 12 % | 8.81 % (fast, 30 samples) | trim |
 | dc_power | <= 54 mW | 34.25 mW (typ) | trim |
 | trim split (own rows) | code 0 <= 15.3 mA, code 31 >= 26.4 mA | 15.01 mA, 26.61 mA (typ) | trim |
@@ -68,18 +68,20 @@ part's own readings.
 | powerup_peak (own row) | <= 2 | 1.18 (slow) | powerup |
 | powerup_settle (own row) | <= 10 us | 0.71 us (slow_hot) | powerup |
 | core_iq (pa_core.toml) | 16 to 25 mA | SIGNOFF PASS, DRC 0, LVS matched | core |
-| logic, flow (own rows) | 0 failures; slack >= 0; 0 DRC | 0 of 231; setup 6.59 ns, hold 0.113 ns; 0; 889 um2 | logic, flow (single-bench runs on 30be609) |
-| model_agreement, evm | <= 0.5 dB, <= 3 % | not built | signoff/pending |
+| logic, flow (own rows) | 0 failures, 231 checks; slack >= 0; 0 DRC; <= 1330 um2 | 0 of 231; setup 6.59 ns, hold 0.113 ns; 0; 889 um2 | logic, flow |
+| model_agreement, evm | <= 0.5 dB, <= 3 % (stretch) | not in that run (below) | model |
 
-Of the planted faults in that run, layout_rrb_strap, layout_neut_same_side and
-layout_cbus_m4_over_bbus were caught; layout_cbus_over_bbus (Metal5) and layout_cap_path_long
-were not and are listed misses in signoff/pending; trim_truncates is caught by the trim
-procedure's tests. With every drawn L at half and at twice its value, p1db holds at the worst
-corners: slow_hot 8.53 / 8.75 dBm, fast VCE peak 2.243 / 2.279 V (single-bench runs on
-efa3c82's drawing with the leads scaled). That run took 78 minutes and 268 CPU-minutes, with
-other work on the machine and three staircases run twice; with the refitted estimate no
-staircase reruns, and the expected cost is the earlier runs' 28 to 31 minutes and about 135
-CPU-minutes, not yet shown by a clean-clone run of this commit.
+Of the planted faults in that run, layout_rrb_strap, layout_neut_same_side,
+layout_cbus_m4_over_bbus and logic_load_ignored were caught; layout_cbus_over_bbus (Metal5) and
+layout_cap_path_long were not and are listed misses in signoff/pending; trim_truncates is caught
+by the trim procedure's tests. With every drawn L at half and at twice its value, p1db holds at
+the worst corners: slow_hot 8.53 / 8.75 dBm, fast VCE peak 2.243 / 2.279 V (single-bench runs on
+efa3c82's drawing with the leads scaled).
+
+CI time: that run took 39 minutes on 8 cores (19:02 to 19:41 UTC) and 163 CPU-minutes (`time
+make test`: 158 min user, 4.8 min sys), with other simulations on the machine at the same
+time. The five p1db staircases are most of it, 28 to 37 minutes each; the spec check took
+1976 s and the faults 125 s.
 
 Every inductance that the extraction drops is in the netlist: the buses', straps' and the
 neutralisation caps' paths, each computed by layout/pa_core.tcl from what it draws
