@@ -1,8 +1,7 @@
 # p1db: compression staircase at the tester's code
 
-source [file join [file dirname [info script]] tester.tcl]
-set deck benches/p1db.sp
-set reruns 2
+source [file join [file dirname [info script]] staircase.tcl]
+set deck $staircase::deck
 set names {p1db_dbm pin1db_dbm gain_db ampm_deg vce_peak_v pae_pct h3_dbc idd_p1db_ma
            vce_peak_od_v ib_od_min_ua vb_shift_mv window_ok od_ok}
 
@@ -10,43 +9,10 @@ set names {p1db_dbm pin1db_dbm gain_db ampm_deg vce_peak_v pae_pct h3_dbc idd_p1
 set probes [tester::schematic pa_pair pa_bias]
 if {$probes} { lappend names ifollow_min_ua settle_tk strict_min }
 
-set code [tester::trim $deck]
-
-# fine window from the small-signal gain
-set acctl {.control
-set num_threads=1
-op
-ac lin 1 30e9 30e9
-let e = v(esp) - v(esn)
-let vo = v(rfout_p) - v(rfout_n)
-let g_ss_db = 10*log10(mag(vo)^2/200) - 10*log10(mag(e)^2/800)
-print g_ss_db
-.endc}
-set ac [tester::ngspice p1db_ac [tester::compose $deck [tester::corner_header] [list code $code] $acctl]]
-tester::want $ac p1db_ac {g_ss_db}
-set vdd [tester::need SIGNOFF_VDD]
-# estimate, fitted on the compact pair's five extracted corners: 10.04 dBm at typ, the swing
-# above a 0.45 V knee, 0.219 dB a dB of small-signal gain, -0.0002 dB a kelvin
-set g_ss [dict get $ac g_ss_db]
-set temp [tester::need SIGNOFF_TEMP]
-set p1db_est [expr {10.04 + 20*log10(($vdd - 0.45)/0.75) + 0.219*($g_ss - 11.87) - 0.0002*($temp - 27)}]
-set params [list code $code probes $probes pin_fine [format %.2f [expr {$p1db_est - $g_ss + 1}]]]
-# schedule set from the command line (signoff sim --at dwell=120n)
-foreach name {dwell ncoarse nlow cstep nfine fstep nod pin_fine} {
-    set var SIGNOFF_[string toupper $name]
-    if {[info exists ::env($var)]} { dict set params $name $::env($var) }
-}
-set figs [tester::run $deck {*}$params]
-tester::want $figs p1db $names
-# a P1dB outside the fine window: the staircase again, centred on it
-for {set n 0} {![dict get $figs window_ok]} {incr n} {
-    if {$n >= $reruns} {
-        tester::fail "the P1dB drive [dict get $figs pin1db_dbm] dBm is still outside the fine window after $reruns reruns"
-    }
-    dict set params pin_fine [format %.2f [dict get $figs pin1db_dbm]]
-    set figs [tester::run $deck {*}$params]
-    tester::want $figs p1db $names
-}
+set figs [staircase::run $names]
+set code $staircase::code
+set params $staircase::params
+set n $staircase::n
 
 # an overdrive level off P1dB + 6 dB: that level alone, warmed up at the P1dB drive
 set odb 6
@@ -75,5 +41,5 @@ tester::relay $figs
 tester::figure schematic_probes $probes
 tester::figure reruns $n
 tester::figure od_rerun $od_rerun
-tester::figure g_ss_db [dict get $ac g_ss_db]
+tester::figure g_ss_db $staircase::g_ss
 tester::figure code $code

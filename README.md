@@ -5,7 +5,7 @@ for the transmit path of a 64-QAM point-to-point millimetre-wave link. It is an 
 pseudo-differential common-emitter pair with no tail (20 single-emitter units a side,
 cross-coupled neutralisation), one replica bias stack shared by both sides on the 3.3 V rail,
 a 5-bit trim DAC, a stabilising trap and damping at the base pins, input and output matching
-networks, the VCC decoupling, a production trim procedure and (to come) a SystemVerilog
+networks, the VCC decoupling, a production trim procedure, a serial trim register and a SystemVerilog
 complex-envelope model. Its user drops it into a transmitter and trims its quiescent current
 on a tester. The core (pair, bias, DAC) is drawn in Magic Tcl (layout/pa_core.tcl) and every
 bench simulates its extraction; the networks around it are schematic cells.
@@ -111,8 +111,15 @@ runs sp and p1db on it at CORNER. `make plot` draws doc/pa_core_layout.png from 
 Other everyday commands: `make sp CORNER=slow TEMP=-40`, `make op`, `make dac`,
 `make powerup`, `make trimbench`, `make trim IDD0=17.7 IDD31=24.8` (prints 10).
 `make logic` runs the trim register's bench (logic/pa_ctrl.sv, Icarus) and `make flow` takes it
-through the OpenROAD flow (about a minute); `make model evm` says that those parts are not
-built yet.
+through the OpenROAD flow (about a minute).
+
+The model: `make evm CORNER=typ` runs model/pa_model.sv in Icarus on the committed table
+model/tables/pa_typ.tbl and prints its P1dB and its 64-QAM EVM at 6 dB below the
+transistors' P1dB (seconds). `make model CORNER=fast` remakes that corner's table from a
+staircase of its own (the model bench, about 25 minutes; model/fit.tcl keeps the levels 1 dB
+apart). `make curves` runs the datasheet's sweeps at the five corners (a few minutes), then
+`make datasheet` redraws doc/plots/ from them and from `make evm`. doc/datasheet.md is the
+datasheet.
 
 ## Integration
 
@@ -171,5 +178,6 @@ exit status 2.
 cells/ (one subcircuit a file), layout/ (the core's Magic script, the leads' inductance
 sums, the stripe merge, the picture), logic/ (the trim register, its bench and its flow), benches/ (ngspice decks and their Tcl drivers), trim/, signoff/ (pa.toml,
 pa_core.toml, the locked limits, pending), tests/cases (inputs written here), tests/faults
-(deliberate test bugs), doc/ (design.md, design_review.rst, failures.md, the layout's
-picture).
+(deliberate test bugs), model/ (the complex-envelope model, its bench, its measure, the fit
+and the five corners' tables), doc/ (datasheet.md with its plots and their script plots.tcl,
+design.md, design_review.rst, failures.md, the layout's picture).

@@ -286,6 +286,51 @@ and 0.61 us after the loads; about 15 s wall and CPU (``signoff sim signoff/pa.t
 --corner typ``). With logic_load_ignored it counts 12 glitches, reads 0 after both loads and
 exits 1.
 
+## The model and its EVM
+
+model/pa_model.sv applies y = G(|x|) exp(j Phi(|x|)) x/|x| to the complex envelope (volts peak
+across the 100 ohm differential reference, P = |x|^2/200) from a table of available input
+power, delivered output power and phase. Gain in dB and phase are linear in input power in
+dBm between rows; below the first row the model is linear with that row's gain, above the
+last row the output amplitude and phase are held, as a limiter. The table's header gives the
+corner, the tester's code, the small-signal gain, the 1.2 V rail's current at the lowest level
+and the staircase's P1dB, which the model puts out on ports. A table with a missing or extra
+column, a non-number, a drive axis that does not rise, fewer than two rows or a missing header
+key stops the model with a message naming the file and line.
+
+model/fit.tcl makes a corner's table from one p1db staircase: it reads the deck's level lines
+(pin, gain, phase and the rest a level), keeps the levels a whole number of dB above the
+lowest (within 0.02 dB; the overdrive level left out) and fails unless they are 1 dB apart with
+no gap, at least eight, and reach past the P1dB drive. On the delivered staircase they are the
+eleven coarse levels and fine levels 0, 4, 8 and 12: fifteen rows from about P1dB - 14 dB to
+P1dB + 1.5 dB of drive. The committed tables (model/tables) come from the p1db staircases of
+the clean-clone CI run of 5c9645f (`tclsh model/fit.tcl LOG CORNER TABLE` on each corner's
+log); `make model CORNER=c` remakes one from the model bench's own staircase.
+
+model/model.tcl measures the model. P1dB: a 0.01 dB amplitude ramp from 10 dB below the
+table to 6 dB above it, the output where the gain is 1 dB below the ramp's first level's. EVM:
+64-QAM from a fixed-seed linear congruential generator (2000 symbols), shaped by a 0.35
+root-raised-cosine filter 40 symbols long with cosine-tapered ends at 8 samples a symbol; the
+average output is set to the table's (the transistors') P1dB less 6 dB by at most six runs of
+the model; the receiver's matched filter, one sample a symbol, the best least-squares complex
+gain removed, 40 start-up symbols skipped at each end (1920 measured). On a linear table the
+method's own floor is 0.03 % EVM. The shaped signal's peak is 6.07 dB above its average, so
+at 6 dB back-off the peaks just reach P1dB.
+
+The model bench (benches/model.tcl, command, cell pa_core) runs the same staircase as the
+p1db bench at its corner (benches/staircase.tcl: the tester's code, the window estimate, the
+reruns), writes the table from its 1 dB levels into its run folder, and prints p1db_error_db
+(the model's P1dB against the staircase's own 0.25 dB P1dB, as a magnitude), model_p1db_dbm,
+staircase_p1db_dbm, evm_pct and the table's rows. The row model_agreement reads it at typ.
+
+Known answers (tests/model_known.tcl, 34 checks, about 6 s): a linear table is flat to 0.001
+dB and gives EVM below 0.1 %; a hard limiter gives its own level as P1dB and the EVM of the
+same waveform clipped directly in Tcl; a constant +5 deg AM-PM reads +5 deg on the ramp and
+vanishes from the EVM; a rising AM-PM reads the table's interpolated phase with its sign; an
+IQ image of 0.02 applied to the shaped waveform reads 2.00 % EVM; the bad tables above are
+refused with their messages. The planted fault model_ampm_sign (the AM-PM term's sign
+flipped) fails four of them.
+
 ## Trim procedure
 
 trim/trim.tcl is product code. Input: IDD0 and IDD31 in mA, read at codes 0 and 31, 27 C,

@@ -232,7 +232,8 @@ Each design failure met, with its cause and fix, oldest first.
     same drawing had settled, largest residue 0.81). Fix (6c41ffa): the estimate refitted on the
     five single-bench runs of the compact pair, 10.04 dBm + 20 log((VCC - 0.45) / 0.75) +
     0.219 (g_ss - 11.87) - 0.0002 (T - 27), residues within 0.15 dB, so every staircase is centred
-    at the first try. Whether fast then settles on every level is shown only by the next run.
+    at the first try. Closed: in the clean-clone CI run of 5c9645f every staircase ran once and
+    settled at every level.
 34. **The first mixed-signal run read code 0's IDD (15.01 mA) after loading codes 5 and 27**,
     though T4..T0 read back right and VDDB's current followed the code. Cause: the deck's own
     `.param lb` (the load edge of code B, 89) replaced the leads' global `lb` (the base bus L,
