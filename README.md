@@ -69,7 +69,7 @@ part's own readings. The datasheet (doc/datasheet.md) has the schematic's figure
 | powerup_settle (own row) | <= 10 us | 0.71 us (slow_hot) | powerup |
 | core_iq (pa_core.toml) | 16 to 25 mA | SIGNOFF PASS, DRC 0, LVS matched | core |
 | logic, flow (own rows) | 0 failures, 231 checks; slack >= 0; 0 DRC; <= 1330 um2 | 0 of 231; setup 6.59 ns, hold 0.113 ns; 0; 889 um2 | logic, flow |
-| model_agreement, evm | <= 0.5 dB, <= 3 % (stretch) | not in that run (below) | model |
+| model_agreement, evm | <= 0.5 dB, <= 3 % (stretch) | 0.064 dB, 1.46 % (typ; single-bench run of the model bench on 58ec4a8, not in that CI run) | model |
 
 Of the planted faults in that run, layout_rrb_strap, layout_neut_same_side,
 layout_cbus_m4_over_bbus and logic_load_ignored were caught; layout_cbus_over_bbus (Metal5) and

@@ -241,3 +241,21 @@ Each design failure met, with its cause and fix, oldest first.
     ngspice gives no warning. Fix: the deck's names are clear of every global parameter of the
     cells, the leads and the kit's model files (bit_a4, nload_b, tload_b and so on); the run then
     agrees with the trim deck within 0.0004 %.
+35. **The schematic's staircase was refused at fast_hot** (``signoff sim signoff/pa.toml ... p1db
+    --schematic`` on 7a64995, the datasheet's schematic run): fine level 19 read 2.09 of its
+    emitter-current tolerance (8.4 uA against 4 uA), its neighbours 0.11 and 0.20, and the
+    junction-rise residue there 0.013 K, a quarter of its 0.05 K tolerance. A one-level wander of
+    the emitter current that the junction does not show; the extraction at the same corner
+    settled at every level (largest residue 0.60 at fast_hot, 0.83 at fast, in the CI run of 5c9645f). Not fixed: the schematic is
+    not signed off, and the datasheet gives the schematic's p1db figures at four corners with
+    this refusal beside them. The run was not repeated with a longer dwell.
+36. **CI uses more than its 150 CPU-minutes.** Open. The clean-clone run of 5c9645f took 163
+    CPU-minutes (39 minutes on 8 cores, with other simulations on the machine), of which the
+    five p1db staircases were 28 to 37 minutes each; the model bench adds a sixth staircase at
+    typ (30 minutes in a single-bench run on a loaded machine). Cause: failure 17: a staircase
+    is 25 levels (the bench's definition: 1 dB steps, 13 fine levels of 0.25 dB, the overdrive)
+    of at least two 12 ns loop time constants at 64 points a period, about 1.4 million points
+    at about 1 ms each on this netlist, and the model row must run its own. The wall time holds
+    (the staircases run side by side); on a 2-core machine the run would take about 100
+    minutes. Not fixed: a shorter staircase breaks the bench's definition or its settling
+    (failures 13, 14, 16).
