@@ -23,6 +23,7 @@ VT0  t0 0 {vdd*b0}
 .param f0 = 30e9
 .param dwell = 24n           $ two loop time constants: about 12 ns under drive (rth cth 4.9 ns at Nx 1)
 .param dwellc = {1.5*dwell}  $ the first level, and the upper ones entered by a 1 dB step (the first fine one too)
+.param dwell0 = {dwellc}     $ the first level alone: it starts from the operating point
 * fine window centre: the estimated P1dB drive
 .param pin_fine = -10
 .param ncoarse = 11          $ 1 dB levels below the window
@@ -32,6 +33,7 @@ VT0  t0 0 {vdd*b0}
 .param fstep = 0.25
 .param odb = 6               $ overdrive above the window centre
 .param nod = 2.5             $ dwells of the overdrive level: its step is the largest
+.param ppp = 64              $ points a period, the step limit: 32 read the gain 0.025 dB low
 .param strict = 1            $ 0: estimate run, settling reported, not enforced
 .param odonly = 0            $ 1: the overdrive level alone, after two warm-up levels at pin_fine (the P1dB drive)
 .param probes = 1            $ 1: the schematic's devices are there to probe (junction rise, followers); 0: an extraction or a stand-in
@@ -45,7 +47,7 @@ VT0  t0 0 {vdd*b0}
 .param tol_tk = 0.05         $ a pair device's junction rise (K): with probes, printed against the others, not enforced
 .param nlev = {ncoarse + nfine + 1}
 * level boundaries: the first level, the low coarse ones, the upper coarse ones and the first fine
-.param tend0 = {dwellc}
+.param tend0 = {dwell0}
 .param tendlo = {tend0 + nlow*dwell}
 .param tendup = {tendlo + (ncoarse - nlow)*dwellc}
 .param hw = {(nfine - 1)*fstep/2}
@@ -77,6 +79,7 @@ VT0  t0 0 {vdd*b0}
 .csparam rfon = {rfon}
 .csparam odb_v = {odb}
 .csparam nod = {nod}
+.csparam ppp = {ppp}
 
 * drive: 50 ohm a pin, antiphase; EMF amplitude sqrt(8 R P), 0 V at rfon = 0
 BSP esp0 0 V = {rfon} * 0.5 * sqrt(0.8 * pow(10, lev(levt(time))/10)) * sin(2*pi*f0*time)
@@ -103,7 +106,7 @@ end
 
 * one continuous staircase
 let tper = 1/f0
-let tstep = tper/64
+let tstep = tper/ppp
 let twin = nwin*tper
 let tlast = tendup + (nfine - 1 + nod)*dwell
 let tstop = tlast + 2*tstep

@@ -145,6 +145,26 @@ foreach {name tol} {od_db 0.01 vce_peak_od_v 0.015 ib_od_p_ua 0.001 vb_od_p_mv 0
 }
 verdict [expr {![dict exists $figs p1db_dbm]}] "odonly: no P1dB of its own"
 
+# --- known answer: p1db_ref's short schedule at 128 points a period ---
+set pinr [format %.3f [expr {$pin1 + 0.1}]]
+lassign [run ref [file join $cases p1db_compressor.spice] pin_fine $pinr ncoarse 1 nlow 0 cstep 12.25 \
+             nfine 3 fstep 0.25 odb 0.25 nod 0 dwell0 36n dwellc 72n ppp 128] status figs text
+verdict [expr {$status == 0}] "ref: the deck runs on the compressor"
+set wref [expected [expr {$pinr - 12.5}]]
+foreach {name tol} {p1db_dbm 0.05 pin1db_dbm 0.05 gain_db 0.02 ampm_deg 0.1} {
+    set w [dict get $wref $name]
+    set ok [expr {[dict exists $figs $name] && abs([dict get $figs $name] - $w) <= $tol}]
+    set got [expr {[dict exists $figs $name] ? [dict get $figs $name] : "missing"}]
+    verdict $ok "ref: $name $got, closed form [format %.4f $w], tolerance $tol"
+}
+foreach {name value} {window_ok 1 levels 5} {
+    set ok [expr {[dict exists $figs $name] && [dict get $figs $name] == $value}]
+    verdict $ok "ref: $name = $value"
+}
+# the step limit: four times as many points as at 64
+set ok [expr {[dict exists $figs points] && [dict get $figs points] >= 128*30e9*156e-9}]
+verdict $ok "ref: at least 128 points a period"
+
 # --- inputs that must be refused ---
 proc refused {tag what netlist pattern args} {
     lassign [run $tag $netlist {*}$args] status figs text

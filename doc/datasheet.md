@@ -2,14 +2,14 @@
 
 30 GHz differential class-A power amplifier, hard macro on IHP SG13G2, for the transmit path of
 a 64-QAM point-to-point millimetre-wave link. Output P1dB 8.67 dBm or more at the worst corner
-on the extracted core, 9.5 dB or more of gain, a 5-bit quiescent-current trim with its
+on the extracted core, 9.48 dB or more of gain, a 5-bit quiescent-current trim with its
 production procedure, a serial trim register, and a SystemVerilog complex-envelope model for
 the chip's simulations.
 
 Every figure here names the run that made it. "CI run" is `make test` as `.ci/run` runs it
 on a clean clone of 5c9645f (2026-12-23, exit 0): the circuit, layout and benches as
 delivered, before the model and the mixed-signal run were added. "Schematic run" is `signoff
-sim signoff/pa.toml sp trim dac powerup cosim p1db --schematic` on 7a64995 (the same circuit):
+sim signoff/pa.toml sp trim dac powerup cosim p1db --schematic` on the tree of 58ec4a8 (the same circuit):
 the same benches on the cells' schematics instead of the extraction.
 
 ## What it is
@@ -101,7 +101,11 @@ setup slack 6.59 ns and hold 0.113 ns at 100 MHz, 0 routing violations. The mixe
 cosim --corner typ` on 63f538a) loads codes 5 and 27: IDD 16.902 and 25.131 mA, within 0.0004 %
 of the trim deck's static values, no code change on T4..T0 while shifting.
 
-@p1db_ref@
+The p1db bench's numerical offset: benches/p1db_ref.tcl reruns the P1dB drive at 64, 128, 256
+and 512 points a period until P1dB moves less than 0.05 dB and AM-PM less than 0.2 deg; its
+runs at typ and fast_hot are not recorded yet (signoff/pending, p1db_reference). Earlier runs
+at tighter tolerance put the bench's P1dB at least 0.1 dB high and its AM-PM at least 0.5 deg
+high at typ (doc/design.md, p1db).
 
 ## Curves
 
@@ -110,7 +114,7 @@ Each plot is made by doc/plots.tcl (`make curves datasheet`) from the runs named
 ![Sdd21 and Sdd11](plots/sparam.png)
 
 Sdd21 and Sdd11, five corners, stiff supply, at the tester's code (`signoff sim
-signoff/pa.toml curves` at the five corners on 7a64995, extracted core).
+signoff/pa.toml curves` at the five corners on 4d21e8d, extracted core).
 
 ![K](plots/stability.png)
 
@@ -201,4 +205,6 @@ above it. Its header gives the ports g_ss_db, idd_ma, p1db_dbm and code. Instant
 
 ## What is not met
 
-signoff/pending lists it, with the best figure: @pending@
+signoff/pending lists it, with the best figure: the two planted layout faults that no row catches
+(layout_cbus_over_bbus, layout_cap_path_long), CI's CPU time over its budget (ci_cpu) and the
+converged P1dB reference (p1db_reference).

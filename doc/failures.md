@@ -242,7 +242,7 @@ Each design failure met, with its cause and fix, oldest first.
     cells, the leads and the kit's model files (bit_a4, nload_b, tload_b and so on); the run then
     agrees with the trim deck within 0.0004 %.
 35. **The schematic's staircase was refused at fast_hot** (``signoff sim signoff/pa.toml ... p1db
-    --schematic`` on 7a64995, the datasheet's schematic run): fine level 19 read 2.09 of its
+    --schematic`` on the tree of 58ec4a8, the datasheet's schematic run): fine level 19 read 2.09 of its
     emitter-current tolerance (8.4 uA against 4 uA), its neighbours 0.11 and 0.20, and the
     junction-rise residue there 0.013 K, a quarter of its 0.05 K tolerance. A one-level wander of
     the emitter current that the junction does not show; the extraction at the same corner
