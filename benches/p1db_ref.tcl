@@ -2,7 +2,7 @@
 
 source [file join [file dirname [info script]] tester.tcl]
 set deck benches/p1db.sp
-# points a period, in turn, until both figures hold
+# points a period, in turn, until both figures hold twice running
 set schedule {64 128 256 512}
 set hold_p1db 0.05             ;# dB from the step before
 set hold_ampm 0.2              ;# deg from the step before
@@ -24,6 +24,7 @@ lappend params odb 0.25 nod 0
 lappend params dwell0 36n dwellc 72n
 
 set converged 0
+set small 0
 set last {}
 foreach ppp $schedule {
     set t0 [clock milliseconds]
@@ -43,7 +44,9 @@ foreach ppp $schedule {
         set da [expr {[dict get $figs ampm_deg] - [dict get $last ampm_deg]}]
         tester::figure p1db_move_db_$ppp $dp
         tester::figure ampm_move_deg_$ppp $da
-        if {abs($dp) < $hold_p1db && abs($da) < $hold_ampm} {
+        # two moves in a row within the holds: one small move can come before larger ones
+        if {abs($dp) < $hold_p1db && abs($da) < $hold_ampm} { incr small } else { set small 0 }
+        if {$small >= 2} {
             set converged 1
             break
         }

@@ -181,8 +181,12 @@ again on 0d63f46 and read as below.
      - fixed
    * - R21
      - the p1db figures are not converged in the time step
-     - doc/failures.md 18
-     - open: the converged reference comes with the model
+     - benches/p1db_ref.tcl at the P1dB drive, 64 to 512 points a period, typ and fast_hot
+       (the circuit of 5c9645f): P1dB 10.184, 10.157, 10.118, 10.063 dBm at typ and 10.906,
+       10.853, 10.772, 10.672 dBm at fast_hot, each halving moving it more; the bench reads
+       P1dB at least 0.11 dB (typ) and 0.23 dB (fast_hot) high, AM-PM 0.17 deg low (typ) and
+       0.63 deg high (fast_hot) against 512 points (doc/failures.md 18; datasheet)
+     - open: not converged by 512 points a period (signoff/pending, p1db_reference)
    * - R22
      - nothing checks power-up
      - benches/powerup.sp in both orders, rows powerup_peak and powerup_settle at every

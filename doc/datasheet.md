@@ -101,11 +101,27 @@ setup slack 6.59 ns and hold 0.113 ns at 100 MHz, 0 routing violations. The mixe
 cosim --corner typ` on 63f538a) loads codes 5 and 27: IDD 16.902 and 25.131 mA, within 0.0004 %
 of the trim deck's static values, no code change on T4..T0 while shifting.
 
-The p1db bench's numerical offset: benches/p1db_ref.tcl reruns the P1dB drive at 64, 128, 256
-and 512 points a period until P1dB moves less than 0.05 dB and AM-PM less than 0.2 deg; its
-runs at typ and fast_hot are not recorded yet (signoff/pending, p1db_reference). Earlier runs
-at tighter tolerance put the bench's P1dB at least 0.1 dB high and its AM-PM at least 0.5 deg
-high at typ (doc/design.md, p1db).
+The p1db bench's numerical offset. benches/p1db_ref.tcl reruns the P1dB drive in a short
+schedule (the staircase's lowest level, then the P1dB drive and 0.25 dB either side, each
+judged for settling) at 64, 128, 256 and 512 points a period. At 64 points it reads the staircase's
+figures within 0.007 dB and 0.004 deg; but the figures did not converge by 512 points, each
+halving of the step moving them more than the one before:
+
+| points a period | P1dB typ | AM-PM typ | P1dB fast_hot | AM-PM fast_hot |
+|---|---|---|---|---|
+| 64 | 10.184 dBm | 0.07 deg | 10.906 dBm | 1.26 deg |
+| 128 | 10.157 | 0.11 | 10.853 | 1.11 |
+| 256 | 10.118 | 0.17 | 10.772 | 0.88 |
+| 512 (reltol 1e-5) | 10.063 | 0.25 | 10.672 | 0.62 |
+
+(`signoff sim signoff/pa.toml p1db_ref --at pin=` the CI run's P1dB drive, at 64 and 128; the
+256 and 512 points from runs of the same deck and schedule, 256 at fast_hot and typ read from
+levels whose settling the bench refused, 1.34 and 1.42 of tolerance; reltol 1e-5 in place of
+1e-4 moved the figures 0.003 dB and 0.003 deg at 128 and 256.) So the bench's P1dB is at
+least 0.11 dB high at typ and 0.23 dB high at fast_hot, bounds and not offsets; its AM-PM
+reads 0.17 deg low at typ and 0.63 deg high at fast_hot against 512 points. The worst corner's
+P1dB, 8.67 dBm, keeps 3.67 dB over the limit, and the worst AM-PM 1.26 deg keeps 4.7 deg.
+The converged reference is still open (signoff/pending, p1db_reference).
 
 ## Curves
 
@@ -207,4 +223,4 @@ above it. Its header gives the ports g_ss_db, idd_ma, p1db_dbm and code. Instant
 
 signoff/pending lists it, with the best figure: the two planted layout faults that no row catches
 (layout_cbus_over_bbus, layout_cap_path_long), CI's CPU time over its budget (ci_cpu) and the
-converged P1dB reference (p1db_reference).
+converged P1dB reference, not reached by 512 points a period (p1db_reference).

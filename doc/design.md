@@ -450,6 +450,18 @@ the tightest tolerance tried (doc/failures.md 18): against reltol 1e-6, the benc
 reads P1dB 0.11 dB high, PAE 0.4 points high, AM-PM 0.48 deg high and the VCE peak 12 mV
 high at typ, and the overdrive VB shift 15.6 mV small; these are lower bounds on its error.
 
+p1db_ref (``signoff sim signoff/pa.toml p1db_ref --corner C --at pin=DBM``, DBM the P1dB drive
+that p1db read at C; no row reads it) reruns the deck in a short schedule at 64, 128, 256 and
+512 points a period (ppp) in turn: the staircase's lowest level (36 ns), then the P1dB drive
+less 0.25 dB (72 ns, since it follows a 12.25 dB step), the drive and 0.25 dB above it, no
+overdrive level, every level judged settled. It stops once two successive halvings each move
+P1dB less than 0.05 dB and AM-PM less than 0.2 deg (tightened after the runs below, whose rule of one
+small move stopped the typical run at 128 points; the later points there come from runs of the
+same deck and schedule outside signoff). At 64 points it reads the staircase's
+figures within 0.007 dB and 0.004 deg. On the circuit of 5c9645f it did not converge by 512
+points (doc/failures.md 18; the datasheet has the table): against 512 points the bench reads
+P1dB at least 0.11 dB high at typ and 0.23 dB at fast_hot.
+
 ## Inductor and line models
 
 The kit has no inductor model, so ind_q15 and tline_q15 are this design's own, and the

@@ -111,6 +111,15 @@ Each design failure met, with its cause and fix, oldest first.
     against 5; the AM-PM and VCE errors fall on the safe side). A tighter step costs 1.4
     to 3 times the time of a staircase that already sets the CI run's length, so the
     bench keeps reltol 1e-4 and 64 points a period until a converged reference exists.
+    The time step, 64 to 512 points a period (benches/p1db_ref.tcl's short schedule at the
+    P1dB drive, at typ and fast_hot, on the circuit of 5c9645f): no convergence. Each halving
+    moved P1dB more than the one before (typ -0.026, -0.039, -0.054 dB; fast_hot -0.053,
+    -0.081, -0.100 dB) and AM-PM too (typ +0.04, +0.06, +0.08 deg; fast_hot -0.15, -0.23,
+    -0.26 deg); at 256 points and reltol 1e-4 the last levels stopped settling (1.34 and 1.42
+    of tolerance), at reltol 1e-5 they settled and the figures moved 0.003 dB. Against 512
+    points the bench reads P1dB at least 0.11 dB (typ) and 0.23 dB (fast_hot) high, and AM-PM
+    0.17 deg low at typ (not on the safe side there) and 0.63 deg high at fast_hot. Still open:
+    a reference may want 1024 to 2048 points a period (85 to 170 minutes a run, not tried).
 19. **The core alone lost its stability when the trap left it** (``sp``, typ, on b67bbe6:
     k_min_core 0.53, against 1.08 to 1.32 with the trap at the devices). Cause: the trap must
     leave the drawn core (it holds two inductors), and at the core's pins it sits behind the
