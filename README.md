@@ -69,7 +69,8 @@ part's own readings. The datasheet (doc/datasheet.md) has the schematic's figure
 | powerup_settle (own row) | <= 10 us | 0.71 us (slow_hot) | powerup |
 | core_iq (pa_core.toml) | 16 to 25 mA | SIGNOFF PASS, DRC 0, LVS matched | core |
 | logic, flow (own rows) | 0 failures, 231 checks; slack >= 0; 0 DRC; <= 1330 um2 | 0 of 231; setup 6.59 ns, hold 0.113 ns; 0; 889 um2 | logic, flow |
-| model_agreement, evm | <= 0.5 dB, <= 3 % (stretch) | 0.064 dB, 1.46 % (typ; single-bench run of the model bench on 58ec4a8, not in that CI run) | model |
+| model_agreement, evm | <= 0.5 dB, <= 3 % (stretch) | 0.064 dB, 1.46 % (typ; CI run of af8486a) | model |
+| cosim_idd, cosim_glitches (own rows) | <= 2 %, 0 | 0.0004 %, 0 (typ; CI run of af8486a) | cosim |
 
 Of the planted faults in that run, layout_rrb_strap, layout_neut_same_side,
 layout_cbus_m4_over_bbus and logic_load_ignored were caught; layout_cbus_over_bbus (Metal5) and
@@ -78,7 +79,15 @@ by the trim procedure's tests. With every drawn L at half and at twice its value
 the worst corners: slow_hot 8.53 / 8.75 dBm, fast VCE peak 2.243 / 2.279 V (single-bench runs on
 efa3c82's drawing with the leads scaled).
 
-CI time: that run took 39 minutes on 8 cores (19:02 to 19:41 UTC) and 163 CPU-minutes (`time
+The clean-clone `.ci/run` of af8486a, with the model bench, the mixed-signal run and the model's
+fault added, was green too: every row of both configurations met (30 of 30 in pa.toml), the same
+figures as above wherever the two runs share a row, model_agreement 0.064 dB and evm 1.46 % at
+typ, the fault model_ampm_sign caught (6 of 8 faults; the same two listed misses). It took 43
+minutes on 8 cores (21:36 to 22:19 UTC) and 220 CPU-minutes (214 min user, 5.6 min sys), the
+spec check 2159 s: six staircases now, the model bench's the sixth, over the 150 CPU-minute
+budget (signoff/pending, ci_cpu; doc/failures.md 36).
+
+CI time of 5c9645f: that run took 39 minutes on 8 cores (19:02 to 19:41 UTC) and 163 CPU-minutes (`time
 make test`: 158 min user, 4.8 min sys), with other simulations on the machine at the same
 time. The five p1db staircases are most of it, 28 to 37 minutes each; the spec check took
 1976 s and the faults 125 s.

@@ -8,7 +8,8 @@ the chip's simulations.
 
 Every figure here names the run that made it. "CI run" is `make test` as `.ci/run` runs it
 on a clean clone of 5c9645f (2026-12-23, exit 0): the circuit, layout and benches as
-delivered, before the model and the mixed-signal run were added. "Schematic run" is `signoff
+delivered, before the model and the mixed-signal run were added. "CI run of af8486a" is the same
+on a clean clone of af8486a, with them (exit 0; every row the two runs share read the same). "Schematic run" is `signoff
 sim signoff/pa.toml sp trim dac powerup cosim p1db --schematic` on the tree of 58ec4a8 (the same circuit):
 the same benches on the cells' schematics instead of the extraction.
 
@@ -81,7 +82,7 @@ The worst corner of each row; the extracted figure is the one the sign-off judge
 | Iq untrimmed at code 16 (reported) | mean -+ 3 sigma | 17.88 to 24.67 mA (slow; widest) | 18.26 to 24.05 mA (slow; widest) |
 | DC power, both rails | <= 54 mW | 34.25 mW (typ) | 34.25 mW (typ) |
 | PAE at P1dB (stretch) | >= 15 % | 16.69 % (slow_hot) | 14.34 % (slow_hot; four corners) |
-| model P1dB against the 0.25 dB staircase | <= 0.5 dB | 0.064 dB (typ; model bench, single-bench run on 58ec4a8) | (the model is fitted on the extraction) |
+| model P1dB against the 0.25 dB staircase | <= 0.5 dB | 0.064 dB (typ; CI run of af8486a) | (the model is fitted on the extraction) |
 | 64-QAM EVM from the model (stretch) | <= 3 % | 1.46 % (typ; the same run) | |
 
 The schematic run's p1db at fast_hot was refused, as the bench refuses any staircase with an
