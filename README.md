@@ -169,7 +169,8 @@ that everything that failed is on the pending list. The benches also need ngspic
 kit's OSDI models, and tclsh with tcllib, with the IHP SG13G2 kit under PDK_ROOT; the layout
 needs Magic (with the kit's magicrc), and signoff's DRC and LVS run KLayout and netgen. The
 picture needs Xvfb (Magic's plot wants a display) and netpbm. `.ci/run` installs the Debian
-packages the tests use and runs `make test` with an empty HOME.
+packages the tests use and runs `make test` with an empty HOME. The model needs Icarus Verilog (iverilog
+-g2012, vvp); `make datasheet` needs gnuplot (Debian's gnuplot-nox), which `make test` does not use.
 
 ## Trim procedure
 
