@@ -5,35 +5,21 @@ set dir [tester::need SIGNOFF_DIR]
 set corner [tester::need SIGNOFF_CORNER]
 set code [tester::trim benches/sp.sp]
 
-# Sdd21, Sdd11, K in both modes, 1-60 GHz
-set spctl [string map [list @OUT@ [file join $dir sp_$corner.txt]] {.control
-set num_threads=1
-sp lin 237 1e9 60e9
-let d11 = (S_1_1 - S_1_2 - S_2_1 + S_2_2)/2
-let d12 = (S_1_3 - S_1_4 - S_2_3 + S_2_4)/2
-let d21 = (S_3_1 - S_3_2 - S_4_1 + S_4_2)/2
-let d22 = (S_3_3 - S_3_4 - S_4_3 + S_4_4)/2
-let c11 = (S_1_1 + S_1_2 + S_2_1 + S_2_2)/2
-let c12 = (S_1_3 + S_1_4 + S_2_3 + S_2_4)/2
-let c21 = (S_3_1 + S_3_2 + S_4_1 + S_4_2)/2
-let c22 = (S_3_3 + S_3_4 + S_4_3 + S_4_4)/2
-let dd = d11*d22 - d12*d21
-let dc = c11*c22 - c12*c21
-let sdd21_db = db(d21)
-let sdd11_db = db(d11)
-let k_dm = (1 - mag(d11)^2 - mag(d22)^2 + mag(dd)^2)/(2*mag(d12*d21) + 1e-30)
-let k_cm = (1 - mag(c11)^2 - mag(c22)^2 + mag(dc)^2)/(2*mag(c12*c21) + 1e-30)
-set wr_singlescale
-set wr_vecnames
-wrdata @OUT@ sdd21_db sdd11_db k_dm k_cm
-let points = length(frequency)
-print points
-.endc}]
+# Sdd21, Sdd11, K in both modes, 1-60 GHz: the sp deck's own wide sweep, written out
+set out [file join $dir sp_$corner.txt]
+set anchor "let s21_cm_db = db(c21\[58\])\n"
+set spctl [tester::control_of benches/sp.sp]
+if {[string first $anchor $spctl] < 0} { tester::fail "benches/sp.sp has no wide sweep to write out" }
+set spctl [string map [list $anchor "${anchor}let sdd21_db = db(d21)\nlet sdd11_db = db(d11)\nset wr_singlescale\nset wr_vecnames\nwrdata $out sdd21_db sdd11_db kd kc\n"] $spctl]
 set sp [tester::ngspice curves_sp [tester::compose benches/sp.sp [tester::corner_header] [list code $code] $spctl]]
-tester::want $sp curves_sp {points}
-if {[dict get $sp points] != 237 || ![file readable [file join $dir sp_$corner.txt]]} {
-    tester::fail "the S-parameter sweep wrote no data"
+tester::want $sp curves_sp {s21_db k_min_dm}
+set points 0
+if {[file readable $out]} {
+    foreach line [split [tester::slurp $out] \n] {
+        if {[string is double -strict [lindex $line 0]] && [llength $line] == 5} { incr points }
+    }
 }
+if {$points != 119} { tester::fail "the S-parameter sweep wrote $points points, not 119" }
 
 # IDD against code, and trimmed IDD against temperature, at typ
 if {$corner eq "typ"} {
@@ -51,4 +37,4 @@ if {$corner eq "typ"} {
     close $f
 }
 tester::figure code $code
-tester::figure points [dict get $sp points]
+tester::figure points $points
