@@ -131,7 +131,7 @@ Each plot is made by doc/plots.tcl (`make curves datasheet`) from the runs named
 ![Sdd21 and Sdd11](plots/sparam.png)
 
 Sdd21 and Sdd11, five corners, stiff supply, at the tester's code (`signoff sim
-signoff/pa.toml curves` at the five corners on 4d21e8d, extracted core).
+signoff/pa.toml curves` at the five corners on 0905608, extracted core; the sp deck's wide sweep, 0.5 GHz steps).
 
 ![K](plots/stability.png)
 
