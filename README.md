@@ -85,7 +85,10 @@ figures as above wherever the two runs share a row, model_agreement 0.064 dB and
 typ, the fault model_ampm_sign caught (6 of 8 faults; the same two listed misses). It took 43
 minutes on 8 cores (21:36 to 22:19 UTC) and 220 CPU-minutes (214 min user, 5.6 min sys), the
 spec check 2159 s: six staircases now, the model bench's the sixth, over the 150 CPU-minute
-budget (signoff/pending, ci_cpu; doc/failures.md 36).
+budget (signoff/pending, ci_cpu; doc/failures.md 36). The clean-clone run of 3681fbe (the same
+benches; the curves bench and docs changed since) was green with the same figures in every row:
+38 minutes on 8 cores (22:22 to 23:00 UTC) and 190 CPU-minutes (185 min user, 5.3 min sys),
+the spec check 1894 s, with nothing else running.
 
 CI time of 5c9645f: that run took 39 minutes on 8 cores (19:02 to 19:41 UTC) and 163 CPU-minutes (`time
 make test`: 158 min user, 4.8 min sys), with other simulations on the machine at the same

@@ -261,10 +261,11 @@ Each design failure met, with its cause and fix, oldest first.
 36. **CI uses more than its 150 CPU-minutes.** Open. The clean-clone run of 5c9645f took 163
     CPU-minutes (39 minutes on 8 cores, with other simulations on the machine), of which the
     five p1db staircases were 28 to 37 minutes each; the model bench adds a sixth staircase at
-    typ: the clean-clone run of af8486a took 220 CPU-minutes (43 minutes on 8 cores). Cause: failure 17: a staircase
+    typ: the clean-clone run of af8486a took 220 CPU-minutes (43 minutes on 8 cores, a loaded
+    machine), that of 3681fbe 190 (38 minutes, nothing else running). Cause: failure 17: a staircase
     is 25 levels (the bench's definition: 1 dB steps, 13 fine levels of 0.25 dB, the overdrive)
     of at least two 12 ns loop time constants at 64 points a period, about 1.4 million points
     at about 1 ms each on this netlist, and the model row must run its own. The wall time holds
-    (the staircases run side by side); on a 2-core machine the run would take about 110
+    (the staircases run side by side); on a 2-core machine the run would take about 95 to 110
     minutes. Not fixed: a shorter staircase breaks the bench's definition or its settling
     (failures 13, 14, 16).
