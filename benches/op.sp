@@ -44,7 +44,7 @@ end
 print schematic_probes
 * ports, labelled nets and the leads outside the core
 save v(vcc) v(vddb) v(kc) vcc#branch vddb#branch vkc#branch v(xdut.vb_p) v(xdut.vb_n) v(xdut.b_p) v(xdut.c_p) v(xdut.e_p) v(xdut.xcore.ib)
-save l.xdut.xlead.lbp#branch l.xdut.xlead.lbn#branch
+save l.xdut.xlead.lbp#branch l.xdut.xlead.lbn#branch l.xdut.xlead.xpath.lnbp#branch l.xdut.xlead.xpath.lnbn#branch
 if schematic_probes > 0
   save v(xdut.xcore.xpair.xqp1.t) v(xdut.xcore.xbias.rb)
 end
@@ -61,8 +61,11 @@ meas tran vbi_a avg v(xdut.b_p) from=2n to=4n
 meas tran vci_a avg v(xdut.c_p) from=2n to=4n
 meas tran ve_a avg v(xdut.e_p) from=2n to=4n
 meas tran vib_a avg v(xdut.xcore.ib) from=2n to=4n
-meas tran ibp_a avg l.xdut.xlead.lbp#branch from=2n to=4n
-meas tran ibn_a avg l.xdut.xlead.lbn#branch from=2n to=4n
+* a side's base current: bus lead in, junctions' path out
+let ibp = l.xdut.xlead.lbp#branch - l.xdut.xlead.xpath.lnbp#branch
+let ibn = l.xdut.xlead.lbn#branch - l.xdut.xlead.xpath.lnbn#branch
+meas tran ibp_a avg ibp from=2n to=4n
+meas tran ibn_a avg ibn from=2n to=4n
 let idd_ma = -1000*idd_a
 let iddb_ma = -1000*iddb_a
 let pdc_mw = idd_ma*vcc_v + iddb_ma*vddb_v

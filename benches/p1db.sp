@@ -94,10 +94,11 @@ RLN rfout_n 0 50
 
 .control
 set num_threads=1
-* probes: the core's collector and emitter pins, VB, the supplies, emitter straps and base bus leads
+* probes: the core's collector and emitter pins, VB, the supplies, emitter straps, base bus leads and the junctions' base paths
 save v(esp) v(esn) v(rfout_p) v(rfout_n)
 save v(xdut.c_p) v(xdut.e_p) v(xdut.c_n) v(xdut.e_n) v(xdut.vb_p) v(xdut.vb_n)
 save i(vcc) i(vddb) l.xdut.xlead.lsp#branch l.xdut.xlead.lsn#branch l.xdut.xlead.lbp#branch l.xdut.xlead.lbn#branch
+save l.xdut.xlead.xpath.lnbp#branch l.xdut.xlead.xpath.lnbn#branch
 * schematic only: a pair unit's junction rise, the followers' channel currents
 if probes > 0
   save v(xdut.xcore.xpair.xqp1.t) v(xdut.xcore.xpair.xqn1.t)
@@ -152,8 +153,8 @@ let vb_p = v(xdut.vb_p)
 let vb_n = v(xdut.vb_n)
 let ie_p = l.xdut.xlead.lsp#branch
 let ie_n = l.xdut.xlead.lsn#branch
-let ib_p = l.xdut.xlead.lbp#branch
-let ib_n = l.xdut.xlead.lbn#branch
+let ib_p = l.xdut.xlead.lbp#branch - l.xdut.xlead.xpath.lnbp#branch
+let ib_n = l.xdut.xlead.lbn#branch - l.xdut.xlead.xpath.lnbn#branch
 let idd = -i(vcc)
 let iddb = -i(vddb)
 let pdc = vcc_v*idd + vddb_v*iddb

@@ -46,16 +46,22 @@ RO2 rfout_n 0 50
 
 .control
 set num_threads=1
-* the supplies and the leads outside the core
+* the supplies and the leads outside the core, the neutralising junctions' paths beside the bus leads
 save vcc#branch vddb#branch l.xdut.xlead.lbp#branch l.xdut.xlead.lbn#branch l.xdut.xlead.lcp#branch l.xdut.xlead.lcn#branch
+save l.xdut.xlead.xpath.lnbp#branch l.xdut.xlead.xpath.lnbn#branch l.xdut.xlead.xpath.lncp#branch l.xdut.xlead.xpath.lncn#branch
 * quiescent at the corner, supplies held
 tran 20p 4n
+* a side's base and collector currents: bus lead in, junctions' path out
+let icp = l.xdut.xlead.lcp#branch - l.xdut.xlead.xpath.lncp#branch
+let icn = l.xdut.xlead.lcn#branch - l.xdut.xlead.xpath.lncn#branch
+let ibp = l.xdut.xlead.lbp#branch - l.xdut.xlead.xpath.lnbp#branch
+let ibn = l.xdut.xlead.lbn#branch - l.xdut.xlead.xpath.lnbn#branch
 meas tran idd_a avg vcc#branch from=2n to=4n
 meas tran idd_b avg vcc#branch from=1n to=2n
-meas tran icp_a avg l.xdut.xlead.lcp#branch from=2n to=4n
-meas tran icn_a avg l.xdut.xlead.lcn#branch from=2n to=4n
-meas tran ibp_a avg l.xdut.xlead.lbp#branch from=2n to=4n
-meas tran ibn_a avg l.xdut.xlead.lbn#branch from=2n to=4n
+meas tran icp_a avg icp from=2n to=4n
+meas tran icn_a avg icn from=2n to=4n
+meas tran ibp_a avg ibp from=2n to=4n
+meas tran ibn_a avg ibn from=2n to=4n
 let iq = -idd_a
 let iq_ma = 1e3*iq
 let ic_q_p_ma = 1e3*icp_a
@@ -81,10 +87,10 @@ foreach ord 1 2
   alterparam order = $ord
   reset
   tran $&tmax $&tend 0 $&tmax
-  let icp = l.xdut.xlead.lcp#branch
-  let icn = l.xdut.xlead.lcn#branch
-  let ibp = l.xdut.xlead.lbp#branch
-  let ibn = l.xdut.xlead.lbn#branch
+  let icp = l.xdut.xlead.lcp#branch - l.xdut.xlead.xpath.lncp#branch
+  let icn = l.xdut.xlead.lcn#branch - l.xdut.xlead.xpath.lncn#branch
+  let ibp = l.xdut.xlead.lbp#branch - l.xdut.xlead.xpath.lnbp#branch
+  let ibn = l.xdut.xlead.lbn#branch - l.xdut.xlead.xpath.lnbn#branch
   let idd = -vcc#branch
   * peaks of each side, forward and reverse
   let x_icp = 1e3*vecmax(icp)
