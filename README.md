@@ -3,45 +3,96 @@
 bight-relay is a 30 GHz differential class-A power amplifier hard macro on IHP SG13G2,
 for the transmit path of a 64-QAM point-to-point millimetre-wave link. It is an npn13G2
 pseudo-differential common-emitter pair with no tail (20 single-emitter units a side,
-cross-coupled neutralisation), one replica bias stack shared by both sides on the 3.3 V rail,
-a 5-bit trim DAC, a stabilising trap and damping at the base pins, input and output matching
-networks, the VCC decoupling, a production trim procedure, a serial trim register and a SystemVerilog
-complex-envelope model. Its user drops it into a transmitter and trims its quiescent current
-on a tester. The core (pair, bias, DAC) is drawn in Magic Tcl (layout/pa_core.tcl) and every
-bench simulates its extraction; the networks around it are schematic cells.
+neutralised by crossed dummy npn13G2 junctions), one replica bias stack shared by both sides on
+the 3.3 V rail, a 5-bit trim DAC, a stabilising trap and damping at the base pins, input and
+output matching networks, the VCC decoupling, a production trim procedure, a serial trim
+register and a SystemVerilog complex-envelope model. Its user drops it into a transmitter and
+trims its quiescent current on a tester. The core (pair, bias, DAC) is drawn in Magic Tcl
+(layout/pa_core.tcl) and every bench simulates its extraction; the networks around it are
+schematic cells.
 
 ```
  VDDB 3.3 V, IREF 10 uA, T4..T0 (1.2 V CMOS)                               VCC 1.2 V
-       |                                                                         |
+       |                                                                        |
  +-----|---------- pa_core: drawn (layout/pa_core.tcl), extracted ----------+   |
  |  [pa_dac 5 bit] -- IB --> [pa_bias] one replica stack (6 units),         |   |
- |   cascoded outputs         a follower and an rppd a side ---------------- VB_P, VB_N
+ |   cascoded outputs         a follower and an rppd a side ----------------- VB_P, VB_N
  |                                                                          |   |
- |   B_P, B_N ----> [pa_pair] 4 x 5 npn13G2 a side, crossed caps' plates --- C_P, C_N, NB_x, NC_x
+ |   B_P, B_N ----> [pa_pair] 4 x 5 npn13G2 a side -------------------------- C_P, C_N
+ |                  crossed dummy npn13G2, emitter tied to base,            |   |
+ |                  Nx 10 and Nx 9 a side: base on its own side's ----------- NB_x, NC_x
+ |                  NB_x, collector on the other side's NC_x                |   |
  |                         | E_P, E_N                                       |   |
  +-------------------------|------------------------------------------------+   |
    each pin through [pa_leads]: base damping rppd, bus L and R, emitter straps, |
-   the caps' paths (NB_x, NC_x to their spines' feeds), ground lead    |
-   (every L and R from the drawing: layout/pa_core.tcl)                        |
-                                                                                 |
- RFIN_P/N -> [pa_match_in] -> [pa_trap] -> B pins    C pins -> [pa_match_out] <--+
+   the dummies' paths (NB_x, NC_x to their spines' feeds), ground lead          |
+   (every L and R from the drawing: layout/pa_core.tcl)                         |
+                                                                                |
+ RFIN_P/N -> [pa_match_in] -> [pa_trap] -> B pins    C pins -> [pa_match_out] <-+
  100 ohm     DC block,        series R-L-C                     L feed, load line    [pa_decap]
              shunt L to VB    across the bases                 69 ohm a collector   on VCC
                                                                -> RFOUT_P/N 100 ohm
 ```
 
+The neutralisation is two dummy npn13G2 a side, of Nx 10 and Nx 9, each with its emitter tied
+to its base: a dummy's base is on its own side's base pin (NB_P or NB_N) and its collector on
+the other side's collector pin (NC_N or NC_P), so its base-collector junction is the crossed
+capacitance that cancels the pair's Cbc.
+
+## Pins
+
+| pin | level | function |
+|---|---|---|
+| RFIN_P, RFIN_N | DC-blocked | 30 GHz differential input, 100 ohm differential |
+| RFOUT_P, RFOUT_N | at VCC through the feed | 30 GHz differential output into 100 ohm differential |
+| VCC | 1.2 V -+ 5 % | the pair's collectors through the output network; 20 mA trimmed |
+| VDDB | 3.3 V -+ 5 % | the bias and the DAC |
+| IREF | 10 uA into the pin | the DAC's reference; Iq follows its drift |
+| T4..T0 | 1.2 V CMOS, T4 the MSB | the trim code, from the trim register (clk, rst_n, sdi, ld in) |
+| GND | | one substrate ground for every tap |
+| NB_P, NB_N, NC_P, NC_N | pa_core only | the dummies' bases and collectors, joined at the top level (Integration) |
+
+## Integration
+
+The core's neutralisation is finished by the top level. Each dummy's base and collector are
+pins of pa_core that end on pads over the spines they belong to, not joined to them inside the
+core, so that the path from each dummy's node to its spine's feed is in the netlist that every
+bench simulates (pa_leads, with the L and R that `make layout` computes from the drawing); that
+path's L moves the pair's stability window (doc/design.md, Matching networks). The top level
+draws four via arrays, each over its pad and the spine under it (coordinates in the core's own
+frame, um; the N side's pads are the P side's turned 180 degrees about the feeds):
+
+| pin | pad | join it to | with |
+|---|---|---|---|
+| NB_P | Metal4, x -7.8 to -4.2, y 25.9 to 28.1 | B_P's base spine (Metal3, x -8 to -4) | Via3 over the pad |
+| NC_N | TopMetal2, x 10.0 to 15.0, y 25.0 to 29.0 | C_N's collector spine (TopMetal1, x 9.5 to 15.5) | TopVia2 over the pad |
+| NB_N | Metal4, x 4.2 to 7.8, y 16.9 to 19.1 | B_N's base spine (Metal3, x 4 to 8) | Via3 over the pad |
+| NC_P | TopMetal2, x -15.0 to -10.0, y 16.0 to 20.0 | C_P's collector spine (TopMetal1, x -15.5 to -9.5) | TopVia2 over the pad |
+
+Without them the pair is not neutralised. pa_leads counts the arrays at the kit's least via
+size and space over the pad (its R includes them). The feeds of the pair, B_P, C_P, E_P and
+B_N, C_N, E_N, are on their spines at y = 22.5 um; the input and output networks, the trap
+and the ground lead connect there, and their own L is theirs, not the core's.
+
+The core needs VCC decoupled at the macro: at least 10 pF in series with about 1 ohm of
+damping. pa_decap gives 21.7 pF (16 cap_cmim of 30 um x 30 um behind a 1.0 ohm rsil and a
+5.6 pH, 0.35 ohm strap); with it sp holds K cm 1.64 or more and abs(Delta) cm 0.811 or less at
+every corner for any supply lead from stiff to 5 nH, where an undamped ideal 10 pF gives K cm
+0.93 at slow (`sp` at each corner on the schematic of 21bc0c4; the bench steps the lead).
+IREF is 10 uA into the pin; Iq follows its drift.
+
 ## Results
 
 Every row is judged on the drawn core: the sign-off simulates Magic's extraction of
 layout/pa_core.tcl (C only, MOS stripes merged) inside the schematic networks around it, with
-every drawn L and R of the leads and the caps' paths from the drawing. The figures below are
-the worst corner of the whole sign-off, `make test` as `.ci/run` runs it on a clean clone of
-5c9645f (the circuit, layout and benches as now; the model, its bench and the mixed-signal run
-came later): exit 0, `signoff run signoff/pa_core.toml` SIGNOFF PASS, `signoff run
-signoff/pa.toml` SIGNOFF OPEN with only model_agreement (not built then) and the two listed
-fault misses open; every staircase ran once and settled. Corners: typ (tt, 1.2 V, 27 C), slow
-(ss, 1.14 V, -40 C), slow_hot (ss, 1.14 V, 85 C), fast (ff, 1.26 V, -40 C), fast_hot (ff,
-1.26 V, 85 C). Every RF and trim figure is at the code that the trim procedure gives from the
+every drawn L and R of the leads and the neutralisation's paths from the drawing.
+The figures below are the worst corner of the clean-clone `.ci/run` of 5c9645f (2026-12-23, 39 minutes on 8 cores).
+Corners: typ (tt, 1.2 V, 27 C), slow (ss, 1.14 V, -40 C), slow_hot (ss, 1.14 V, 85 C), fast
+(ff, 1.26 V, -40 C), fast_hot (ff, 1.26 V, 85 C). The sign-off also runs the small-signal and
+trim rows at four crossing corners of its own, which the table has no figures from yet:
+ffx_cold and ffx_hot (MOS at ff, HBT at bcs, res and cap at wcs; 1.26 V and 3.465 V; -40 and
+85 C) and ssx_cold and ssx_hot (MOS at ss, res and cap at bcs, HBT at wcs; 1.14 V and 3.135 V;
+-40 and 85 C). Every RF and trim figure is at the code that the trim procedure gives from the
 part's own readings. The datasheet (doc/datasheet.md) has the schematic's figures beside these.
 
 | row | limit | extracted, worst corner | bench |
@@ -72,39 +123,31 @@ part's own readings. The datasheet (doc/datasheet.md) has the schematic's figure
 | model_agreement, evm | <= 0.5 dB, <= 3 % (stretch) | 0.064 dB, 1.46 % (typ; CI run of af8486a) | model |
 | cosim_idd, cosim_glitches (own rows) | <= 2 %, 0 | 0.0004 %, 0 (typ; CI run of af8486a) | cosim |
 
-Of the planted faults in that run, layout_rrb_strap, layout_neut_same_side,
-layout_cbus_m4_over_bbus and logic_load_ignored were caught; layout_cbus_over_bbus (Metal5) and
-layout_cap_path_long were not and are listed misses in signoff/pending; trim_truncates is caught
-by the trim procedure's tests. With every drawn L at half and at twice its value, p1db holds at
-the worst corners: slow_hot 8.53 / 8.75 dBm, fast VCE peak 2.243 / 2.279 V (single-bench runs on
-efa3c82's drawing with the leads scaled).
-
-The clean-clone `.ci/run` of af8486a, with the model bench, the mixed-signal run and the model's
-fault added, was green too: every row of both configurations met (30 of 30 in pa.toml), the same
-figures as above wherever the two runs share a row, model_agreement 0.064 dB and evm 1.46 % at
-typ, the fault model_ampm_sign caught (6 of 8 faults; the same two listed misses). It took 43
-minutes on 8 cores (21:36 to 22:19 UTC) and 220 CPU-minutes (214 min user, 5.6 min sys), the
-spec check 2159 s: six staircases now, the model bench's the sixth, over the 150 CPU-minute
-budget (signoff/pending, ci_cpu; doc/failures.md 36). The clean-clone run of 3681fbe (the same
-benches; the curves bench and docs changed since) was green with the same figures in every row:
-38 minutes on 8 cores (22:22 to 23:00 UTC) and 190 CPU-minutes (185 min user, 5.3 min sys),
-the spec check 1894 s, with nothing else running.
-
-CI time of 5c9645f: that run took 39 minutes on 8 cores (19:02 to 19:41 UTC) and 163 CPU-minutes (`time
-make test`: 158 min user, 4.8 min sys), with other simulations on the machine at the same
-time. The five p1db staircases are most of it, 28 to 37 minutes each; the spec check took
-1976 s and the faults 125 s.
-
 Every inductance that the extraction drops is in the netlist: the buses', straps' and the
-neutralisation caps' paths, each computed by layout/pa_core.tcl from what it draws
+neutralisation dummies' paths, each computed by layout/pa_core.tcl from what it draws
 (layout/leads.tcl). The row k_drawn_l reruns the small-signal decks with all of them at half
-and at twice their drawn value (doc/design.md, sp; doc/failures.md 28 to 32).
+and at twice their drawn value (doc/design.md, sp; doc/failures.md 28 to 32). What is not met
+or not built yet is listed in `signoff/pending`, which `make test` prints. The design facts,
+budgets and bench definitions are in doc/design.md, with the CI runs behind these figures
+(their faults and times, CI runs) and the p1db bench's own numerical error from scratch runs at
+tighter tolerance (Benches, p1db); the review table is in doc/design_review.rst, and the
+failures met on the way, with cause and fix, in doc/failures.md.
 
-The p1db bench's own numerical error, from scratch runs at tighter tolerance, is in
-doc/design.md (p1db). What is not met or not built yet is listed in `signoff/pending`, which
-`make test` prints. The design facts, budgets and bench definitions are in doc/design.md, the
-review table in doc/design_review.rst, and the failures met on the way, with cause and fix, in
-doc/failures.md.
+## Tools
+
+The project needs `signoff`, the machine's sign-off command: `signoff run signoff/pa.toml`
+judges every row of the specification against the locked limits (signoff/pa.limits.toml,
+an equal copy of the specification's lock), and `signoff run signoff/pa_core.toml` the drawn
+core. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means
+that everything that failed is on the pending list. The benches also need ngspice 45 with the
+kit's OSDI models, and tclsh with tcllib, with the IHP SG13G2 kit under PDK_ROOT; the layout
+needs Magic (with the kit's magicrc), and signoff's DRC and LVS run KLayout and netgen. The
+picture needs Xvfb (Magic's plot wants a display) and netpbm. The model needs Icarus Verilog
+(iverilog -g2012, vvp); `make datasheet` needs gnuplot (Debian's gnuplot-nox), which
+`make test` does not use.
+
+CI: `.ci/run` installs the Debian packages the tests use and runs `make test` with an empty
+HOME. Its time and CPU use, run by run, are in doc/design.md (CI runs).
 
 ## Set-up
 
@@ -116,9 +159,10 @@ doc/failures.md.
 `make layout` runs layout/pa_core.tcl in Magic and writes build/layout/pa_core.gds (nothing
 built is committed). `make lvs` runs `signoff run signoff/pa_core.toml`: the kit's KLayout
 DRC, LVS by Magic and netgen, the C-only extraction and the core's own row. `make pex` (and
-every bench target) first makes build/extracted/pa_core.spice: Magic's extraction from
-`signoff extract`, each MOS's gate stripes merged into one device by layout/merge.tcl; it then
-runs sp and p1db on it at CORNER. `make plot` draws doc/pa_core_layout.png from the GDS.
+every bench target) first makes build/extracted/pa_core.spice (`make extraction` alone):
+Magic's extraction from `signoff extract`, each MOS's gate stripes merged into one device by
+layout/merge.tcl; it then runs sp and p1db on it at CORNER. `make signoff` runs both
+sign-offs without the tests. `make plot` draws doc/pa_core_layout.png from the GDS.
 
 Other everyday commands: `make sp CORNER=slow TEMP=-40`, `make op`, `make dac`,
 `make powerup`, `make trimbench`, `make trim IDD0=17.7 IDD31=24.8` (prints 10).
@@ -133,48 +177,6 @@ apart). `make curves` runs the datasheet's sweeps at the five corners (a few min
 `make datasheet` redraws doc/plots/ from them and from `make evm`. doc/datasheet.md is the
 datasheet.
 
-## Integration
-
-The core's neutralisation is finished by the top level. Each crossed cap's two plates are
-pins of pa_core that end on pads over the spines they belong to, not joined to them inside
-the core, so that the path from each plate to its spine's feed (a few pH, the largest part
-of what makes the pair's stability window) is in the netlist that every bench simulates
-(pa_leads, with the L and R that `make layout` computes from the drawing). The top level
-draws four via arrays, each over its pad and the spine under it (coordinates in the core's
-own frame, um; the N side's pads are the P side's turned 180 degrees about the feeds):
-
-| pin | pad | join it to | with |
-|---|---|---|---|
-| NB_P | Metal4, x -7.8 to -4.2, y 25.9 to 28.1 | B_P's base spine (Metal3, x -8 to -4) | Via3 over the pad |
-| NC_N | TopMetal2, x 10.0 to 15.0, y 25.0 to 29.0 | C_N's collector spine (TopMetal1, x 9.5 to 15.5) | TopVia2 over the pad |
-| NB_N | Metal4, x 4.2 to 7.8, y 16.9 to 19.1 | B_N's base spine (Metal3, x 4 to 8) | Via3 over the pad |
-| NC_P | TopMetal2, x -15.0 to -10.0, y 16.0 to 20.0 | C_P's collector spine (TopMetal1, x -15.5 to -9.5) | TopVia2 over the pad |
-
-Without them the pair is not neutralised. pa_leads counts the arrays at the kit's least via
-size and space over the pad (its R includes them). The feeds of the pair, B_P, C_P, E_P and
-B_N, C_N, E_N, are on their spines at y = 22.5 um; the input and output networks, the trap
-and the ground lead connect there, and their own L is theirs, not the core's.
-
-The core needs VCC decoupled at the macro: at least 10 pF in series with about 1 ohm of
-damping. pa_decap gives 21.7 pF (16 cap_cmim of 30 um x 30 um behind a 1.0 ohm rsil and a
-5.6 pH, 0.35 ohm strap); with it sp holds K cm 1.64 or more and abs(Delta) cm 0.811 or less at
-every corner for any supply lead from stiff to 5 nH, where an undamped ideal 10 pF gives K cm
-0.93 at slow (`sp` at each corner on the schematic of 21bc0c4; the bench steps the lead).
-IREF is 10 uA into the pin; Iq follows its drift.
-
-## Tools
-
-The project needs `signoff`, the machine's sign-off command: `signoff run signoff/pa.toml`
-judges every row of the specification against the locked limits (signoff/pa.limits.toml,
-an equal copy of the specification's lock), and `signoff run signoff/pa_core.toml` the drawn
-core. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means
-that everything that failed is on the pending list. The benches also need ngspice 45 with the
-kit's OSDI models, and tclsh with tcllib, with the IHP SG13G2 kit under PDK_ROOT; the layout
-needs Magic (with the kit's magicrc), and signoff's DRC and LVS run KLayout and netgen. The
-picture needs Xvfb (Magic's plot wants a display) and netpbm. `.ci/run` installs the Debian
-packages the tests use and runs `make test` with an empty HOME. The model needs Icarus Verilog (iverilog
--g2012, vvp); `make datasheet` needs gnuplot (Debian's gnuplot-nox), which `make test` does not use.
-
 ## Trim procedure
 
     tclsh trim/trim.tcl idd0=MA idd31=MA [target=MA] [iddv=MA]
@@ -184,13 +186,15 @@ code = round(31 (target - idd0) / (idd31 - idd0)), target 20 mA by default, comp
 It prints the code alone. A missing or garbled reading, a swapped pair, a span outside
 7.0 to 16.0 mA, a code outside 0 to 31, or a third reading iddv further than 0.5 LSB plus
 0.15 LSB of INL from the target is refused with a message on stderr, nothing on stdout and
-exit status 2.
+exit status 2. The tester then writes the code into the trim register: five clocks of sdi,
+T4 first, then one clock with ld high (doc/design.md, Trim register and its flow).
 
 ## Repository
 
 cells/ (one subcircuit a file), layout/ (the core's Magic script, the leads' inductance
-sums, the stripe merge, the picture), logic/ (the trim register, its bench and its flow), benches/ (ngspice decks and their Tcl drivers), trim/, signoff/ (pa.toml,
-pa_core.toml, the locked limits, pending), tests/cases (inputs written here), tests/faults
-(deliberate test bugs), model/ (the complex-envelope model, its bench, its measure, the fit
-and the five corners' tables), doc/ (datasheet.md with its plots and their script plots.tcl,
-design.md, design_review.rst, failures.md, the layout's picture).
+sums, the stripe merge, the picture), logic/ (the trim register, its bench and its flow),
+benches/ (ngspice decks and their Tcl drivers), trim/, signoff/ (pa.toml, pa_core.toml, the
+locked limits, pending), tests/cases (inputs written here), tests/faults (deliberate test
+bugs), model/ (the complex-envelope model, its bench, its measure, the fit and the five
+corners' tables), doc/ (datasheet.md with its plots and their script plots.tcl, design.md,
+design_review.rst, failures.md, the layout's picture).

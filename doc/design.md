@@ -177,6 +177,9 @@ lead, seen by the common mode only, 10 pH and 0.05 ohm (`make layout` on this co
 drawing). Extraction supplies the shunt and coupling capacitance but no R or L. Which node a
 cap's path reaches is read from the drawing too: the script finds the spine under each pad
 and writes the path's far node, so a pad drawn over the wrong spine moves the netlist.
+With every drawn L at half and at twice its value, p1db holds at the worst corners: slow_hot
+8.53 / 8.75 dBm, fast VCE peak 2.243 / 2.279 V (single-bench runs on efa3c82's drawing with the
+leads scaled).
 
 ## The drawn core
 
@@ -461,6 +464,37 @@ same deck and schedule outside signoff). At 64 points it reads the staircase's
 figures within 0.007 dB and 0.004 deg. On the circuit of 5c9645f it did not converge by 512
 points (doc/failures.md 18; the datasheet has the table): against 512 points the bench reads
 P1dB at least 0.11 dB high at typ and 0.23 dB at fast_hot.
+
+## CI runs
+
+`.ci/run` installs the Debian packages the tests use and runs `make test` with an empty HOME on
+a clean clone. The README's figures are the worst corner of the run of 5c9645f; its model and
+mixed-signal rows are from the run of af8486a. All three runs below had the pair neutralised
+by crossed cap_cmim.
+
+5c9645f (2026-12-23; the circuit, layout and benches as the README's figures have them; the
+model, its bench and the mixed-signal run came later): exit 0, `signoff run
+signoff/pa_core.toml` SIGNOFF PASS, `signoff run signoff/pa.toml` SIGNOFF OPEN with only
+model_agreement (not built then) and the two listed fault misses open; every staircase ran once
+and settled. Of the planted faults, layout_rrb_strap, layout_neut_same_side,
+layout_cbus_m4_over_bbus and logic_load_ignored were caught; layout_cbus_over_bbus (Metal5) and
+layout_cap_path_long were not and are listed misses in signoff/pending; trim_truncates is
+caught by the trim procedure's tests. The run took 39 minutes on 8 cores (19:02 to 19:41 UTC)
+and 163 CPU-minutes (`time make test`: 158 min user, 4.8 min sys), with other simulations on
+the machine at the same time. The five p1db staircases are most of it, 28 to 37 minutes each;
+the spec check took 1976 s and the faults 125 s.
+
+af8486a, with the model bench, the mixed-signal run and the model's fault added: green, every
+row of both configurations met (30 of 30 in pa.toml), the same figures as 5c9645f's wherever the
+two runs share a row, model_agreement 0.064 dB and evm 1.46 % at typ, the fault model_ampm_sign
+caught (6 of 8 faults; the same two listed misses). It took 43 minutes on 8 cores (21:36 to
+22:19 UTC) and 220 CPU-minutes (214 min user, 5.6 min sys), the spec check 2159 s: six
+staircases now, the model bench's the sixth, over the 150 CPU-minute budget (signoff/pending,
+ci_cpu; doc/failures.md 36).
+
+3681fbe (the benches of af8486a, with the curves bench and the docs changed after it): green,
+with the same figures in every row; 38 minutes on 8 cores (22:22 to 23:00 UTC) and 190
+CPU-minutes (185 min user, 5.3 min sys), the spec check 1894 s, with nothing else running.
 
 ## Inductor and line models
 
