@@ -241,6 +241,43 @@ crossed 1.12 (beside the 33.9 fF cap), B_P-B_N 0.37, C_P-C_N 0.58; B-E 12.6, C-E
 E each 30 to 32 to GND. About 0.35 fF of the same-side B-C is the kit's cell and its stubs
 (an extraction with no caps drawn).
 
+## Crossings of process
+
+The specification's five corners move every process step the same way: slow is ss MOS with
+res, cap and hbt all at wcs, fast is ff with all at bcs. The cmim and the npn13G2's B-C
+junction are separate process steps and spread apart on a real wafer: one npn13G2 unit's B-C
+junction (emitter on base, VCB 0.35 V, 1 GHz) is 1.79 fF at hbt typ, 1.63 at bcs and 1.95 at
+wcs, and moves 1 % from -40 to 85 C, while cap_cmim moves -10 % and +10 % at cap bcs and wcs.
+The ratio of a crossed cmim to the pair's Cbc therefore stayed within 1.2 % of its typical
+value at the five corners, and spans 0.83 to 1.21 at the crossings.
+
+Crossings run (`signoff sim` of sp, trim, dac and powerup with the extracted core at each
+crossing's tester code, outside CI, on 9e03f71, whose circuit and drawing are 3ed18a5's: the
+cmim neutralisation). ffl_hot is the fast corner hot on the low supplies (ff, all bcs, 85 C,
+1.14 V, 3.135 V); ffx is fast transistors against slow passives (ff MOS, hbt bcs, res and cap
+wcs, 1.26 V, 3.465 V); ssx is slow transistors against fast passives (ss MOS, hbt wcs, res and
+cap bcs, 1.14 V, 3.135 V).
+
+| figure | ffl_hot | ffx_cold | ffx_hot | ssx_cold | ssx_hot |
+|---|---|---|---|---|---|
+| tester's code | 13 | 13 | 13 | 14 | 14 |
+| s21 (dB) | 12.23 | 16.51 | 13.80 | 10.52 | 8.77 |
+| s11 worst 28.5-31.5 GHz (dB) | -10.67 | -13.19 | -12.91 | -9.22 | **-8.81** |
+| K dm / abs(Delta) dm | 6.02 / 0.829 | 1.91 / 0.862 | 3.82 / 0.862 | 3.85 / 0.828 | 4.59 / 0.829 |
+| K cm / abs(Delta) cm | 2.07 / 0.786 | 2.03 / 0.805 | 2.11 / 0.799 | 2.11 / 0.792 | 2.28 / 0.782 |
+| k_core | 2.77 | **-0.56** | **0.11** | 2.65 | 2.55 |
+| k_drawn_l | 1.79 | **-0.81** | **-0.23** | 1.83 | 2.02 |
+| trim readings, code 0 / 31 (mA) | 15.13 / 26.80 | 15.11 / 26.78 | 15.11 / 26.78 | 14.86 / **26.34** | 14.86 / **26.34** |
+| idd_trim, worst supply pair (%) | 2.40 | 2.44 | 2.34 | 1.10 | 1.40 |
+| DAC INL / DNL (LSB) | 0.011 / 0.002 | 0.009 / 0.001 | 0.011 / 0.002 | 0.009 / 0.001 | 0.015 / 0.002 |
+| powerup peak / settle (us) | 1.00 / 0.64 | 1.00 / 0.58 | 1.00 / 0.63 | 1.19 / 0.66 | 1.00 / 0.71 |
+
+At fast transistors against slow passives the core alone is regenerative (k_core below 0)
+and only the trap and the matching networks keep the whole amplifier stable (K dm 1.91);
+at slow transistors against fast passives S11 keeps 0.81 dB. The trim split's code-31
+reading, 26.34 mA, is under the 26.4 mA that the trim_code31 row asks at typ; the readings are
+taken at 27 C on nominal supplies, so cold and hot read the same (failures 37 and 38).
+
 ## Trim register and its flow
 
 logic/pa_ctrl.sv is the serial register that the tester writes: on each rising clock edge sdi

@@ -269,3 +269,18 @@ Each design failure met, with its cause and fix, oldest first.
     (the staircases run side by side); on a 2-core machine the run would take about 95 to 110
     minutes. Not fixed: a shorter staircase breaks the bench's definition or its settling
     (failures 13, 14, 16).
+37. **At fast transistors against slow passives the core alone was regenerative** (the
+    crossings run of 9e03f71, doc/design.md, Crossings of process): k_core -0.56 and k_drawn_l
+    -0.81 at ffx_cold, k_core 0.11 at ffx_hot; K dm 1.91 and S21 16.5 dB at ffx_cold against
+    14.4 at fast. Cause: the crossed cap_cmim and the pair's B-C junction are separate process
+    steps (cmim -+10 %, Cbc -+9 %); the five corners move them together, so the ratio never left
+    1.2 % of its typical value there, while the crossings take it to 1.21, past the window's
+    edge between 1.10 and 1.21. Fix: neutralising junctions that track Cbc (dummy npn13G2, the
+    attempts below), and the crossings kept as corners of the project's own on which every
+    small-signal and trim row runs.
+38. **At slow transistors against fast passives S11 kept 0.81 dB and the trim split's code 31
+    fell 0.06 mA short** (the same run): S11 -8.81 dB at ssx_hot (limit -8), and the code-31
+    reading 26.34 mA against the 26.4 mA that the trim_code31 row asks at typ. Cause: cap bcs
+    and the hbt's wcs move the input's resonance and the pair's gm apart. The S11 row runs at
+    the crossings now; the trim split is printed there and listed in signoff/pending (the part
+    still trims: code 14, idd_trim 1.40 % at worst).
