@@ -31,10 +31,11 @@ test-measure: $(LEADS)
 	tclsh tests/sp_known.tcl
 	tclsh tests/p1db_known.tcl
 
-# the drawn core: GDS and its leads' L and R from the Magic script
+# the drawn core: the kit's multi-emitter PCells (KLayout), then GDS and its leads' L and R from the Magic script
 layout: $(GDS)
-$(GDS) $(LEADS) &: layout/pa_core.tcl layout/leads.tcl cells/pa_pair.spice
+$(GDS) $(LEADS) &: layout/pa_core.tcl layout/leads.tcl layout/pcell.tcl cells/pa_pair.spice
 	@mkdir -p build/layout
+	tclsh layout/pcell.tcl cells/pa_pair.spice build/layout
 	$(MAGIC) layout/pa_core.tcl </dev/null
 	@test -s $(GDS) || { echo "make layout: no $(GDS)" >&2; exit 1; }
 	@test -s $(LEADS) || { echo "make layout: no $(LEADS)" >&2; exit 1; }

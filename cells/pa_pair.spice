@@ -42,7 +42,10 @@ XQN17 C_N B_N E_N GND npn13G2 Nx=1
 XQN18 C_N B_N E_N GND npn13G2 Nx=1
 XQN19 C_N B_N E_N GND npn13G2 Nx=1
 XQN20 C_N B_N E_N GND npn13G2 Nx=1
-* crossed neutralisation, Cbc 1.8 fF a unit, 36 fF a side; each plate a pin, its path in pa_leads
-XCNP  NB_P NC_N cap_cmim w=4.7u l=4.7u   $ 33.9 fF: mid-window with its drawn path (4.0 to 5.0 um all hold k_drawn_l >= 1.67; 5.2 um oscillates at fast); the kit moves cmim with cjc
-XCNN  NB_N NC_P cap_cmim w=4.7u l=4.7u
+* crossed neutralisation: dummy junctions, emitter on base, so the C-B junction tracks Cbc over hbt corners and temperature
+* each dummy's base (and emitter) a pin on its own side, its collector a pin to the other side's collector
+XDP1  NC_N NB_P NB_P GND npn13G2 Nx=7 selft=0   $ 14 units' Cbc a side, 25.0 fF: with the drawn crossed wiring (about 12.6 fF, fixed) it sits below the window's peak; 16 units go regenerative in some of 30 mismatch samples at ff, 18 at every ff corner
+XDP2  NC_N NB_P NB_P GND npn13G2 Nx=7 selft=0   $ two equal units: each instance draws its own 10 % area, the transient grows with instances, not Nx, and equal ones keep their Nx through the extraction
+XDN1  NC_P NB_N NB_N GND npn13G2 Nx=7 selft=0
+XDN2  NC_P NB_N NB_N GND npn13G2 Nx=7 selft=0
 .ends pa_pair

@@ -3,7 +3,8 @@
 # tclsh layout/merge.tcl IN.spice OUT.spice
 # IN is the flat extraction that signoff writes (one MOS a gate stripe). Stripes of one model
 # and length on the same gate, bulk and (either order of) drain and source become one device:
-# w and the junction terms add, ng counts the stripes. Every other line is kept as it is.
+# w and the junction terms add, ng counts the stripes. An npn13G2 with emitter on base (a
+# neutralising junction) takes the schematic's selft=0. Every other line is kept as it is.
 
 proc fail {msg} { puts stderr "merge: $msg"; exit 1 }
 
@@ -37,9 +38,17 @@ set groups [dict create]
 set order {}
 set stripes 0
 set dummies 0
+set junctions 0
 foreach line $lines {
     set words [regexp -all -inline {\S+} $line]
     set model [string tolower [lindex $words 5]]
+    # junction dummy (emitter on base): no current, no self-heating, as the schematic says
+    if {[string match -nocase x* [lindex $words 0]] && $model eq "npn13g2" && [lindex $words 2] eq [lindex $words 3]} {
+        if {![regexp -nocase {\mselft=} $line]} { append line " selft=0" }
+        incr junctions
+        lappend kept $line
+        continue
+    }
     if {![string match -nocase x* [lindex $words 0]] || ![regexp {^sg13_(lv|hv)_(nmos|pmos)$} $model]} {
         lappend kept $line
         continue
@@ -92,6 +101,6 @@ foreach key $order {
 set at [lsearch -regexp $kept {(?i)^\s*\.ends\M}]
 if {$at < 0} { fail "$in has no .ends" }
 set kept [linsert $kept $at {*}$merged]
-set kept [linsert $kept 1 "* MOS stripes merged by layout/merge.tcl: $stripes stripes, $dummies dummies dropped, [llength $merged] devices"]
+set kept [linsert $kept 1 "* MOS stripes merged by layout/merge.tcl: $stripes stripes, $dummies dummies dropped, [llength $merged] devices; $junctions junction dummies without self-heating"]
 set f [open $out w]; puts $f [join $kept \n]; close $f
-puts "merge: $stripes MOS stripes ($dummies dummies) as [llength $merged] devices in $out"
+puts "merge: $stripes MOS stripes ($dummies dummies) as [llength $merged] devices, $junctions junction dummies without self-heating, in $out"

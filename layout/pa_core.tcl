@@ -13,8 +13,11 @@ set xc1 9.5  ; set xc2 15.5   ;# collector spine (TopMetal1)
 set ux0 19.5                  ;# inner unit, clear of the collector spine
 set xe1 48.0 ; set xe2 54.0   ;# emitter spine (TopMetal2), outside the rows
 set yfeed  22.5               ;# feeds (pins) at the spines' centres
-set ycap   4.5                ;# caps at yfeed +- ycap on the centre line
-set xtab1  3.9 ; set xtab2 6.3 ;# bottom plate's stack to TopMetal2: 1.64 um clear of the top plate, 2.2 um for a TopVia2
+set vdum   7.4                ;# first dummy row at yfeed +- vdum on the centre line: its collector stack level with the pads
+set rdum   5.76               ;# second row: the two rows' inner substrate rings drawn on one another
+set vpad   4.5                ;# pads at yfeed +- vpad, 2.4 um clear of the feeds
+set ust1   0.3 ; set ust2 3.6 ;# stacks between the base spines, 0.4 um clear of their Metal3 and 0.6 um of each other
+set wbr    3.3                ;# base run, Metal4, as wide as its stack
 set wcx    4.0                ;# collector-side crossing, TopMetal2
 
 # Kit cells and generators
@@ -55,12 +58,23 @@ extblock_gds build/layout/pa_core_extb.gds {EXTB_RP 2.18 2.76 EXTB_RRB 2.18 8.71
 gds read build/layout/pa_core_extb.gds
 load pa_core
 
-# Neutralisation cap size
-# from the schematic's XCNP line, unless cn_w=.. cn_l=.. follow the script
+# Neutralisation dummies
+# emitters of the two a side from the schematic's XDP1 and XDP2 lines, unless nx1=.. nx2=..
+# follow the script; a multi-emitter npn13G2 is the kit's PCell (layout/pcell.tcl)
 set fh [open cells/pa_pair.spice]
-regexp -line {^XCNP\s.*\sw=([0-9.]+)u\s+l=([0-9.]+)u} [read $fh] -> cn_w cn_l
+set text [read $fh]
 close $fh
-foreach a $argv { regexp {^cn_w=([0-9.]+)$} $a -> cn_w ; regexp {^cn_l=([0-9.]+)$} $a -> cn_l }
+regexp -line {^XDP1\s.*\snpn13G2\s+Nx=([0-9]+)} $text -> nx1
+regexp -line {^XDP2\s.*\snpn13G2\s+Nx=([0-9]+)} $text -> nx2
+foreach a $argv { regexp {^nx1=([0-9]+)$} $a -> nx1 ; regexp {^nx2=([0-9]+)$} $a -> nx2 }
+proc npncell {nx} {
+  if {$nx == 1} { return npn13G2 }
+  if {[cellname list exists npn13G2_x$nx] eq 0} { gds read build/layout/npn13G2_x$nx.gds }
+  return npn13G2_x$nx
+}
+set dum1 [npncell $nx1]
+set dum2 [npncell $nx2]
+load pa_core
 
 # Drawing helpers
 proc rect {layer x1 y1 x2 y2} {
@@ -112,7 +126,7 @@ proc vias {a b x1 y1 x2 y2} {
 }
 
 # ---------------------------------------------------------------- pair
-puts "pair: $ncol x [expr {[llength $rows]/2}] units a side at a $pitch um pitch, caps $cn_w x $cn_l um"
+puts "pair: $ncol x [expr {[llength $rows]/2}] units a side at a $pitch um pitch, dummies Nx $nx1 and $nx2 a side"
 
 # Units: four rows of five a side
 # row pairs mirrored about their shared collector bar; collector stubs to it, base stubs away
@@ -160,19 +174,33 @@ foreach {s sfx} {-1 P 1 N} {
   pin E_$sfx metal7 [expr {$s*$xe1}] [expr {$yfeed-1}] [expr {$s*$xe2}] [expr {$yfeed+1}]
 }
 
-# Crossed neutralisation caps
-# on the centre line, XCNP above the feeds and XCNN below, turned 180 degrees about them; each
-# plate's run ends on a pad over a spine, which the top level joins to it (Via3 for a base pad,
-# TopVia2 for a collector pad): pins NB_P, NC_N (XCNP) and NB_N, NC_P (XCNN)
-set cap [mkdev cap_cmim [list w $cn_w l $cn_l]]
-set cb [expr {$cn_w / 2.0 + 0.6}]           ;# half width of the Metal5 plate
+# Crossed neutralisation dummies
+# on the centre line, XDP1 and XDP2 above the feeds and XDN1 and XDN2 below, turned 180 degrees
+# about them; emitters centred on x = 0, the first row's collector toward the feeds and the
+# second's away, the two base-emitter sides facing. Each side's base-emitter node and its
+# collectors run to pads over spines, which the top level joins to them (Via3 for a base pad,
+# TopVia2 for a collector pad): pins NB_P, NC_N (XDP1, XDP2) and NB_N, NC_P (XDN1, XDN2)
 set xcs [expr {($xc1 + $xc2) / 2.0}]
 set xbs [expr {($xb1 + $xb2) / 2.0}]
-set xtab [expr {($xtab1 + $xtab2) / 2.0}]
-# XCNP's runs from its centre, {x y} points: top plate west to the base spine, bottom plate
-# east on TopMetal2 from its tab to the collector spine
-set run_top [list [list 0 0] [list [expr {-$xbs}] 0]]
-set run_bot [list [list $xtab 0] [list $xcs 0]]
+set ucs [expr {($ust1 + $ust2) / 2.0}]
+set vd1 $vdum
+set vd2 [expr {$vdum + $rdum}]
+set vcs2 [expr {$vd2 + 3.1}]                   ;# second collector stack's centre
+set vbe [expr {($vd1 + $vd2) / 2.0}]           ;# base-emitter stack's centre
+# a dummy's emitters, 1.85 um apart, and its half widths: collector bar and emitter strap, base bar
+proc fingers {nx} {
+  set out {}
+  for {set i 0} {$i < $nx} {incr i} { lappend out [expr {1.85 * ($i - ($nx - 1) / 2.0)}] }
+  return $out
+}
+set hc1 [expr {0.925 * $nx1}] ; set hb1 [expr {0.925 * ($nx1 - 1) + 0.975}]
+set hc2 [expr {0.925 * $nx2}]
+# XDP1's and XDP2's runs, {x y} points from the feeds: base-emitter stack west and down to the
+# pad over the base spine (Metal4); collector east on TopMetal2 from the first stack to the pad
+# over the collector spine, the second stack joined to the first
+set run_b [list [list [expr {-$ucs}] $vbe] [list [expr {-$ucs}] $vpad] [list [expr {-$xbs}] $vpad]]
+set run_c [list [list $ucs $vpad] [list $xcs $vpad]]
+set run_j [list [list $ucs $vpad] [list $ucs $vcs2]]
 # a run of straight pieces, each a box of its width
 proc run {layer w cx cy s pts} {
   set prev ""
@@ -186,26 +214,42 @@ proc run {layer w cx cy s pts} {
   }
   return $prev
 }
+# boxes and stacks in the frame of a side: x = s u, y = yfeed + s v
+proc srect {layer s u1 v1 u2 v2} { global yfeed ; rect $layer [expr {$s*$u1}] [expr {$yfeed+$s*$v1}] [expr {$s*$u2}] [expr {$yfeed+$s*$v2}] }
+proc svias {a b s u1 v1 u2 v2} { global yfeed ; vias $a $b [expr {$s*$u1}] [expr {$yfeed+$s*$v1}] [expr {$s*$u2}] [expr {$yfeed+$s*$v2}] }
 set ends [dict create]
-foreach {s top bot} {1 NB_P NC_N  -1 NB_N NC_P} {
-  set cy [expr {$yfeed + $s*$ycap}]
-  at $cap 0 $cy
-  # top plate to a Metal4 pad over a base spine
-  lassign [run metal6 2.4 0 $cy $s $run_top] xe ye
-  rect metal6 [expr {$xe-1.8}] [expr {$ye-1.2}] [expr {$xe+1.8}] [expr {$ye+1.2}]
-  pin $top metal4 [expr {$xe-1.8}] [expr {$ye-1.1}] [expr {$xe+1.8}] [expr {$ye+1.1}]
-  vias 4 6 [expr {$xe-1.35}] [expr {$ye-0.7}] [expr {$xe+1.35}] [expr {$ye+0.7}]
-  dict set ends $top [list $xe $ye]
-  # bottom plate: a Metal5 tab up to TopMetal2, then across to a pad over a collector spine
-  rect metal5 [expr {$s*($cb-0.6)}] [expr {$cy-1.3}] [expr {$s*$xtab2}] [expr {$cy+1.3}]
-  vias 5 7 [expr {$s*$xtab1}] [expr {$cy-1.1}] [expr {$s*($xtab2-0.2)}] [expr {$cy+1.1}]
-  lassign [run metal7 $wcx 0 $cy $s $run_bot] xe ye
-  pin $bot metal7 [expr {$xe-2.5}] [expr {$ye-$wcx/2}] [expr {$xe+2.5}] [expr {$ye+$wcx/2}]
-  dict set ends $bot [list $xe $ye]
+foreach {s nb nc o1 o2} {1 NB_P NC_N v 0  -1 NB_N NC_P h 180} {
+  # the two rows, their inner substrate rings shared
+  at $dum1 [expr {-$s*$hc1 + $s*0.925}] [expr {$yfeed + $s*$vd1}] $o1
+  at $dum2 [expr {-$s*$hc2 + $s*0.925}] [expr {$yfeed + $s*$vd2}] $o2
+  # base-emitter: the base bars' Metal1 strip and the emitters' Metal2 plate over both rows, Via1 between
+  srect metal1 $s -$hb1 [expr {$vd1+1.02}] $hb1 [expr {$vd2-1.02}]
+  srect metal2 $s -$hc1 [expr {$vd1-0.77}] $hc1 [expr {$vd2+0.77}]
+  srect via1 $s [expr {-$hc1+0.25}] [expr {$vd1+1.2}] [expr {$hc1-0.25}] [expr {$vd2-1.2}]
+  svias 2 4 $s -$ust2 [expr {$vd1-0.6}] -$ust1 [expr {$vd2+0.6}]
+  lassign [run metal4 $wbr 0 $yfeed $s $run_b] xe ye
+  pin $nb metal4 [expr {$xe-1.8}] [expr {$ye-1.1}] [expr {$xe+1.8}] [expr {$ye+1.1}]
+  dict set ends $nb [list $xe $ye]
+  # collectors: a Metal1 strap with Metal2 on it along each row's collector bar, a stack to TopMetal2
+  # at the row's run; Metal2 0.33 um clear of the emitter plate, TopVia2 4 um tall for two cuts
+  foreach {hc vm va vb} [list $hc1 $vpad [expr {2*$vpad-$vd1+1.1}] [expr {$vd1-1.02}] \
+                              $hc2 $vcs2 [expr {$vd2+1.02}] [expr {2*$vcs2-$vd2-1.1}]] {
+    set v2a [expr {max($va, 2*$vm-$vb)}] ; set v2b [expr {min($vb, 2*$vm-$va)}]
+    srect metal1 $s -$hc $va $hc $vb
+    srect metal2 $s -$hc $v2a $hc $v2b
+    srect via1 $s [expr {-$hc+0.25}] [expr {$v2a+0.2}] [expr {$hc-0.25}] [expr {$v2b-0.2}]
+    svias 2 6 $s $ust1 $v2a $ust2 $v2b
+    srect metal6 $s [expr {$ust1-0.45}] [expr {$v2a-0.45}] [expr {$ust2+0.45}] [expr {$v2b+0.45}]   ;# TopVia1 enclosed 0.42 um
+    svias 6 7 $s $ust1 [expr {$vm-2.0}] $ust2 [expr {$vm+2.0}]
+  }
+  run metal7 [expr {$ust2-$ust1}] 0 $yfeed $s $run_j
+  lassign [run metal7 $wcx 0 $yfeed $s $run_c] xe ye
+  pin $nc metal7 [expr {$xe-2.5}] [expr {$ye-$wcx/2}] [expr {$xe+2.5}] [expr {$ye+$wcx/2}]
+  dict set ends $nc [list $xe $ye]
 }
 
 # ---------------------------------------------------------------- leads
-# L and R of the buses, straps and cap paths as drawn above (layout/leads.tcl), written
+# L and R of the buses, straps and dummies' paths as drawn above (layout/leads.tcl), written
 # where pa_leads reads them: the N side's, the P side being its mirror image
 source layout/leads.tcl
 set xes [expr {($xe1 + $xe2) / 2.0}]
@@ -225,20 +269,20 @@ foreach yc $bars_c { lappend lc_segs {*}[leads::bar x $yc $xcs $ux $bw 2.0 0.018
 set le_segs [list [leads::seg y $xes $yfeed 15 6 3.0 0.5 0.011] [leads::seg y $xes 15 0 6 3.0 0.25 0.011] \
                   [leads::seg y $xes $yfeed 30 6 3.0 0.5 0.011] [leads::seg y $xes 30 45 6 3.0 0.25 0.011]]
 foreach {y f} $rows { lappend le_segs {*}[leads::bar x $y $xes $ux 4.0 3.0 0.011 0.25] }
-# cap paths: each run as drawn, then down the spine under its pad to the feed
+# dummies' paths: each run as drawn, then down the spine under its pad to the feed
 proc desc {name segs} {
   set out {}
   foreach g $segs { lappend out [format "%s %.1f x %.2f um" $name [lindex $g 4] [expr {[lindex $g 3] - [lindex $g 2]}]] }
   join $out ", "
 }
-proc runsegs {cx cy s pts w t rsq} {
+proc runsegs {cx cy s pts w t rsq {share 1}} {
   set segs {}
   set prev ""
   foreach p $pts {
     set x [expr {$cx + $s*[lindex $p 0]}] ; set y [expr {$cy + $s*[lindex $p 1]}]
     if {$prev ne ""} {
       lassign $prev x0 y0
-      if {$y0 == $y} { lappend segs [leads::seg x $y $x0 $x $w $t 1 $rsq] } else { lappend segs [leads::seg y $x $y0 $y $w $t 1 $rsq] }
+      if {$y0 == $y} { lappend segs [leads::seg x $y $x0 $x $w $t $share $rsq] } else { lappend segs [leads::seg y $x $y0 $y $w $t $share $rsq] }
     }
     set prev [list $x $y]
   }
@@ -250,7 +294,7 @@ proc target {x} {
   foreach {lo hi node} [list $xb1 $xb2 DB $xc1 $xc2 CO] {
     if {abs($x) >= $lo && abs($x) <= $hi} { return $node[expr {$x < 0 ? "P" : "N"}] }
   }
-  error "a cap's pad at x = $x lies over no spine"
+  error "a dummy's pad at x = $x lies over no spine"
 }
 # unit stubs and cuts, 20 in parallel (Metal1 stubs, Via1 to TopVia2 cuts of each unit)
 set lb [expr {[leads::l $lb_segs] + 0.23e-12}]   ;# Metal1 stubs 1.95 x 4.7 um 0.19 pH, cuts 0.04
@@ -262,22 +306,48 @@ set re [expr {[leads::r $le_segs] + 0.116}]      ;# 8 Via1, Via2-Via4, TopVia1, 
 set kbe [expr {-[leads::lm $lb_segs $le_segs] / sqrt($lb * $le)}]
 set kce [expr {-[leads::lm $lc_segs $le_segs] / sqrt($lc * $le)}]
 set kbc [expr {[leads::lm $lb_segs $lc_segs] / sqrt($lb * $lc)}]
-# pad cuts: Via4 and TopVia1 under the top plate's pad, the top level's Via3; TopVia1 and TopVia2 at
-# the tab, the top level's TopVia2 over the collector spine
-set rt_cuts [expr {9.0/[cuts 2.7 1.4 0.19 0.22 0.05] + 2.2/[cuts 2.7 1.4 0.42 0.42 0.1] + 9.0/[cuts 3.6 2.2 0.19 0.22 0.05]}]
-set rw_cuts [expr {2.2/[cuts [expr {$xtab2-$xtab1-0.2}] 2.2 0.42 0.42 0.1] + 1.1/[cuts [expr {$xtab2-$xtab1-0.2}] 2.2 0.9 1.06 0.5] + 1.1/[cuts 5.0 $wcx 0.9 1.06 0.5]}]
+# the dummies' paths: each pin's pad to its spine's feed, and the pad to the emitters, each of
+# the 19 carrying an equal share (Cbc scales with Nx); straps Metal1 and Metal2 in parallel
+set f1 [expr {double($nx1) / ($nx1 + $nx2)}] ; set f2 [expr {double($nx2) / ($nx1 + $nx2)}]
+set rs12 [expr {1.0 / (1.0/0.11 + 1.0/0.088)}]
+set wbs [expr {$vd2 - $vd1 - 2.04}]              ;# base strip between the base bars
+set wcs [expr {$vd1 - 1.1 - (2*$vpad - $vd1 + 1.1)}] ;# collector straps
+# cuts: the base-emitter stack's Via2 and Via3, Via1 along the strip, the top level's Via3 over
+# the pad; each collector stack's Via1 to TopVia2 (its share squared), the top level's TopVia2
+set hs [expr {$vd2 - $vd1 + 1.2}]
+set rt_cuts [expr {2*9.0/[cuts [expr {$ust2-$ust1}] $hs 0.19 0.22 0.05] + 9.0/[cuts [expr {2*$hc1-0.5}] [expr {$wbs-0.36}] 0.19 0.22 0.05] \
+                   + 9.0/[cuts 3.6 2.2 0.19 0.22 0.05]}]
+set rstack {}
+foreach hc [list $hc1 $hc2] {
+  lappend rstack [expr {9.0/[cuts [expr {2*$hc-0.5}] [expr {$wcs-0.4}] 0.19 0.22 0.05] + 3*9.0/[cuts [expr {$ust2-$ust1}] $wcs 0.19 0.22 0.05] \
+                        + 2.2/[cuts [expr {$ust2-$ust1}] $wcs 0.42 0.42 0.1] + 1.1/[cuts [expr {$ust2-$ust1}] 4.0 0.9 1.06 0.5]}]
+}
+set rw_cuts [expr {$f1*$f1*[lindex $rstack 0] + $f2*$f2*[lindex $rstack 1] + 1.1/[cuts 5.0 $wcx 0.9 1.06 0.5]}]
 set paths {}
 foreach {s top bot} {1 NB_P NC_N  -1 NB_N NC_P} {
-  set cy [expr {$yfeed + $s*$ycap}]
+  set tap1 {} ; foreach u [fingers $nx1] { lappend tap1 [expr {$s*$u}] }
+  set tap2 {} ; foreach u [fingers $nx2] { lappend tap2 [expr {$s*$u}] }
+  # base-emitter: strip from its stack to the 19 emitters, Metal4 run to the pad, Metal3 spine to the feed
   lassign [dict get $ends $top] xt yt
-  set tsegs [runsegs 0 $cy $s $run_top 2.4 2.0 0.018]
+  set tsegs [leads::bar x [expr {$yfeed + $s*$vbe}] [expr {-$s*$ucs}] [concat $tap1 $tap2] $wbs 0.91 $rs12 1.0]
+  set nstrip [llength $tsegs]
+  lappend tsegs {*}[runsegs 0 $yfeed $s $run_b $wbr 0.49 0.088]
   lappend tsegs [leads::seg y $xt $yt $yfeed 4 0.49 1 0.088]
+  # collector: each row's strap from its stack, the second stack's TopMetal2 join, the run to the
+  # pad, TopMetal1 spine to the feed
   lassign [dict get $ends $bot] xw yw
-  set bsegs [list [leads::seg x $cy [expr {$s*$cn_w/2.0}] [expr {$s*$xtab}] 2.6 0.49 1 0.088]]
-  lappend bsegs {*}[runsegs 0 $cy $s $run_bot $wcx 3.0 0.011]
+  set bsegs [leads::bar x [expr {$yfeed + $s*$vpad}] [expr {$s*$ucs}] $tap1 $wcs 0.91 $rs12 $f1]
+  lappend bsegs {*}[leads::bar x [expr {$yfeed + $s*$vcs2}] [expr {$s*$ucs}] $tap2 $wcs 0.91 $rs12 $f2]
+  set nstrap [llength $bsegs]
+  lappend bsegs {*}[runsegs 0 $yfeed $s $run_j [expr {$ust2-$ust1}] 3.0 0.011 $f2]
+  set njoin [expr {[llength $bsegs] - $nstrap}]
+  lappend bsegs {*}[runsegs 0 $yfeed $s $run_c $wcx 3.0 0.011]
   lappend bsegs [leads::seg y $xw $yw $yfeed 6 2.0 1 0.018]
-  set td "[desc TopMetal1 [lrange $tsegs 0 end-1]], Metal3 spine [desc {} [lrange $tsegs end end]]"
-  set bd "Metal5 tab [desc {} [lrange $bsegs 0 0]], [desc TopMetal2 [lrange $bsegs 1 end-1]], TopMetal1 spine [desc {} [lrange $bsegs end end]]"
+  set td [format "strip %.2f um wide to %d emitters, %s, Metal3 spine %s" $wbs [expr {$nx1+$nx2}] \
+            [desc Metal4 [lrange $tsegs $nstrip end-1]] [desc {} [lrange $tsegs end end]]]
+  set bd [format "straps %.1f um wide to %d and %d emitters, join %s, %s, TopMetal1 spine %s" $wcs $nx1 $nx2 \
+            [desc TopMetal2 [lrange $bsegs $nstrap [expr {$nstrap+$njoin-1}]]] \
+            [desc TopMetal2 [lrange $bsegs [expr {$nstrap+$njoin}] end-1]] [desc {} [lrange $bsegs end end]]]
   lappend paths $top [target $xt] [leads::l $tsegs] [expr {[leads::r $tsegs] + $rt_cuts}] $td \
                 $bot [target $xw] [leads::l $bsegs] [expr {[leads::r $bsegs] + $rw_cuts}] $bd
 }
@@ -296,7 +366,7 @@ puts $fh [format ".param re = %.4g" $re]
 puts $fh [format ".param kbe = %.4f \$ base out, emitter back" $kbe]
 puts $fh [format ".param kce = %.4f \$ collector out, emitter back" $kce]
 puts $fh [format ".param kbc = %.4f \$ both out" $kbc]
-puts $fh "* the caps' paths: each plate's pad to the feed of the spine it lies over"
+puts $fh "* the dummies' paths: each pin's pad to the feed of the spine it lies over, and to the dummies' emitters"
 puts $fh ".subckt pa_core_paths NB_P NB_N NC_P NC_N DBP DBN COP CON lscale=1"
 foreach {pin node l r len} $paths {
   set tag [string map {_ ""} $pin]
@@ -307,7 +377,7 @@ puts $fh ".ends pa_core_paths"
 close $fh
 puts [format "leads: base %.2f pH %.3f ohm, collector %.2f pH %.3f ohm, emitter %.2f pH %.3f ohm, k %.3f %.3f %.3f" \
   [expr {$lb*1e12}] $rb [expr {$lc*1e12}] $rc [expr {$le*1e12}] $re $kbe $kce $kbc]
-foreach {pin node l r len} $paths { puts [format "cap path %s to %s: %.2f pH %.3f ohm" $pin $node [expr {$l*1e12}] $r] }
+foreach {pin node l r len} $paths { puts [format "dummy path %s to %s: %.2f pH %.3f ohm" $pin $node [expr {$l*1e12}] $r] }
 
 # MOS row: groups {net nf ...} of one gate and one source net
 # fingers w x l; gate bar (Metal1) on top with Metal3 pads at both ends, source bus
