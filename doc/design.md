@@ -462,6 +462,25 @@ figures within 0.007 dB and 0.004 deg. On the circuit of 5c9645f it did not conv
 points (doc/failures.md 18; the datasheet has the table): against 512 points the bench reads
 P1dB at least 0.11 dB high at typ and 0.23 dB at fast_hot.
 
+Planted fault in a cell around the core, trap_same_base (a [[fault]] in pa.toml, fails
+spec:k_core): the patch ends pa_trap's N-side resistor XRTN on B_P instead of B_N, the P
+side's line copied with one node left. The trap's R-L-C then runs from B_P back to B_P and
+carries almost no current, so it neither damps the core nor loads the bases at 30 GHz.
+k_core misses at three corners: 0.942 at typ, 0.808 at fast and 0.811 at fast_hot (clean
+3.676, 3.102 and 2.914); it holds at slow, 1.062, and slow_hot, 1.126 (clean 4.340 and
+3.731). k_drawn_l misses at four (0.701 to 0.960; slow_hot 1.035, clean 1.683 to 2.061).
+Every other short row is met, s11 the closest at -8.12 dB at fast_hot (clean -10.79 dB);
+S21 at 30 GHz rises by 0.62 to 1.25 dB (typ 11.87 to 12.83 dB) and k_dm falls from 5.48 to
+1.84 at fast (``signoff sim signoff/pa.toml sp`` at the five corners, on a copy of 9db9ae7
+with the patch applied and on 9db9ae7). The same two at typ through the model bench
+(``signoff sim signoff/pa.toml model --corner typ``, 24 minutes of one core the faulted copy),
+faulted against clean: the staircase's small-signal gain 12.77 against 11.81 dB, its P1dB
+10.08 against 10.18 dBm at a drive of -1.68 against -0.64 dBm, AM-PM 0.33 against 0.07 deg;
+the model's gain 12.77 against 11.81 dB and P1dB 10.01 against 10.11 dBm, so
+model.p1db_error_db 0.069 against 0.064 dB; EVM 1.48 against 1.46 %. The model follows the
+fault's 0.95 dB of gain and 0.09 dB of P1dB; at typ the staircase's P1dB and AM-PM and the
+model's agreement stay well inside their rows, so the short row is the catch.
+
 ## Inductor and line models
 
 The kit has no inductor model, so ind_q15 and tline_q15 are this design's own, and the
