@@ -3,7 +3,8 @@ Design review
 
 One line for each finding of the plan's review (R1-R15), of its second review (cases
 1-3), of the review of the whole amplifier before drawing (R16-R27) and of the review of the
-drawn core (R28-R34), with what shows it on
+drawn core (R28-R34) and of the finished specification and the crossings plan (R35-R43), with
+what shows it on
 this design and its status. R1-R15 were shown on the schematic, before the core was drawn;
 R16-R27 on the drawn core. Figures name the run that made
 them: ``signoff sim signoff/pa.toml BENCH --corner C`` (a single bench; with ``--at
@@ -279,4 +280,39 @@ again on 0d63f46 and read as below.
        (``sp``, five corners, on the cap sweep's copies); pa_match_in not retuned (a 19 to 26 um
        series cap moved s11 by 0.06 dB at most)
      - fixed
-
+   * - R35
+     - fast transistors against slow passives make the core alone regenerative: cmim and Cbc spread apart at the crossings
+     - crossings run of 9e03f71 (``signoff sim`` of sp, trim, dac, powerup at five crossings; doc/design.md, Crossings of process): k_core -0.56 and k_drawn_l -0.81 at ffx_cold, 0.11 and -0.23 at ffx_hot, K dm 1.91. With two dummy npn13G2 junctions of Nx 7 a side in place of the cmim (506d3a8): k_core 2.82 to 3.53 and k_drawn_l 1.67 to 2.06 at the nine corners (the short benches with every row at its own corners); corners ffx_cold, ffx_hot, ssx_cold, ssx_hot in signoff/pa.toml carry every small-signal, trim and power-up row
+     - fixed
+   * - R36
+     - slow transistors against fast passives spend S11; the trim split's code 31 at the crossings
+     - 9e03f71: S11 -8.81 dB at ssx_hot, code 31 26.34 mA at ssx; 506d3a8: S11 -9.18 dB at ssx_hot (the row runs there), pa_match_in swept (shunt L 700 to 1400 pH, series cap 17 to 28 um, both sides) without a better S11; code 31 still 26.34 mA, printed by trim at the crossings
+     - S11 fixed; trim split listed (signoff/pending, trim_split_crossings)
+   * - R37
+     - CI's time against the specification's 30-minute aim is listed nowhere
+     - signoff/pending ci_time, beside ci_cpu, with the clean-clone figures; the crossing corners add no staircase (the lock pins p1db, vce_peak, ampm and pae to the five corners)
+     - listed
+   * - R38
+     - no planted fault in a simulated circuit but the replica's strap; none moves the model's figure
+     - trap_same_base (pa_trap's N-side resistor ended on B_P): k_core 0.80 at fast, missed at 8 of the 9 corners on 7f6b08b (sp on a patched copy); the model bench at typ on a patched copy moves the model's gain and P1dB (doc/design.md, Benches)
+     - fixed
+   * - R39
+     - nineteen Nx 1 dummies a side break CI's time; a few large ones make the neutralisation a matching figure
+     - two equal units a side (Nx 7 and 7; unequal ones come back from the extraction as Nx 1 devices, failure 39); a 6 ns drive at -3 dBm side by side with the cmim extraction: transient analysis +7.3 %, 869 against 835 equations (doc/design.md, Matching networks); row k_core_mismatch, 30 samples at ffx_cold and ffx_hot: 2.87 and 2.49 at least; 270 samples over three draws at ffx_cold, ffx_hot and fast: 2.49 at least
+     - fixed
+   * - R40
+     - the 5 pH path budget no longer binds with junctions
+     - the dummies' paths as drawn 5.4 pH (base) and 5.1 pH (collector); layout_cap_path_long draws the collector runs the long way (10.0 pH) and moves k_drawn_l from 1.674 to 1.673 at fast (sp at nine corners on a patched copy of 506d3a8)
+     - not needed; the fault stays a listed miss
+   * - R41
+     - the cmim alternative has no S11 left for damping
+     - the cmim was not kept; the junctions hold S11 at -9.18 dB or lower at every corner and crossing
+     - not needed
+   * - R42
+     - the dummies' collector-substrate capacitance detunes the output
+     - pa_match_out's feed 124.7 to 118 pH: S22 at slow_hot -12.3 to -14.9 dB, S21 within 0.05 dB (sp at four corners on copies of 506d3a8's tree)
+     - fixed
+   * - R43
+     - the benches' probes miss the dummies' DC path
+     - op, powerup and p1db take a side's base and collector current as the bus lead's less the junctions' path; the compressor's known answer splits its 50 uA base current 40 / 10 between the two (tests/p1db_known.tcl, 39 passed); powerup at ssx_cold on 506d3a8 reads ib_peak_p_bf 0.324 mA (0.189 with the cmim)
+     - fixed

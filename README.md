@@ -20,7 +20,7 @@ schematic cells.
  |                                                                          |   |
  |   B_P, B_N ----> [pa_pair] 4 x 5 npn13G2 a side -------------------------- C_P, C_N
  |                  crossed dummy npn13G2, emitter tied to base,            |   |
- |                  Nx 10 and Nx 9 a side: base on its own side's ----------- NB_x, NC_x
+ |                  two of Nx 7 a side: base on its own side's -------------- NB_x, NC_x
  |                  NB_x, collector on the other side's NC_x                |   |
  |                         | E_P, E_N                                       |   |
  +-------------------------|------------------------------------------------+   |
@@ -34,10 +34,12 @@ schematic cells.
                                                                -> RFOUT_P/N 100 ohm
 ```
 
-The neutralisation is two dummy npn13G2 a side, of Nx 10 and Nx 9, each with its emitter tied
+The neutralisation is two dummy npn13G2 a side, both of Nx 7, each with its emitter tied
 to its base: a dummy's base is on its own side's base pin (NB_P or NB_N) and its collector on
 the other side's collector pin (NC_N or NC_P), so its base-collector junction is the crossed
-capacitance that cancels the pair's Cbc.
+capacitance that cancels the pair's Cbc. Being the same junction as the pair's own, it tracks
+Cbc over process and temperature, so the core stays stable where the kit's MIM and HBT corners
+spread apart (doc/design.md, Crossings of process).
 
 ## Pins
 

@@ -11,7 +11,7 @@ design's own split of them. Figures measured on this design name the run that ma
 |---|---|---|
 | bight_relay | RFIN_P RFIN_N RFOUT_P RFOUT_N VCC VDDB IREF T4 T3 T2 T1 T0 GND | pa_match_in, pa_trap, pa_leads, pa_core, pa_match_out, pa_decap |
 | pa_core | B_P B_N C_P C_N E_P E_N VB_P VB_N VDDB IREF T4 T3 T2 T1 T0 GND | pa_pair, pa_bias, pa_dac: the drawn block (layout/pa_core.tcl); no inductor and no ideal element inside it |
-| pa_pair | B_P B_N C_P C_N E_P E_N GND | 20 separate single-emitter npn13G2 a side, crossed cap_cmim neutralisation |
+| pa_pair | B_P B_N C_P C_N E_P E_N NB_P NB_N NC_P NC_N GND | 20 separate single-emitter npn13G2 a side, crossed dummy npn13G2 junctions (two of Nx 7 a side) for neutralisation |
 | pa_bias | IB VB_P VB_N VDDB GND | one replica stack of six units shared by both sides; a diode NMOS and a follower a side, gates joined, sources on the replica; an rppd a side |
 | pa_dac | IREF T4 T3 T2 T1 T0 IB_P IB_N VDDB GND | 5-bit binary-weighted sg13_hv current DAC, cascoded outputs; each mirror leg two or three devices of equal fingers |
 | pa_trap | B_P B_N GND | the stabilising series R-L-C trap across the base pins, outside the core |
@@ -144,20 +144,34 @@ output conductance with the transformed load give about 50 ohm at each collector
 common-mode paths damp the output without touching the differential mode: 25 fF from each
 collector to a node with 59 ohm to ground, and a 400 pH supply choke shunted by 20 ohm.
 
-Neutralisation: crossed cap_cmim of 33.9 fF (4.7 um x 4.7 um) cancel Cbc, each plate brought
-out to a pin of the core so that its drawn path (the runs from the plate to the spine it is
-joined to, and down the spine to the feed) sits in pa_leads with its L and R, and the buses'
-own L then carries the caps' current on to the units, as on silicon. The crossed branch from
-the P units' bases to the N units' collectors is then about 22 pH as drawn: the top plate's run
-3.3 pH, the bottom plate's 4.7 pH, the base and collector distribution 7.5 and 6.2 pH. A series
-L raises a neutralisation cap's effective value by 1 / (1 - w^2 L C), so the window moves with
-the path: on the extraction with every drawn L in the netlist, 4.0 to 5.0 um caps all hold
-k_drawn_l at 1.67 or more at every corner, and 5.2 um oscillates at fast (k_core -0.48);
-4.7 um sits in the window with 18 % of area to its upper edge, and buys back the gain and the
-match that a smaller cap spends (4.0 um: s21 7.54 dB and s11 -8.76 dB at slow_hot; 4.7 um:
-9.48 and -10.04 dB). Scratch runs on copies of the extraction, doc/failures.md 29. The kit
-moves the MIM cap with its cap corner (+-10 %) and Cbc with its hbt corner (+-13 %), so at the
-five corners they move together.
+Neutralisation: crossed junctions that track Cbc. Each side has two dummy npn13G2 of Nx 7
+(emitter on base, so no transistor action and no current), the dummy's base on its own side's
+base pin NB_x and its collector on the other side's collector pin NC_x; each dummy's C-B
+junction is the same junction as the pair's own feedback capacitance, biased at the pair's own
+VCB (0.41 V reverse at idle), so the ratio of neutralisation to Cbc holds over the hbt corners,
+temperature and both supplies, and the cmim's separate spread no longer enters (Crossings of
+process, below; doc/failures.md 37). The dummies' nodes are pins of the core so that their drawn
+paths (each pad's run to its spine and down the spine to the feed, 5.4 pH and 5.1 pH as drawn)
+sit in pa_leads with their L and R; the buses' own L then carries the junctions' current on to
+the units, as on silicon. Their C-B junctions total 25.0 fF a side (1.79 fF a unit at hbt typ,
+14 units); the drawing adds fixed crossed wiring (9.4 fF between each side's base-emitter strip
+and its collector straps, 3.3 fF from the pair's base bars to the other side's collector run,
+against 4.6 fF same-side), so the effective ratio sits below the window's peak with margin to
+its edge: Nx 9 and 9 oscillated at fast, Nx 8 and 8 went regenerative in some mismatch
+samples (failures 39 to 41). Two equal units a side: each npn13G2 instance draws its own 10 %
+area, so the row k_core_mismatch judges the core's K over 30 samples at the ff crossings; a
+transient's time grows with instances, not Nx; and signoff's extraction keeps the Nx of equal
+parallel units (unequal ones come back as Nx 1 devices, failure 39). The dummies carry no
+current and take selft=0 (failure 42). Their collector-substrate capacitance, about 6 fF on
+each collector, moved the output feed from 124.7 to 118 pH (S22 -13.6 dB at slow_hot against
+-12.3 with the old feed; S21 within 0.05 dB either way).
+
+Cost of the form (a 6 ns drive at -3 dBm, T/64, the whole amplifier at typ, the cmim
+extraction of 3ed18a5's drawing and the junction extraction of 506d3a8 side by side on one
+machine, one thread, `rusage all`): 835 and 869 circuit equations, 11,533 and 11,531 points,
+34,576 and 34,781 transient iterations, transient analysis 10.57 s and 11.34 s (+7.3 %); the
+wall time of each run, operating point included, 11.2 to 11.8 s and 12.3 to 14.9 s over five
+runs each. A staircase is transient time: about 7 % more.
 
 Leads, buses and straps (pa_leads, from the drawing): layout/pa_core.tcl writes every L, R
 and k into build/layout/pa_core_leads.spice as it draws (built, never committed), with
@@ -193,18 +207,22 @@ that (doc/pa_core_layout.png, made by `make plot` from the same GDS).
   mirror image of the other about the centre line. Rows pair up about a shared collector bar
   (TopMetal1, 6 um), the second row of a pair flipped; three base bars (Metal3, 6 um) serve row
   0, rows 1 and 2, and row 3; the base and collector bars never overlap. The bars run out from
-  two spines at the array's inner edge, the base spine (Metal3, x 4 to 8 um) beside the caps
+  two spines at the array's inner edge, the base spine (Metal3, x 4 to 8 um) beside the dummies
   and the collector spine (TopMetal1, x 9.5 to 15.5 um) next to it; each row's emitter strap
   (Metal2 to TopMetal2 over the row) runs out on TopMetal2 to the emitter spine at the outer
   edge (x 48 to 54 um). The B, C and E pins are on their spines at the feed, y = 22.5 um.
-- Crossed caps: on the centre line, XCNP 4.5 um above the feeds and XCNN 4.5 um below, one
-  the other turned 180 degrees about the feeds. A cap's top plate runs on TopMetal1 to a Metal4
-  pad over its own side's base spine (pin NB_P or NB_N); its bottom plate runs from a Metal5
-  tab up to TopMetal2 and across to a pad over the other side's collector spine (pin NC_N or
-  NC_P). Neither pad touches its spine in the core: the top level joins them (README,
-  Integration), and pa_leads carries each path's L and R to the spine's feed. The caps' size is
-  read from the XCNP line of cells/pa_pair.spice (or `cn_w=`, `cn_l=` on the command line), so
-  the drawing and the schematic never disagree.
+- Crossed dummies: on the centre line, the P side's two (XDP1, XDP2) 7.4 and 13.2 um above
+  the feeds and the N side's two below, turned 180 degrees about the feeds; each is the kit's
+  npn13G2 PCell at the schematic's Nx (layout/pcell.tcl runs KLayout once a PCell into
+  build/layout/, and the script reads it after `gds readonly true`), emitters centred on x = 0,
+  the two rows' inner substrate rings drawn on one another. A side's base-emitter node is one
+  Metal1 strip and Metal2 plate over both rows, stacked to a Metal4 run to a pad over its own
+  side's base spine (pin NB_P or NB_N); each row's collector has a Metal1 and Metal2 strap
+  stacked to TopMetal2, joined, and run across to a pad over the other side's collector spine
+  (pin NC_N or NC_P). Neither pad touches its spine in the core: the top level joins them
+  (README, Integration), and pa_leads carries each path's L and R to the spine's feed. The
+  dummies' Nx is read from the XDP1 and XDP2 lines of cells/pa_pair.spice, so the drawing and
+  the schematic never disagree.
 - Bias: the six replica units and the 1067 ohm rppd XRRB on the centre line below the pair;
   the diode NMOS and the two followers split into five groups of five fingers each, in three rows
   ordered A B C A B / C A B C A / B C A B C; cascodes, the cascode-gate diodes and the 100 um XRC
@@ -229,17 +247,19 @@ MOS stripes (22 of them GND-tied dummies). Every drawn device is an instance in 
 so `make extraction` takes Magic's flat netlist from `signoff extract signoff/pa_core.toml`
 and layout/merge.tcl joins the stripes of a MOS (same model, length, gate, bulk and either
 order of drain and source) into one device whose w and junction terms are the stripes' sums
-and whose ng counts them, and drops the dummies: 30 MOS, 46 npn13G2, 4 rppd and 2 cap_cmim,
-against the schematic's 43 MOS (the split mirror legs merge) and the same npn, rppd and caps.
+and whose ng counts them, and drops the dummies: 30 MOS, 50 npn13G2 (the four neutralising
+junctions of nx=7 among them, each given selft=0) and 4 rppd, against the schematic's 43 MOS
+(the split mirror legs merge) and the same npn and rppd.
 The kit's mismatch draw of a MOS scales with 1/sqrt(w l), so one merged device spreads as its
 parallel parts together. signoff/pa.toml names this netlist as the core's `extracted`, and
 signoff holds it to the schematic and to Magic's capacitance before any bench runs. The npn
 units stay separate instances: each draws its own area.
 
-Extracted wiring at the pair (fF, a side where it applies): B-C same side 0.36, B_P-C_N
-crossed 1.12 (beside the 33.9 fF cap), B_P-B_N 0.37, C_P-C_N 0.58; B-E 12.6, C-E 17.7; B, C and
-E each 30 to 32 to GND. About 0.35 fF of the same-side B-C is the kit's cell and its stubs
-(an extraction with no caps drawn).
+Extracted wiring at the pair (fF, a side where it applies, on 506d3a8): B-C same side 2.09,
+B_P-NC_P (the pair's base to its own side's junction collectors) 4.56, B_P-NC_N 3.27,
+NB_P-NC_N (beside the junctions) 9.38, B_P-NB_P 4.57, NC_x to GND 9.61; B-E 11.9, C-E 17.4; B
+31.5 and C 25.0 to GND. On the cmim drawing (3ed18a5): B-C same side 2.08, B_P-NC_N 0.15,
+NB_P-NC_N 0.88.
 
 ## Crossings of process
 
@@ -277,6 +297,28 @@ and only the trap and the matching networks keep the whole amplifier stable (K d
 at slow transistors against fast passives S11 keeps 0.81 dB. The trim split's code-31
 reading, 26.34 mA, is under the 26.4 mA that the trim_code31 row asks at typ; the readings are
 taken at 27 C on nominal supplies, so cold and hot read the same (failures 37 and 38).
+
+With the junction neutralisation (two dummy npn13G2 of Nx 7 a side; the sign-off's short
+benches, `signoff sim signoff/pa.toml sp trim dac powerup kcore` with every row at its own
+corners, on the tree of 506d3a8; ffl_hot is no corner of pa.toml and was not rerun):
+
+| figure | typ | slow | slow_hot | fast | fast_hot | ffx_cold | ffx_hot | ssx_cold | ssx_hot |
+|---|---|---|---|---|---|---|---|---|---|
+| s21 (dB) | 10.90 | 10.32 | 8.45 | 13.59 | 11.75 | 12.96 | 11.08 | 10.94 | 9.08 |
+| s11 worst (dB) | -9.88 | -9.75 | -9.44 | -10.65 | -10.16 | -10.60 | -10.32 | -9.64 | -9.18 |
+| K dm / abs(Delta) dm | 5.84 / 0.845 | 5.70 / 0.862 | 7.04 / 0.863 | 4.75 / 0.828 | 5.77 / 0.829 | 5.36 / 0.862 | 6.44 / 0.863 | 5.05 / 0.828 | 6.32 / 0.829 |
+| K cm / abs(Delta) cm | 2.12 / 0.800 | 2.16 / 0.803 | 2.32 / 0.797 | 1.97 / 0.798 | 2.06 / 0.787 | 2.04 / 0.804 | 2.12 / 0.799 | 2.08 / 0.796 | 2.24 / 0.786 |
+| k_core | 3.27 | 3.53 | 3.23 | 2.88 | 2.82 | 3.23 | 2.85 | 3.15 | 3.18 |
+| k_drawn_l | 1.85 | 1.88 | 2.06 | 1.67 | 1.77 | 1.73 | 1.84 | 1.81 | 1.99 |
+| k_core_mismatch, least of 30 | | | | | | 2.87 | 2.49 | | |
+| idd_trim, worst supply pair (%) | 1.33 | 1.12 | 1.45 | 2.32 | 2.40 | 2.44 | 2.34 | 1.10 | 1.40 |
+| powerup peak / settle (us) | 1.00 / 0.64 | 1.19 / 0.66 | 1.00 / 0.71 | 1.00 / 0.58 | 1.00 / 0.63 | 1.00 / 0.58 | 1.00 / 0.63 | 1.19 / 0.66 | 1.00 / 0.71 |
+
+Every row is met at every corner. The core's K now stays between 2.8 and 3.5 wherever the
+process sits (-0.56 to 2.77 with the cmim); S11 keeps 1.18 dB at ssx_hot, under the design
+target of -9.5 dB by 0.32 dB; the trim readings are the cmim design's (DC is unchanged): code
+31 gives 26.34 mA at ssx (signoff/pending, trim_split_crossings). The dac bench was not
+rerun at the crossings; its rows are judged at typ.
 
 ## Trim register and its flow
 

@@ -284,3 +284,34 @@ Each design failure met, with its cause and fix, oldest first.
     and the hbt's wcs move the input's resonance and the pair's gm apart. The S11 row runs at
     the crossings now; the trim split is printed there and listed in signoff/pending (the part
     still trims: code 14, idd_trim 1.40 % at worst).
+39. **The plan's junction form, Nx 10 and Nx 9 a side, is not what the extraction keeps**
+    (attempt 1 of the dummy neutralisation). Drawn from the kit's PCell, one Nx 10 extracts
+    as one device of nx=10, but the whole core's extraction wrote each side's two dummies as 19
+    devices of nx=1: signoff groups parallel npn13G2 emitters and writes them back at a width of
+    the schematic's that divides the group's count, and only 1 divides 19. That would have
+    meant 38 instances (the transient cost of R39's nineteen a side) and Cs scaled as
+    Nx^0.8 on 19 devices, about 10 fF more a collector. On the schematic the form also read
+    k_core 0.68 at ffx_cold in one of 30 mismatch samples (sample 18; 0.69 at fast): the
+    over-neutralised tail. Fix: two equal units a side, which keep their Nx.
+40. **Nx 9 and 9 a side was over-neutralised once drawn** (attempt 2): k_core -0.35 at ffx_cold,
+    -0.23 at fast, 0.81 at typ, S21 16.97 dB at fast (sp at nine corners on the first drawing).
+    Cause: the drawing's own crossed wiring, fixed in value: 9.4 fF from each side's
+    base-emitter strip and plate to its collector straps (NB_P-NC_N), 3.3 fF from the pair's
+    base bars to the other side's collector run (B_P-NC_N), against 4.6 fF same-side (B_P-NC_P),
+    where the cmim's drawing had 0.9, 0.2 and 0.8 fF. The junctions' 32.2 fF plus about 8 fF of
+    net crossed wiring passes the window's edge.
+41. **Nx 8 and 8 a side sat at the window's peak** (attempt 3): k_core 5.36 to 6.77 at five
+    corners, the first 30 mismatch samples at ffx_cold, ffx_hot and fast 1.62 or more, but two
+    more draws of 30 (seeds 2 and 3) read -0.31 and -0.14 at ffx_cold and -0.19 at fast, and
+    one sample's operating point failed. Each instance draws its own 10 % area, so a side's
+    junctions spread 7.1 % (one sigma), and the peak lies within a sigma of the edge.
+    Kept: Nx 7 and 7 a side (25.0 fF of junction with the drawn wiring): k_core 2.82 to 3.53 at
+    the nine corners, 2.49 or more over 270 mismatch samples (three draws of 30 at ffx_cold,
+    ffx_hot and fast), S11 -9.18 dB at ssx_hot (limit -8, design target -9.5).
+42. **The dummies' operating point failed at ssx_hot** after a retune of the output feed (sp's
+    first quiescent run: "The temperature limiting function received NaN", a singular matrix at
+    a dummy's inner collector, dynamic gmin stepping failed; source stepping then converged,
+    which the tester refuses). Cause: each npn13G2 carries a self-heating node, and the
+    dummies, which carry no current, reach NaN in the thermal limiting on the way to the
+    operating point. Fix: the dummies take selft=0 (no self-heating) in the schematic, and
+    layout/merge.tcl gives every extracted npn13G2 with emitter on base the same.
