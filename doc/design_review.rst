@@ -286,7 +286,7 @@ again on 0d63f46 and read as below.
      - fixed
    * - R36
      - slow transistors against fast passives spend S11; the trim split's code 31 at the crossings
-     - 9e03f71: S11 -8.81 dB at ssx_hot, code 31 26.34 mA at ssx; 506d3a8: S11 -9.18 dB at ssx_hot (the row runs there), pa_match_in swept (shunt L 700 to 1400 pH, series cap 17 to 28 um, both sides) without a better S11; code 31 still 26.34 mA, printed by trim at the crossings
+     - 9e03f71: S11 -8.81 dB at ssx_hot, code 31 26.34 mA at ssx; 506d3a8: S11 -9.18 dB at ssx_hot (the row runs there), pa_match_in swept on copies (both sides; sp at typ, slow_hot, fast, ssx_hot): shunt L 700 / 1400 pH read S11 -8.90 / -9.30 dB at ssx_hot, the larger L spending K cm (k_drawn_l 1.46 at fast), series cap 17 / 28 um -8.89 / -9.24 dB; kept 1000 pH and 22 um (doc/failures.md 43); code 31 still 26.34 mA, printed by trim at the crossings
      - S11 fixed; trim split listed (signoff/pending, trim_split_crossings)
    * - R37
      - CI's time against the specification's 30-minute aim is listed nowhere
@@ -310,7 +310,7 @@ again on 0d63f46 and read as below.
      - not needed
    * - R42
      - the dummies' collector-substrate capacitance detunes the output
-     - pa_match_out's feed 124.7 to 118 pH: S22 at slow_hot -12.3 to -14.9 dB, S21 within 0.05 dB (sp at four corners on copies of 506d3a8's tree)
+     - pa_match_out's feed 124.7 to 118 pH: S22 at slow_hot -12.3 to -14.9 dB, S21 within 0.06 dB (sp at four corners on copies of 506d3a8's tree)
      - fixed
    * - R43
      - the benches' probes miss the dummies' DC path

@@ -315,3 +315,12 @@ Each design failure met, with its cause and fix, oldest first.
     dummies, which carry no current, reach NaN in the thermal limiting on the way to the
     operating point. Fix: the dummies take selft=0 (no self-heating) in the schematic, and
     layout/merge.tcl gives every extracted npn13G2 with emitter on base the same.
+43. **S11 at slow transistors against fast passives misses the design target of -9.5 dB**:
+    -9.18 dB at ssx_hot with the junctions (limit -8, met). Attempts on copies of 506d3a8's tree,
+    both sides changed, sp at typ, slow_hot, fast and ssx_hot: the input's shunt L at 700 and
+    1400 pH read -8.90 and -9.30 dB (1400 pH spends K cm: k_drawn_l 1.46 at fast, under its own
+    1.5 target); its series cap at 17 and 28 um read -8.89 and -9.24 dB. Cause: the pin is about
+    29 ohm in parallel with the trap, the damping R and the base (pa_match_in), so the shunt-L,
+    series-C network cannot take it much past -9.5 dB at the worst corner, and the junctions sit
+    below the window's peak, where the input conductance is lower. Kept 1000 pH and 22 um; the
+    row's limit holds with 1.18 dB to spare.
