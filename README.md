@@ -143,7 +143,8 @@ an equal copy of the specification's lock), and `signoff run signoff/pa_core.tom
 core. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means
 that everything that failed is on the pending list. The benches also need ngspice 45 with the
 kit's OSDI models, and tclsh with tcllib, with the IHP SG13G2 kit under PDK_ROOT; the layout
-needs Magic (with the kit's magicrc), and signoff's DRC and LVS run KLayout and netgen. The
+needs KLayout (the kit's npn13G2 PCell for the neutralising junctions, layout/pcell.tcl) and
+Magic (with the kit's magicrc), and signoff's DRC and LVS run KLayout and netgen. The
 picture needs Xvfb (Magic's plot wants a display) and netpbm. The model needs Icarus Verilog
 (iverilog -g2012, vvp); `make datasheet` needs gnuplot (Debian's gnuplot-nox), which
 `make test` does not use.
@@ -158,8 +159,8 @@ HOME. Its time and CPU use, run by run, are in doc/design.md (CI runs).
     make test             # the procedure's tests, the measurements' known answers, the layout's
                           # picture, then the sign-off of the core and of the amplifier
 
-`make layout` runs layout/pa_core.tcl in Magic and writes build/layout/pa_core.gds (nothing
-built is committed). `make lvs` runs `signoff run signoff/pa_core.toml`: the kit's KLayout
+`make layout` draws the junctions' PCells in KLayout (layout/pcell.tcl), then runs
+layout/pa_core.tcl in Magic and writes build/layout/pa_core.gds (nothing built is committed). `make lvs` runs `signoff run signoff/pa_core.toml`: the kit's KLayout
 DRC, LVS by Magic and netgen, the C-only extraction and the core's own row. `make pex` (and
 every bench target) first makes build/extracted/pa_core.spice (`make extraction` alone):
 Magic's extraction from `signoff extract`, each MOS's gate stripes merged into one device by
@@ -167,7 +168,8 @@ layout/merge.tcl; it then runs sp and p1db on it at CORNER. `make signoff` runs 
 sign-offs without the tests. `make plot` draws doc/pa_core_layout.png from the GDS.
 
 Other everyday commands: `make sp CORNER=slow TEMP=-40`, `make op`, `make dac`,
-`make powerup`, `make trimbench`, `make trim IDD0=17.7 IDD31=24.8` (prints 10).
+`make powerup`, `make trimbench`, `make trim IDD0=17.7 IDD31=24.8` (prints 10). The crossing
+corners run like any other: `make sp CORNER=ffx_cold`.
 `make logic` runs the trim register's bench (logic/pa_ctrl.sv, Icarus) and `make flow` takes it
 through the OpenROAD flow (about a minute).
 
