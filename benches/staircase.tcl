@@ -33,11 +33,12 @@ print g_ss_db
     set ac [tester::ngspice p1db_ac [tester::compose $deck [tester::corner_header] [list code $code] $acctl]]
     tester::want $ac p1db_ac {g_ss_db}
     set vdd [tester::need SIGNOFF_VDD]
-    # estimate, fitted on the compact pair's five extracted corners: 10.04 dBm at typ, the swing
-    # above a 0.45 V knee, 0.219 dB a dB of small-signal gain, -0.0002 dB a kelvin
+    # estimate, fitted on the junction-neutralised pair's five extracted corners and ffx_cold:
+    # 10.42 dBm at typ, the swing above a 0.45 V knee, 0.144 dB a dB of small-signal gain,
+    # -0.0024 dB a kelvin
     set g_ss [dict get $ac g_ss_db]
     set temp [tester::need SIGNOFF_TEMP]
-    set p1db_est [expr {10.04 + 20*log10(($vdd - 0.45)/0.75) + 0.219*($g_ss - 11.87) - 0.0002*($temp - 27)}]
+    set p1db_est [expr {10.42 + 20*log10(($vdd - 0.45)/0.75) + 0.144*($g_ss - 11.87) - 0.0024*($temp - 27)}]
     set params [list code $code probes [tester::schematic pa_pair pa_bias] \
                     pin_fine [format %.2f [expr {$p1db_est - $g_ss + 1}]]]
     # schedule set from the command line (signoff sim --at dwell=120n)

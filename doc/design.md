@@ -320,6 +320,25 @@ target of -9.5 dB by 0.32 dB; the trim readings are the cmim design's (DC is unc
 31 gives 26.34 mA at ssx (signoff/pending, trim_split_crossings). The dac bench was not
 rerun at the crossings; its rows are judged at typ.
 
+Staircases on the same circuit (`signoff sim signoff/pa.toml p1db --corner
+typ,slow,slow_hot,fast,fast_hot,ffx_cold` on 7f6b08b, six at once on 8 cores, 50 minutes,
+234 CPU-minutes with the overdrive reruns of failure 44), against the design targets P1dB >= 7
+dBm, VCE <= 2.3 V, AM-PM <= 3 deg:
+
+| corner | P1dB (dBm) | gain at P1dB (dB) | VCE peak (V) | AM-PM (deg) | PAE (%) |
+|---|---|---|---|---|---|
+| typ | 10.40 | 10.84 | 2.068 | 0.20 | 22.6 |
+| slow | 9.71 | 10.27 | 1.916 | 0.77 | 20.9 |
+| slow_hot | 8.91 | 8.39 | 1.848 | 0.11 | 16.5 |
+| fast | 11.28 | 13.54 | 2.262 | 0.32 | 26.3 |
+| fast_hot | 11.02 | 11.70 | 2.235 | 0.97 | 23.9 |
+| ffx_cold | 11.50 | 12.90 | 2.226 | 0.53 | 26.5 |
+
+The worst crossing, fast transistors against slow passives and cold, compresses at 11.50 dBm
+with VCE 2.226 V and AM-PM 0.53 deg at that drive, inside every design target; its
+small-signal gain is the highest of the six after fast. The staircase rows stay pinned to the
+specification's five corners.
+
 ## Trim register and its flow
 
 logic/pa_ctrl.sv is the serial register that the tester writes: on each rising clock edge sdi
@@ -512,9 +531,10 @@ the overdrive (af80938, d76e973). At the overdrive 1 K moves it only 13 to 30 uA
 is held more loosely than 0.05 K; no row reads it. Every mean, and the Fourier of each window,
 is read from running integrals of the waveforms at the window's exact ends, interpolated
 between the simulator's points, so a window is whole periods whatever the step. The drive at the window's centre comes from the small-signal gain of an AC run at the
-trimmed code and an output P1dB estimate of 10.04 dBm + 20 log((VCC - 0.45 V) / 0.75 V)
-+ 0.219 (g_ss - 11.87 dB) - 0.0002 dB/K (T - 27 C), g_ss the AC run's gain, fitted on the
-compact pair's five extracted corners (doc/failures.md 16, 27 and 33). A P1dB outside the fine window
+trimmed code and an output P1dB estimate of 10.42 dBm + 20 log((VCC - 0.45 V) / 0.75 V)
++ 0.144 (g_ss - 11.87 dB) - 0.0024 dB/K (T - 27 C), g_ss the AC run's gain, fitted on the
+junction-neutralised pair's staircases at the five corners and ffx_cold (residues within
+0.22 dB; doc/failures.md 16, 27, 33 and 44). A P1dB outside the fine window
 reruns the staircase centred on it, twice at most; an overdrive level more than 0.5 dB from
 P1dB + 6 dB reruns that level alone: two warm-up levels at the P1dB drive (36 ns each, the
 first not judged, since it starts cold), then the overdrive level, 132 ns in place of the

@@ -324,3 +324,11 @@ Each design failure met, with its cause and fix, oldest first.
     series-C network cannot take it much past -9.5 dB at the worst corner, and the junctions sit
     below the window's peak, where the input conductance is lower. Kept 1000 pH and 22 um; the
     row's limit holds with 1.18 dB to spare.
+44. **The P1dB estimate missed the junction-neutralised pair by up to 0.72 dB** (staircases at
+    the five corners and ffx_cold on 7f6b08b, `signoff sim signoff/pa.toml p1db`):
+    every P1dB fell in its fine window, but at typ, slow and ffx_cold the drive was more than
+    0.5 dB from the window's centre (typ +0.57, slow +0.72, ffx_cold +0.54 dB), so each reran
+    its overdrive level alone, about a fifth more time. Cause: the junctions change the gain's
+    spread over the corners, so 0.219 dB a dB of small-signal gain no longer held. Fix: the
+    estimate refitted on those six staircases (10.42 dBm at typ, 0.144 dB a dB of gain,
+    -0.0024 dB a kelvin; residues within 0.22 dB).
