@@ -1,4 +1,4 @@
-* pa_leads: base damping, buses, straps, cap paths and ground lead
+* pa_leads: base damping, buses, straps, the neutralising junctions' paths and ground lead
 * L, R and k from the drawing: make layout writes them (layout/pa_core.tcl, layout/leads.tcl)
 .include build/layout/pa_core_leads.spice
 .subckt pa_leads BO_P BO_N CO_P CO_N B_P B_N C_P C_N E_P E_N NB_P NB_N NC_P NC_N GND lscale=1
@@ -30,7 +30,7 @@ KBCP LBP  LCP  {kbc}
 KBEN LBN  LSN  {kbe}
 KCEN LCN  LSN  {kce}
 KBCN LBN  LCN  {kbc}
-* cap paths: each plate's pad to the feed of the spine it is drawn over, the top level's bridge included
+* junctions' paths: each pin's pad to the feed of the spine it is drawn over, the top level's bridge included
 XPATH NB_P NB_N NC_P NC_N DBP DBN CO_P CO_N pa_core_paths lscale={lscale}
 * ground lead, seen by common mode only: shared bar to the ground plane, 30 um of wide TopMetal2 and a via field
 LG   EG   EGR  {10p*lscale}

@@ -8,7 +8,7 @@ set e_y1   -2.0 ; set e_y2 2.0        ;# emitter strap over a row: TopMetal1 and
 set bw      6.0                       ;# base and collector bars, 6 um wide
 set bars_b  {-7.5 22.5 52.5}          ;# base bars (Metal3): row 0, rows 1 and 2, row 3
 set bars_c  {7.5 37.5}                ;# collector bars (TopMetal1): rows 0 and 1, rows 2 and 3
-set xb1 4.0  ; set xb2 8.0    ;# base spine (Metal3), next to the caps
+set xb1 4.0  ; set xb2 8.0    ;# base spine (Metal3), next to the neutralising dummies
 set xc1 9.5  ; set xc2 15.5   ;# collector spine (TopMetal1)
 set ux0 19.5                  ;# inner unit, clear of the collector spine
 set xe1 48.0 ; set xe2 54.0   ;# emitter spine (TopMetal2), outside the rows

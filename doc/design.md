@@ -493,7 +493,7 @@ ngspice's sp analysis slows by about seven times a port past four (8 ports of pl
 resistors took 15 s, 4 ports 0.01 s); mixed-mode Sdd and Scc from the 4-port matrix; K = (1 - |S11|^2 - |S22|^2 +
 |Delta|^2) / (2 |S12 S21|), Delta = S11 S22 - S12 S21, for each mode. s11_cm_db is the largest
 common-mode S11 over 28.5-31.5 GHz at the stiff supply. k_drawn_l reruns both decks at the
-same code with every drawn L of pa_leads (buses, straps, ground lead and the caps' paths)
+same code with every drawn L of pa_leads (buses, straps, ground lead and the neutralising junctions' paths)
 scaled by lscale 0.5 and 2, and takes the least of K dm and K cm over 1-60 GHz (the supply-lead
 steps included) and of the core's K over 10-60 GHz; k_drawn_l_dm, _cm and _core say which one
 sets it, and s11_x0p5_db and s11_x2_db give the match at each scale. Its point: the formulas
