@@ -332,3 +332,17 @@ Each design failure met, with its cause and fix, oldest first.
     spread over the corners, so 0.219 dB a dB of small-signal gain no longer held. Fix: the
     estimate refitted on those six staircases (10.42 dBm at typ, 0.144 dB a dB of gain,
     -0.0024 dB a kelvin; residues within 0.22 dB).
+45. **A planted fault went uncaught because an operating point took the long way** (the
+    clean-clone CI run of 1f3391d: SIGNOFF FAIL on faults). With the replica strapped
+    (layout_rrb_strap) the trim bench's run at ssx_cold, 1.14 V and 3.135 V, began with a
+    singular matrix at a pair unit's base; dynamic and true gmin stepping failed (the thermal
+    limiting received NaN), source stepping then converged, and the tester refuses any run that
+    prints a failed stepping, so the row had no value there and signoff counted no catch,
+    though idd_trim missed at eight other runs. The new crossing corners brought the case.
+    Fix: `noopiter` in pa.toml's [spice] options: ngspice goes to gmin stepping without the
+    plain Newton start from zero, and the same run converges there at once (idd 18.8227 mA
+    against 18.8226 mA through source stepping). With it the short benches at the nine
+    corners read every figure as before to the printed digit, the faulted copy's idd_trim
+    misses at 8 of 36 runs with no run lost, and dac, cosim, op and the staircases' readings,
+    AC run and first operating point ran clean at the five corners (`signoff sim` on 9093079's
+    tree with the option); op at slow, which errored before, runs.
