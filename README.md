@@ -88,42 +88,54 @@ IREF is 10 uA into the pin; Iq follows its drift.
 Every row is judged on the drawn core: the sign-off simulates Magic's extraction of
 layout/pa_core.tcl (C only, MOS stripes merged) inside the schematic networks around it, with
 every drawn L and R of the leads and the neutralisation's paths from the drawing.
-The figures below are the worst corner of the clean-clone `.ci/run` of 5c9645f (2026-12-23, 39 minutes on 8 cores).
+The figures below are the worst corner of the clean-clone `.ci/run` of 1ce7feb (2026-12-24, 53 minutes on 8 cores).
 Corners: typ (tt, 1.2 V, 27 C), slow (ss, 1.14 V, -40 C), slow_hot (ss, 1.14 V, 85 C), fast
-(ff, 1.26 V, -40 C), fast_hot (ff, 1.26 V, 85 C). The sign-off also runs the small-signal and
-trim rows at four crossing corners of its own, which the table has no figures from yet:
-ffx_cold and ffx_hot (MOS at ff, HBT at bcs, res and cap at wcs; 1.26 V and 3.465 V; -40 and
-85 C) and ssx_cold and ssx_hot (MOS at ss, res and cap at bcs, HBT at wcs; 1.14 V and 3.135 V;
--40 and 85 C). Every RF and trim figure is at the code that the trim procedure gives from the
-part's own readings. The datasheet (doc/datasheet.md) has the schematic's figures beside these.
+(ff, 1.26 V, -40 C), fast_hot (ff, 1.26 V, 85 C), with res, cap and hbt at wcs for ss and bcs
+for ff; and four crossings of process of the project's own, where the small-signal, trim and
+power-up rows run too: ffx_cold and ffx_hot (MOS at ff, HBT at bcs, res and cap at wcs; 1.26 V
+and 3.465 V; -40 and 85 C) and ssx_cold and ssx_hot (MOS at ss, res and cap at bcs, HBT at
+wcs; 1.14 V and 3.135 V; -40 and 85 C). The compression rows run at the five. Every RF and
+trim figure is at the code that the trim procedure gives from the part's own readings.
 
 | row | limit | extracted, worst corner | bench |
 |---|---|---|---|
-| s21 | >= 6 dB | 9.48 dB (slow_hot) | sp |
-| s11 | <= -8 dB | -10.05 dB (slow_hot) | sp |
-| k_dm | > 1 | 5.48 (fast) | sp |
+| s21 | >= 6 dB | 8.45 dB (slow_hot) | sp |
+| s11 | <= -8 dB | -9.18 dB (ssx_hot) | sp |
+| k_dm | > 1 | 4.75 (fast) | sp |
 | delta_dm | < 1 | 0.863 (slow_hot) | sp |
-| k_cm | > 1 | 1.98 (fast) | sp |
-| delta_cm | < 1 | 0.803 (slow) | sp |
-| k_core (own row) | >= 1 | 2.91 (fast_hot) | sp |
-| k_drawn_l (own row) | >= 1 | 1.68 (fast) | sp |
-| p1db | >= 5 dBm | 8.67 dBm (slow_hot) | p1db |
-| vce_peak | < 2.4 V | 2.253 V (fast) | p1db |
-| ampm | <= 6 deg | 1.26 deg (fast_hot) | p1db |
-| pae (stretch) | >= 15 % | 16.69 % (slow_hot) | p1db |
-| idd_trim | <= 5 % | 2.40 % (fast_hot, 1.26 V and 3.465 V) | trim |
-| idd_trim_mismatch | <= 5 % | 3.18 % (fast_hot, 30 samples) | trim |
-| idd_untrimmed (reported) | mean -+ 3 sigma | 17.88 to 24.67 mA (slow, 30 samples) | trim |
-| imbalance (own row) | 3 sigma <= 12 % | 8.81 % (fast, 30 samples) | trim |
+| k_cm | > 1 | 1.97 (fast) | sp |
+| delta_cm | < 1 | 0.804 (ffx_cold) | sp |
+| k_core (own row) | >= 1 | 2.82 (fast_hot) | sp |
+| k_core_mismatch (own row) | >= 1, 30 samples | 2.49 (ffx_hot, sample 23) | kcore |
+| k_drawn_l (own row) | >= 1 | 1.67 (fast) | sp |
+| p1db | >= 5 dBm | 8.93 dBm (slow_hot) | p1db |
+| vce_peak | < 2.4 V | 2.262 V (fast) | p1db |
+| ampm | <= 6 deg | 0.97 deg (fast_hot) | p1db |
+| pae (stretch) | >= 15 % | 16.58 % (slow_hot) | p1db |
+| idd_trim | <= 5 % | 2.44 % (ffx_cold, 1.14 V and 3.135 V) | trim |
+| idd_trim_mismatch | <= 5 % | 3.28 % (fast_hot, 30 samples) | trim |
+| idd_untrimmed (reported) | mean -+ 3 sigma | 18.06 to 24.25 mA (fast, 30 samples; the widest) | trim |
+| imbalance (own row) | 3 sigma <= 12 % | 8.25 % (fast, 30 samples) | trim |
 | dc_power | <= 54 mW | 34.25 mW (typ) | trim |
 | trim split (own rows) | code 0 <= 15.3 mA, code 31 >= 26.4 mA | 15.01 mA, 26.61 mA (typ) | trim |
 | dac_inl, dac_dnl (own rows) | <= 0.15 LSB, <= 0.5 LSB | 0.103 LSB, 0.170 LSB (typ, 30 samples) | dac |
-| powerup_peak (own row) | <= 2 | 1.18 (slow) | powerup |
+| powerup_peak (own row) | <= 2 | 1.19 (ssx_cold) | powerup |
 | powerup_settle (own row) | <= 10 us | 0.71 us (slow_hot) | powerup |
 | core_iq (pa_core.toml) | 16 to 25 mA | SIGNOFF PASS, DRC 0, LVS matched | core |
-| logic, flow (own rows) | 0 failures, 231 checks; slack >= 0; 0 DRC; <= 1330 um2 | 0 of 231; setup 6.59 ns, hold 0.113 ns; 0; 889 um2 | logic, flow |
-| model_agreement, evm | <= 0.5 dB, <= 3 % (stretch) | 0.064 dB, 1.46 % (typ; CI run of af8486a) | model |
-| cosim_idd, cosim_glitches (own rows) | <= 2 %, 0 | 0.0004 %, 0 (typ; CI run of af8486a) | cosim |
+| logic, flow | 0 failures, 231 checks; slack >= 0; 0 DRC; <= 1330 um2 | 0 of 231; setup 6.59 ns, hold 0.113 ns; 0; 889 um2 | logic, flow |
+| model_agreement, evm | <= 0.5 dB, <= 3 % (stretch) | 0.080 dB, 1.42 % (typ) | model |
+| cosim_idd, cosim_glitches (own rows) | <= 2 %, 0 | 0.0004 %, 0 (typ) | cosim |
+
+Of the planted faults in that run, layout_rrb_strap (idd_trim), layout_neut_same_side (s21),
+layout_cbus_m4_over_bbus (s11), trap_same_base (k_core) and logic_load_ignored
+(logic_failures) were caught, and trim_truncates and model_ampm_sign by the procedure's and
+the model's own tests (7 of 9); layout_cbus_over_bbus and layout_cap_path_long were not and
+are listed misses in signoff/pending. `signoff run signoff/pa_core.toml` ended SIGNOFF PASS and
+`signoff run signoff/pa.toml` SIGNOFF OPEN with only those two open; every row of the
+specification and of the project met at every corner it runs at (31 of 31). The run took 53
+minutes on 8 cores and 261 CPU-minutes, over the 150 CPU-minute budget and the 30-minute aim
+(signoff/pending, ci_cpu and ci_time); its record and the earlier runs' are in doc/design.md
+(CI runs).
 
 Every inductance that the extraction drops is in the netlist: the buses', straps' and the
 neutralisation dummies' paths, each computed by layout/pa_core.tcl from what it draws

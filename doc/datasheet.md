@@ -1,23 +1,24 @@
 # bight-relay datasheet
 
 30 GHz differential class-A power amplifier, hard macro on IHP SG13G2, for the transmit path of
-a 64-QAM point-to-point millimetre-wave link. Output P1dB 8.67 dBm or more at the worst corner
-on the extracted core, 9.48 dB or more of gain, a 5-bit quiescent-current trim with its
-production procedure, a serial trim register, and a SystemVerilog complex-envelope model for
-the chip's simulations.
+a 64-QAM point-to-point millimetre-wave link. Output P1dB 8.93 dBm or more at the worst corner
+on the extracted core, 8.45 dB or more of gain, stable wherever the kit's MIM and HBT corners
+spread apart, a 5-bit quiescent-current trim with its production procedure, a serial trim
+register, and a SystemVerilog complex-envelope model for the chip's simulations.
 
-Every figure here names the run that made it. "CI run" is `make test` as `.ci/run` runs it
-on a clean clone of 5c9645f (2026-12-23, exit 0): the circuit, layout and benches as
-delivered, before the model and the mixed-signal run were added. "CI run of af8486a" is the same
-on a clean clone of af8486a, with them (exit 0; every row the two runs share read the same). "Schematic run" is `signoff
-sim signoff/pa.toml sp trim dac powerup cosim p1db --schematic` on the tree of 58ec4a8 (the same circuit):
-the same benches on the cells' schematics instead of the extraction.
+Every figure here names the run that made it. "CI run" is `make test` as `.ci/run` runs it on
+a clean clone of 1ce7feb (2026-12-24, exit 0): the circuit, layout, benches and model as
+delivered, every row at its corners on the extraction. The sign-off's corners are the
+specification's five and four crossings of process of the project's own (below); the
+compression rows run at the five.
 
 ## What it is
 
 - The power pair: a pseudo-differential common-emitter npn13G2 pair with no tail, 20
-  single-emitter units a side in four rows of five, cross-coupled cap_cmim neutralisation
-  (33.9 fF a side) on the centre line.
+  single-emitter units a side in four rows of five, neutralised by crossed dummy npn13G2
+  junctions on the centre line: two of Nx 7 a side, emitter tied to base, each dummy's base on
+  its own side's base and its collector on the other side's collector. Being the pair's own
+  junction, the neutralisation tracks Cbc over process, temperature and supply.
 - The bias: one replica stack of six npn13G2 units under a diode-connected sg13_hv NMOS, copied
   to each side by an sg13_hv source follower through an rppd. It holds VBE as drive rises and
   runs from the 3.3 V rail; no npn in it sees more than VBE.
@@ -33,9 +34,9 @@ the same benches on the cells' schematics instead of the extraction.
  +-----|---------- pa_core: drawn, extracted --------------------------------+   |
  |  [pa_dac 5 bit] -- IB --> [pa_bias] one replica stack (6 units),         |   |
  |   cascoded outputs         a follower and an rppd a side ---------------- VB_P, VB_N
- |   B_P, B_N ----> [pa_pair] 4 x 5 npn13G2 a side, crossed caps --------- C_P, C_N
+ |   B_P, B_N ----> [pa_pair] 4 x 5 npn13G2 a side, crossed dummies ------ C_P, C_N
  +-------------------------|------------------------------------------------+   |
-   [pa_leads]: base damping rppd, bus L and R, emitter straps, caps' paths      |
+   [pa_leads]: base damping rppd, bus L and R, emitter straps, dummies' paths   |
  RFIN_P/N -> [pa_match_in] -> [pa_trap] -> B pins    C pins -> [pa_match_out] <--+
  100 ohm     DC block,        series R-L-C                     L feed, load line    [pa_decap]
              shunt L to VB    across the bases                 -> RFOUT_P/N 100 ohm on VCC
@@ -57,52 +58,51 @@ the same benches on the cells' schematics instead of the extraction.
 
 Operating range: -40 to 85 C, both supplies -+ 5 %, at the five corners of the
 specification (typ tt 1.2 V 27 C; slow ss 1.14 V -40 C; slow_hot ss 1.14 V 85 C; fast ff
-1.26 V -40 C; fast_hot ff 1.26 V 85 C; VDDB 3.3, 3.135 and 3.465 V with them).
+1.26 V -40 C; fast_hot ff 1.26 V 85 C; VDDB 3.3, 3.135 and 3.465 V with them; res, cap and hbt
+at wcs with ss, at bcs with ff). The crossings of process, where the kit's passives and HBT
+spread against the MOS: ffx_cold and ffx_hot (ff MOS, hbt bcs, res and cap wcs, 1.26 V and
+3.465 V, -40 and 85 C) and ssx_cold and ssx_hot (ss MOS, hbt wcs, res and cap bcs, 1.14 V and
+3.135 V, -40 and 85 C).
 
 The trim register logic/pa_ctrl.sv (synthesised and routed in the kit's standard cells, 889
 um2) has clk, rst_n (asynchronous, active low), sdi and ld in, T4..T0 out.
 
 ## Specification table
 
-The worst corner of each row; the extracted figure is the one the sign-off judges.
+The worst corner of each row on the extracted core (CI run), over the corners the row runs at:
+the nine for the small-signal, trim and power-up rows, the five for the compression rows.
 
-| row | limit | extracted, worst corner (CI run) | schematic, worst corner (schematic run) |
-|---|---|---|---|
-| S21 at 30 GHz | >= 6 dB | 9.48 dB (slow_hot) | 10.95 dB (slow_hot) |
-| S11, 28.5-31.5 GHz | <= -8 dB | -10.05 dB (slow_hot) | -11.45 dB (slow_hot) |
-| K dm, 1-60 GHz | > 1 | 5.48 (fast) | 5.26 (fast) |
-| abs(Delta) dm | < 1 | 0.863 (slow_hot) | 0.862 (slow_hot) |
-| K cm, 1-60 GHz | > 1 | 1.98 (fast) | 1.76 (fast) |
-| abs(Delta) cm | < 1 | 0.803 (slow) | 0.802 (slow) |
-| output P1dB at 30 GHz | >= 5 dBm | 8.67 dBm (slow_hot) | 7.88 dBm (slow_hot; four corners, fast_hot refused) |
-| VCE peak at the P1dB drive | < 2.4 V | 2.253 V (fast) | 2.231 V (fast; four corners) |
-| AM-PM at P1dB | <= 6 deg | 1.26 deg (fast_hot) | 1.04 deg (slow; four corners) |
-| Iq trimmed, supply extremes | within 5 % of 20 mA | 2.40 % (fast_hot, 1.26 V, 3.465 V) | 2.40 % (fast_hot, 1.26 V, 3.465 V) |
-| Iq trimmed, 30 mismatch samples | within 5 % | 3.18 % (fast_hot) | 3.34 % (fast_hot) |
-| Iq untrimmed at code 16 (reported) | mean -+ 3 sigma | 17.88 to 24.67 mA (slow; widest) | 18.26 to 24.05 mA (slow; widest) |
-| DC power, both rails | <= 54 mW | 34.25 mW (typ) | 34.25 mW (typ) |
-| PAE at P1dB (stretch) | >= 15 % | 16.69 % (slow_hot) | 14.34 % (slow_hot; four corners) |
-| model P1dB against the 0.25 dB staircase | <= 0.5 dB | 0.064 dB (typ; CI run of af8486a) | (the model is fitted on the extraction) |
-| 64-QAM EVM from the model (stretch) | <= 3 % | 1.46 % (typ; the same run) | |
+| row | limit | extracted, worst corner (CI run) |
+|---|---|---|
+| S21 at 30 GHz | >= 6 dB | 8.45 dB (slow_hot) |
+| S11, 28.5-31.5 GHz | <= -8 dB | -9.18 dB (ssx_hot) |
+| K dm, 1-60 GHz | > 1 | 4.75 (fast) |
+| abs(Delta) dm | < 1 | 0.863 (slow_hot) |
+| K cm, 1-60 GHz | > 1 | 1.97 (fast) |
+| abs(Delta) cm | < 1 | 0.804 (ffx_cold) |
+| output P1dB at 30 GHz | >= 5 dBm | 8.93 dBm (slow_hot) |
+| VCE peak at the P1dB drive | < 2.4 V | 2.262 V (fast) |
+| AM-PM at P1dB | <= 6 deg | 0.97 deg (fast_hot) |
+| Iq trimmed, supply extremes | within 5 % of 20 mA | 2.44 % (ffx_cold, 1.14 V and 3.135 V) |
+| Iq trimmed, 30 mismatch samples | within 5 % | 3.28 % (fast_hot, 30 samples) |
+| Iq untrimmed at code 16 (reported) | mean -+ 3 sigma | 18.06 to 24.25 mA (fast, 30 samples; the widest) |
+| DC power, both rails | <= 54 mW | 34.25 mW (typ) |
+| PAE at P1dB (stretch) | >= 15 % | 16.58 % (slow_hot) |
+| model P1dB against the 0.25 dB staircase | <= 0.5 dB | 0.080 dB (typ) |
+| 64-QAM EVM from the model (stretch) | <= 3 % | 1.42 % (typ) |
 
-The schematic run's p1db at fast_hot was refused, as the bench refuses any staircase with an
-unsettled level: fine level 19 read 2.09 of its emitter-current tolerance (8.4 uA against 4 uA)
-while its neighbours read 0.11 and 0.20 and the junction-rise residue there was 0.013 K, a
-quarter of its 0.05 K tolerance (doc/failures.md 35). The sign-off judges the extraction,
-where every corner settled. On the schematic PAE at slow_hot, 14.34 %, is under the stretch
-row's 15 %; on the extraction it is 16.69 %.
+The project's own rows (CI run): the core alone K 2.82 or more over 10-60 GHz at the nine
+corners, and 2.49 or more over 30 mismatch samples at each of the ff crossings; with
+every drawn inductance at half and twice its value, K 1.67 or more; the DAC's INL 0.103 LSB
+and DNL 0.170 LSB over 30 samples; the two sides' emitter currents within 8.25 % (fast) (3 sigma);
+power-up peak collector current 1.19 times quiescent and settled within 0.71 us in either supply
+order; the trim register's bench 0 failures of 231 checks, its flow setup slack 6.59 ns and hold 0.113 ns at 100
+MHz, 0 routing violations. The mixed-signal run (pa_ctrl in Icarus through d_cosim, the
+extracted core at typ) loads codes 5 and 27 with IDD within 0.0004 % of the trim deck's static
+values and 0 code changes on T4..T0 while shifting.
 
-The project's own rows (CI run): the core alone K 2.91 or more over 10-60 GHz (fast_hot);
-with every drawn inductance at half and twice its value, K 1.68 or more (fast); the DAC's INL
-0.103 LSB and DNL 0.170 LSB over 30 samples; the two sides' emitter currents within 8.81 %
-(3 sigma, fast); power-up peak collector current 1.18 times quiescent and settled within
-0.71 us in either supply order; the trim register's bench 0 failures of 231 checks, its flow
-setup slack 6.59 ns and hold 0.113 ns at 100 MHz, 0 routing violations. The mixed-signal run
-(pa_ctrl in Icarus through d_cosim, the extracted core at typ; `signoff sim signoff/pa.toml
-cosim --corner typ` on 63f538a) loads codes 5 and 27: IDD 16.902 and 25.131 mA, within 0.0004 %
-of the trim deck's static values, no code change on T4..T0 while shifting.
-
-The p1db bench's numerical offset. benches/p1db_ref.tcl reruns the P1dB drive in a short
+The p1db bench's numerical offset, measured on the cmim-neutralised circuit of af8486a and not
+repeated on the junctions. benches/p1db_ref.tcl reruns the P1dB drive in a short
 schedule (the staircase's lowest level, then the P1dB drive and 0.25 dB either side, each
 judged for settling) at 64, 128, 256 and 512 points a period. At 64 points it reads the staircase's
 figures within 0.007 dB and 0.004 deg; but the figures did not converge by 512 points, each
@@ -121,7 +121,8 @@ levels whose settling the bench refused, 1.34 and 1.42 of tolerance; reltol 1e-5
 1e-4 moved the figures 0.003 dB and 0.003 deg at 128 and 256.) So the bench's P1dB is at
 least 0.11 dB high at typ and 0.23 dB high at fast_hot, bounds and not offsets; its AM-PM
 reads 0.17 deg low at typ and 0.63 deg high at fast_hot against 512 points. The worst corner's
-P1dB, 8.67 dBm, keeps 3.67 dB over the limit, and the worst AM-PM 1.26 deg keeps 4.7 deg.
+P1dB now, 8.93 dBm, keeps 3.93 dB over the limit, and the worst AM-PM, 0.97 deg,
+keeps 5.03 deg.
 The converged reference is still open (signoff/pending, p1db_reference).
 
 ## Curves
@@ -131,7 +132,7 @@ Each plot is made by doc/plots.tcl (`make curves datasheet`) from the runs named
 ![Sdd21 and Sdd11](plots/sparam.png)
 
 Sdd21 and Sdd11, five corners, stiff supply, at the tester's code (`signoff sim
-signoff/pa.toml curves` at the five corners on 0905608, extracted core; the sp deck's wide sweep, 0.5 GHz steps).
+signoff/pa.toml curves` at the five corners on 1ce7feb, extracted core; the sp deck's wide sweep, 0.5 GHz steps).
 
 ![K](plots/stability.png)
 
@@ -149,7 +150,7 @@ model/fit.tcl from the CI run's staircases).
 ![IDD](plots/idd.png)
 
 IDD against the trim code at 27 C and nominal supplies, and the trimmed IDD (code 13) from
--40 to 85 C (the curves run at typ): 19.70 to 20.06 mA, within 1.6 % of 20 mA.
+-40 to 85 C (the curves run at typ): 19.70 to 20.06 mA, within 1.5 % of 20 mA.
 
 ![constellation](plots/constellation.png)
 
@@ -195,8 +196,8 @@ after the supplies are up.
   pa_decap gives 21.7 pF (16 cap_cmim of 30 x 30 um behind 1.0 ohm of rsil). With it, K cm
   stays 1.64 or more at every corner for any supply lead from stiff to 5 nH (README,
   Integration). An undamped ideal 10 pF gives K cm 0.93 at slow.
-- VDDB and IREF may come up in either order with VCC: the collector current peaks at 1.18
-  times its quiescent value and settles within 0.71 us (CI run, powerup rows).
+- VDDB and IREF may come up in either order with VCC: the collector current peaks at 1.19
+  times its quiescent value and settles within 0.71 us (CI run, powerup rows, nine corners).
 - Iq moves 0.68 % for VCC -+ 5 % and 0.23 % for VDDB -+ 5 % at the trimmed code (CI run,
   trim at typ).
 - The top level must draw the four via bridges of the neutralisation (README, Integration):
@@ -214,14 +215,21 @@ above it. Its header gives the ports g_ss_db, idd_ma, p1db_dbm and code. Instant
 
 | corner | code | small-signal gain | IDD at the lowest level | P1dB, staircase | P1dB, model | EVM at P1dB - 6 dB |
 |---|---|---|---|---|---|---|
-| typ | 13 | 11.81 dB | 20.29 mA | 10.18 dBm | 10.11 dBm | 1.46 % |
-| slow | 14 | 11.54 dB | 20.02 mA | 9.36 dBm | 9.34 dBm | 1.50 % |
-| slow_hot | 14 | 9.42 dB | 20.25 mA | 8.67 dBm | 8.65 dBm | 1.45 % |
-| fast | 13 | 14.36 dB | 20.54 mA | 11.14 dBm | 11.06 dBm | 1.42 % |
-| fast_hot | 13 | 12.36 dB | 21.08 mA | 10.90 dBm | 10.83 dBm | 1.27 % |
+| typ | 13 | 10.84 dB | 20.33 mA | 10.41 dBm | 10.33 dBm | 1.42 % |
+| slow | 14 | 10.26 dB | 20.06 mA | 9.73 dBm | 9.68 dBm | 1.50 % |
+| slow_hot | 14 | 8.38 dB | 20.28 mA | 8.93 dBm | 8.90 dBm | 1.45 % |
+| fast | 13 | 13.53 dB | 20.58 mA | 11.28 dBm | 11.22 dBm | 1.35 % |
+| fast_hot | 13 | 11.70 dB | 21.10 mA | 11.02 dBm | 10.95 dBm | 1.21 % |
+
+(Tables generated by model/fit.tcl from the staircases of the CI run; the model's P1dB and
+EVM by `make evm CORNER=...` on them.)
 
 ## What is not met
 
 signoff/pending lists it, with the best figure: the two planted layout faults that no row catches
-(layout_cbus_over_bbus, layout_cap_path_long), CI's CPU time over its budget (ci_cpu) and the
-converged P1dB reference, not reached by 512 points a period (p1db_reference).
+(layout_cbus_over_bbus, layout_cap_path_long), CI's CPU time over its budget and its wall time
+over the 30-minute aim (ci_cpu, ci_time), the converged P1dB reference, not reached by 512
+points a period (p1db_reference), and the trim split at the slow-against-fast crossings, where
+code 31 reads 26.34 mA against the 26.4 mA that the split asks at typ; the part trims there
+(trim_split_crossings). S11 at ssx_hot, -9.18 dB, meets its limit but not the design's own
+target of -9.5 dB (doc/failures.md 43).

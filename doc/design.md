@@ -405,8 +405,8 @@ lowest (within 0.02 dB; the overdrive level left out) and fails unless they are 
 no gap, at least eight, and reach past the P1dB drive. On the delivered staircase they are the
 eleven coarse levels and fine levels 0, 4, 8 and 12: fifteen rows from about P1dB - 14 dB to
 P1dB + 1.5 dB of drive. The committed tables (model/tables) come from the p1db staircases of
-the clean-clone CI run of 5c9645f (`tclsh model/fit.tcl LOG CORNER TABLE` on each corner's
-log); `make model CORNER=c` remakes one from the model bench's own staircase.
+the clean-clone CI run of 1ce7feb (`tclsh model/fit.tcl LOG CORNER TABLE` on each corner's
+log; the junction-neutralised pair); `make model CORNER=c` remakes one from the model bench's own staircase.
 
 model/model.tcl measures the model. P1dB: a 0.01 dB amplitude ramp from 10 dB below the
 table to 6 dB above it, the output where the gain is 1 dB below the ramp's first level's. EVM:
@@ -567,12 +567,28 @@ P1dB at least 0.11 dB high at typ and 0.23 dB at fast_hot.
 ## CI runs
 
 `.ci/run` installs the Debian packages the tests use and runs `make test` with an empty HOME on
-a clean clone. The README's figures are the worst corner of the run of 5c9645f; its model and
-mixed-signal rows are from the run of af8486a. All three runs below had the pair neutralised
-by crossed cap_cmim.
+a clean clone. The README's and the datasheet's figures are the worst corner of the run of
+1ce7feb, the first two runs below, on the junction-neutralised pair; the three after them had the
+pair neutralised by crossed cap_cmim.
 
-5c9645f (2026-12-23; the circuit, layout and benches as the README's figures have them; the
-model, its bench and the mixed-signal run came later): exit 0, `signoff run
+1f3391d (2026-12-24; the junctions, the crossing corners and the refitted P1dB estimate):
+exit 2, SIGNOFF FAIL on faults alone. Every row met at every corner (the same figures as the
+run of 1ce7feb to the printed digit, every figure within one part in a million of the later run's); layout_rrb_strap went uncaught because one
+faulted run's operating point needed source stepping (doc/failures.md 45). 48 minutes on 8
+cores (03:34 to 04:22 UTC), 232 CPU-minutes (226 min user, 6.3 min sys), nothing else running
+but one minute of the curves bench at 04:14.
+
+1ce7feb (2026-12-24; with noopiter, failure 45): exit 0, `signoff run signoff/pa_core.toml`
+SIGNOFF PASS, `signoff run signoff/pa.toml` SIGNOFF OPEN with only the two listed fault misses
+open (layout_cbus_over_bbus, layout_cap_path_long); spec 31 of 31 met, the spec check 2622 s,
+faults 7 of 9 in 259 s, every staircase once and settled with no overdrive rerun. 53 minutes
+on 8 cores (04:35 to 05:28 UTC), 261 CPU-minutes (254 min user, 6.7 min sys), nothing else
+running but a few seconds of the model's EVM measure. The crossing corners add no staircase:
+the six staircases (five p1db, the model's own at typ) are most of the time, as before, each
+about 7 % slower a point with the junctions (Matching networks).
+
+5c9645f (2026-12-23; the cmim circuit; the model, its bench and the mixed-signal run came
+later): exit 0, `signoff run
 signoff/pa_core.toml` SIGNOFF PASS, `signoff run signoff/pa.toml` SIGNOFF OPEN with only
 model_agreement (not built then) and the two listed fault misses open; every staircase ran once
 and settled. Of the planted faults, layout_rrb_strap, layout_neut_same_side,
@@ -595,24 +611,25 @@ ci_cpu; doc/failures.md 36).
 with the same figures in every row; 38 minutes on 8 cores (22:22 to 23:00 UTC) and 190
 CPU-minutes (185 min user, 5.3 min sys), the spec check 1894 s, with nothing else running.
 
+## A planted fault in a simulated cell
+
 Planted fault in a cell around the core, trap_same_base (a [[fault]] in pa.toml, fails
 spec:k_core): the patch ends pa_trap's N-side resistor XRTN on B_P instead of B_N, the P
 side's line copied with one node left. The trap's R-L-C then runs from B_P back to B_P and
-carries almost no current, so it neither damps the core nor loads the bases at 30 GHz.
-k_core misses at three corners: 0.942 at typ, 0.808 at fast and 0.811 at fast_hot (clean
-3.676, 3.102 and 2.914); it holds at slow, 1.062, and slow_hot, 1.126 (clean 4.340 and
-3.731). k_drawn_l misses at four (0.701 to 0.960; slow_hot 1.035, clean 1.683 to 2.061).
-Every other short row is met, s11 the closest at -8.12 dB at fast_hot (clean -10.79 dB);
-S21 at 30 GHz rises by 0.62 to 1.25 dB (typ 11.87 to 12.83 dB) and k_dm falls from 5.48 to
-1.84 at fast (``signoff sim signoff/pa.toml sp`` at the five corners, on a copy of 9db9ae7
-with the patch applied and on 9db9ae7). The same two at typ through the model bench
-(``signoff sim signoff/pa.toml model --corner typ``, 24 minutes of one core the faulted copy),
-faulted against clean: the staircase's small-signal gain 12.77 against 11.81 dB, its P1dB
-10.08 against 10.18 dBm at a drive of -1.68 against -0.64 dBm, AM-PM 0.33 against 0.07 deg;
-the model's gain 12.77 against 11.81 dB and P1dB 10.01 against 10.11 dBm, so
-model.p1db_error_db 0.069 against 0.064 dB; EVM 1.48 against 1.46 %. The model follows the
-fault's 0.95 dB of gain and 0.09 dB of P1dB; at typ the staircase's P1dB and AM-PM and the
-model's agreement stay well inside their rows, so the short row is the catch.
+carries almost no current, so it neither damps the core nor loads the bases at 30 GHz. On the
+junction-neutralised core (sp at the nine corners on a patched copy of 7f6b08b) k_core misses
+at eight of the nine corners, 0.80 at worst (fast; 0.80 to 1.04, against 2.82 to 3.53 clean),
+and k_drawn_l at all nine (0.70 to 0.97); s11 comes within 0.02 dB of its limit (-8.01 dB at
+fast_hot) and k_dm falls to 1.62 at fast. The model bench at typ on the same patched copy
+(``signoff sim signoff/pa.toml model --corner typ``, 33 minutes of one core), against the
+clean model bench of the CI run of 1ce7feb: the staircase's small-signal gain 11.79 against
+10.84 dB, its P1dB 10.32 against 10.41 dBm, AM-PM 0.31 against 0.20 deg; the model's P1dB
+10.28 against 10.33 dBm, model.p1db_error_db 0.04 against 0.08 dB, EVM 1.45 against 1.42 %.
+The model follows the fault's 0.95 dB of gain and 0.09 dB of P1dB; at typ the staircase's
+P1dB and AM-PM and the model's agreement stay well inside their rows, so the short row is the
+catch. (The patched copy's staircase was centred by the P1dB estimate before its refit of
+failure 44; both settled at every level.) The same fault on the cmim core of 9db9ae7 read
+k_core 0.81 to 1.13 at the five corners and moved the model's gain by 0.95 dB.
 
 ## Inductor and line models
 
