@@ -268,7 +268,10 @@ Each design failure met, with its cause and fix, oldest first.
     at about 1 ms each on this netlist, and the model row must run its own. The wall time holds
     (the staircases run side by side); on a 2-core machine the run would take about 95 to 110
     minutes. Not fixed: a shorter staircase breaks the bench's definition or its settling
-    (failures 13, 14, 16).
+    (failures 13, 14, 16). With the junctions and the crossing corners the clean-clone run of
+    1ce7feb took 261 CPU-minutes and 53 minutes on 8 cores: the staircases are about 7 % slower
+    a point, and the crossings add short benches and the faults' reruns there; on a 2-core
+    machine the run would take about 130 minutes, over CI's 120.
 37. **At fast transistors against slow passives the core alone was regenerative** (the
     crossings run of 9e03f71, doc/design.md, Crossings of process): k_core -0.56 and k_drawn_l
     -0.81 at ffx_cold, k_core 0.11 at ffx_hot; K dm 1.91 and S21 16.5 dB at ffx_cold against
