@@ -4,11 +4,12 @@ TEMP   ?=
 CONFIG := signoff/pa.toml
 AT     := $(if $(TEMP),--at temp=$(TEMP),)
 
-.PHONY: sp p1db op dac powerup trimbench trim test test-trim test-measure test-model signoff layout plot lvs pex extraction model evm curves datasheet logic flow
+.PHONY: sp p1db op dac powerup trimbench trim test test-trim test-measure test-model signoff layout lef plot lvs pex extraction model evm curves datasheet logic flow
 
 MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 GDS    := build/layout/pa_core.gds
 LEADS  := build/layout/pa_core_leads.spice
+LEF    := build/layout/pa_core.lef
 EXTRACTED := build/extracted/pa_core.spice
 
 # one bench at one corner on the drawn core: make sp CORNER=slow TEMP=-40
@@ -40,6 +41,12 @@ $(GDS) $(LEADS) &: layout/pa_core.tcl layout/leads.tcl layout/pcell.tcl cells/pa
 	@test -s $(GDS) || { echo "make layout: no $(GDS)" >&2; exit 1; }
 	@test -s $(LEADS) || { echo "make layout: no $(LEADS)" >&2; exit 1; }
 
+# the core's LEF abstract from the GDS: pins on their own metal, the rest OBS
+lef: $(LEF)
+$(LEF): $(GDS) layout/lef.tcl cells/pa_core.spice
+	$(MAGIC) layout/lef.tcl </dev/null
+	@test -s $(LEF) || { echo "make lef: no $(LEF)" >&2; exit 1; }
+
 # picture of the drawn core: Magic's plot needs a display, Xvfb gives it one
 plot: doc/pa_core_layout.png
 doc/pa_core_layout.png: $(GDS) layout/plot.tcl
@@ -47,7 +54,7 @@ doc/pa_core_layout.png: $(GDS) layout/plot.tcl
 	pnmtopng build/layout/pa_core.pnm > $@
 
 # DRC, LVS, C-only extraction and the core's own row
-lvs: $(GDS)
+lvs: $(GDS) $(LEF)
 	tclsh tests/signoff.tcl signoff/pa_core.toml
 
 # Magic's extraction with the MOS stripes merged: the netlist every bench simulates
@@ -61,7 +68,7 @@ $(EXTRACTED): $(GDS) layout/merge.tcl $(wildcard cells/pa_*.spice)
 pex: $(EXTRACTED)
 	signoff sim $(CONFIG) sp p1db --corner $(CORNER) $(AT)
 
-signoff: $(EXTRACTED)
+signoff: $(EXTRACTED) $(LEF)
 	tclsh tests/signoff.tcl signoff/pa_core.toml
 	tclsh tests/signoff.tcl $(CONFIG)
 
