@@ -167,13 +167,15 @@ HOME. Its time and CPU use, run by run, are in doc/design.md (CI runs).
 ## Set-up
 
     make layout lvs pex   # draw the core, DRC, LVS and its own row, then sp and p1db on the extraction
+    make lef              # the core's LEF abstract: each pin its drawn rect on its own metal, the rest OBS
     make p1db             # the 30 GHz compression staircase at the typical corner (about 25 minutes)
     make test             # the procedure's tests, the measurements' known answers, the layout's
                           # picture, then the sign-off of the core and of the amplifier
 
 `make layout` draws the junctions' PCells in KLayout (layout/pcell.tcl), then runs
 layout/pa_core.tcl in Magic and writes build/layout/pa_core.gds (nothing built is committed). `make lvs` runs `signoff run signoff/pa_core.toml`: the kit's KLayout
-DRC, LVS by Magic and netgen, the C-only extraction and the core's own row. `make pex` (and
+DRC, LVS by Magic and netgen, the C-only extraction, the LEF abstract (`make lef`) against the
+layout and the core's own row. `make pex` (and
 every bench target) first makes build/extracted/pa_core.spice (`make extraction` alone):
 Magic's extraction from `signoff extract`, each MOS's gate stripes merged into one device by
 layout/merge.tcl; it then runs sp and p1db on it at CORNER. `make signoff` runs both
