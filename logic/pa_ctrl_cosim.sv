@@ -7,9 +7,10 @@ module pa_ctrl_cosim (
     input  logic       rst_n,
     input  logic       sdi,
     input  logic       ld,
+    output logic       en,      // first output: EN, then T4..T0
     output logic [4:0] t        // T4..T0
 );
 
-    pa_ctrl u_ctrl (.clk(clk), .rst_n(rst_n), .sdi(sdi), .ld(ld), .t(t));
+    pa_ctrl u_ctrl (.clk(clk), .rst_n(rst_n), .sdi(sdi), .ld(ld), .en(en), .t(t));
 
 endmodule
