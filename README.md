@@ -202,8 +202,9 @@ code = round(31 (target - idd0) / (idd31 - idd0)), target 20 mA by default, comp
 It prints the code alone. A missing or garbled reading, a swapped pair, a span outside
 7.0 to 16.0 mA, a code outside 0 to 31, or a third reading iddv further than 0.5 LSB plus
 0.15 LSB of INL from the target is refused with a message on stderr, nothing on stdout and
-exit status 2. The tester then writes the code into the trim register: five clocks of sdi,
-T4 first, then one clock with ld high (doc/design.md, Trim register and its flow).
+exit status 2. The tester then writes the code into the trim register: six clocks of sdi,
+EN first (1 for on; the reset leaves it 0, muted, at code 16), then T4..T0, T4 first, then one
+clock with ld high (doc/design.md, Trim register and its flow).
 
 ## Repository
 

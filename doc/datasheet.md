@@ -64,8 +64,10 @@ spread against the MOS: ffx_cold and ffx_hot (ff MOS, hbt bcs, res and cap wcs, 
 3.465 V, -40 and 85 C) and ssx_cold and ssx_hot (ss MOS, hbt wcs, res and cap bcs, 1.14 V and
 3.135 V, -40 and 85 C).
 
-The trim register logic/pa_ctrl.sv (synthesised and routed in the kit's standard cells, 889
-um2) has clk, rst_n (asynchronous, active low), sdi and ld in, T4..T0 out.
+The trim register logic/pa_ctrl.sv (synthesised and routed in the kit's standard cells, 1045
+um2) has clk, rst_n (asynchronous, active low), sdi and ld in, EN (1 amplifier on, 0 muted)
+and T4..T0 out. The amplifier's cells have no mute input yet: EN reaches no cell of this
+macro.
 
 ## Specification table
 
@@ -97,9 +99,12 @@ every drawn inductance at half and twice its value, K 1.67 or more; the DAC's IN
 and DNL 0.170 LSB over 30 samples; the two sides' emitter currents within 8.25 % (fast) (3 sigma);
 power-up peak collector current 1.19 times quiescent and settled within 0.71 us in either supply
 order; the trim register's bench 0 failures of 231 checks, its flow setup slack 6.59 ns and hold 0.113 ns at 100
-MHz, 0 routing violations. The mixed-signal run (pa_ctrl in Icarus through d_cosim, the
+MHz, 0 routing violations (the five-bit register of 1ce7feb; the six-bit register with EN, not
+yet in a CI run: 0 failures of 526 checks, setup 6.59 ns, hold 0.109 ns, 0 violations, 1045 um2,
+from tclsh logic/logic.tcl and tclsh logic/flow.tcl on its commit). The mixed-signal run (pa_ctrl in Icarus through d_cosim, the
 extracted core at typ) loads codes 5 and 27 with IDD within 0.0004 % of the trim deck's static
-values and 0 code changes on T4..T0 while shifting.
+values and 0 code changes on T4..T0 while shifting (the five-bit register; its deck does not
+yet take the six-bit register's EN output).
 
 The p1db bench's numerical offset, measured on the cmim-neutralised circuit of af8486a and not
 repeated on the junctions. benches/p1db_ref.tcl reruns the P1dB drive in a short
@@ -161,11 +166,11 @@ CORNER=typ`).
 
 A tester trims each part at 27 C with nominal supplies (1.2 V, 3.3 V, IREF 10 uA):
 
-1. Reset the register (rst_n low, then high): T4..T0 = 16. Load code 0, wait 2 us, read IDD
-   (IDD0); load code 31, wait 2 us, read IDD (IDD31).
+1. Reset the register (rst_n low, then high): EN = 0 (muted), T4..T0 = 16. Load EN 1 with
+   code 0, wait 2 us, read IDD (IDD0); load EN 1 with code 31, wait 2 us, read IDD (IDD31).
 2. `tclsh trim/trim.tcl idd0=IDD0 idd31=IDD31` prints the code,
    round(31 (20 - IDD0) / (IDD31 - IDD0)). Example: 17.7 and 24.8 mA give 10.
-3. Load the code, wait 2 us, read IDD (IDDV) and run the procedure again with iddv=IDDV: it
+3. Load EN 1 with the code, wait 2 us, read IDD (IDDV) and run the procedure again with iddv=IDDV: it
    accepts the part when IDDV is within 0.5 LSB plus 0.15 LSB of INL of 20 mA.
 4. The procedure refuses, with a message on stderr, nothing on stdout and exit status 2: a
    missing or garbled reading, IDD31 not above IDD0 (a swapped pair or a dead DAC), a span
@@ -177,18 +182,21 @@ on the chip: the system writes it at every power-up.
 
 ## Trim register timing
 
-On each rising clk edge sdi shifts into a 5-bit shift register, T4 first. A rising edge with
-ld high copies the shift register as it stood before that edge to T4..T0 at once, so the DAC
-never sees a partial code. The tester sends five clocks of data, MSB first, then one clock
-with ld high. rst_n low sets T4..T0 to 16 and clears the shift register at once; release it
-after the supplies are up.
+On each rising clk edge sdi shifts into a 6-bit shift register: EN first, then T4..T0, T4
+first. A rising edge with ld high copies the shift register as it stood before that edge to
+EN and T4..T0 at once, so the DAC never sees a partial code and EN never changes apart from
+the code. The tester sends six clocks of data, EN then the code MSB first, then one clock
+with ld high. rst_n low sets EN to 0 (muted) and T4..T0 to 16 and clears the shift register at
+once, so no untrimmed carrier leaves the chip before the system writes it; release it after
+the supplies are up. A five-clock write (the five-bit register's sequence) loads as EN the
+bit shifted in the clock before it: 0 after a reset with sdi held low.
 
 | parameter | value |
 |---|---|
 | clock period | >= 10 ns (closed at 100 MHz; a tester's few MHz is far below) |
 | sdi, ld valid after the clock edge that launches them | <= 2 ns (20 % of the period) |
-| T4..T0 valid after the loading edge | 2 ns before the next edge at 100 MHz, 0.65 pF load |
-| worst slack, slow and fast Liberty, 5 % derate | setup 6.59 ns, hold 0.113 ns (CI run) |
+| EN, T4..T0 valid after the loading edge | 2 ns before the next edge at 100 MHz, 0.65 pF load |
+| worst slack, slow and fast Liberty, 5 % derate | setup 6.59 ns, hold 0.109 ns (tclsh logic/flow.tcl on the six-bit register, not yet a CI run) |
 
 ## Supplies and decoupling
 

@@ -342,19 +342,30 @@ specification's five corners.
 ## Trim register and its flow
 
 logic/pa_ctrl.sv is the serial register that the tester writes: on each rising clock edge sdi
-shifts into a 5-bit shift register, T4 first (the MSB of the code that trim/trim.tcl prints);
-a clock edge with ld high copies the shift register, as it stood before that edge, into
-T4..T0 at once, so the DAC never sees a partial code. The tester sends five clocks of data,
-then one clock with ld high. The asynchronous reset (rst_n low) sets T4..T0 to code 16, the
-DAC's middle, and clears the shift register.
+shifts into a 6-bit shift register, EN first, then T4..T0, T4 first (the MSB of the code that
+trim/trim.tcl prints); a clock edge with ld high copies the shift register, as it stood before
+that edge, into EN and T4..T0 at once, so the DAC never sees a partial code and EN never
+changes apart from the code. The tester sends six clocks of data, then one clock with ld high.
+EN is 1 for the amplifier on, 0 for muted. The asynchronous reset (rst_n low) sets EN to 0
+(muted) and T4..T0 to code 16, the DAC's middle, and clears the shift register, so no
+untrimmed carrier leaves the chip before the system writes the register. A five-clock write,
+the five-bit register's sequence, loads as EN the bit shifted in the clock before it: 0 after
+a reset with sdi held low (the cleared bit).
+The amplifier's cells have no mute input yet: EN reaches no cell of this macro.
 
-logic/pa_ctrl_tb.sv checks it in Icarus (231 checks): no X or Z and code 16 after a reset
-released after time zero; every code 0 to 31 loaded; T4..T0 still at every clock while a new
-code shifts in without ld; 10000 sent gives 16, not 1; a reset in operation returns 16.
-logic/logic.tcl compiles and runs it and prints failures and checks (``signoff sim
-signoff/pa.toml logic`` on this commit: 0 failures, 231 checks, about 1 s); a missing tool, a
-compile error or a missing count fails the bench. The planted fault logic_load_ignored (T4..T0
-following the shift register) gives 180 failures.
+logic/pa_ctrl_tb.sv checks it in Icarus (526 checks, each of EN and T4..T0 together): no X or
+Z and EN 0 with code 16 after a reset released after time zero; every code 0 to 31 loaded with
+EN 1 and then EN 0, so that loads change EN alone and EN with the code, and three loads that
+change the code alone; EN and T4..T0 still at every clock while a new word shifts in without
+ld; 1_10000 sent gives EN 1 at 16 and 0_00001 gives EN 0 at 1 (EN first, MSB first); a reset
+in operation, EN 1 and half a word shifted, returns EN 0 at 16 at once and clears the shift
+register; five clocks after a reset, sdi low before them, load their code with EN 0. A monitor fails any change of
+EN or T4..T0 outside a clock edge with ld high or a reset, and any X or Z on them.
+logic/logic.tcl compiles and runs it and prints failures and checks (``tclsh
+logic/logic.tcl`` on this commit: 0 failures, 526 checks, under 1 s); a missing tool, a compile
+error or a missing count fails the bench. The planted faults, each run by logic.tcl on a
+patched copy: logic_load_ignored (EN and T4..T0 following the shift register) gives 877
+failures; logic_strobe_ignores_en (ld loads T4..T0 but not EN, which stays 0) gives 250.
 
 logic/flow.tcl takes it through the kit's stock OpenROAD flow (platform ihp-sg13g2, slang
 front end, OR_SEED 7) in build/logic_flow, afresh each run, at the slow and fast Liberty
@@ -364,11 +375,13 @@ DAC switch, about 128 um2 of gate, and its wire); HOLD_SLACK_MARGIN 0.1 ns. The 
 default floorplan fails its power grid on so small a block (the TopMetal straps want a core
 wider than 54 um), so the die is 110 x 110 um with a 74 um core. It prints the worst setup and
 hold slack over both corners, the detailed router's violations and the cell area
-(``signoff sim signoff/pa.toml flow`` on this commit: setup 6.587 ns, hold 0.113 ns (fast),
-0 violations, 889 um2, 58 s wall). The flow's `make lvs` is not run (it fails as installed).
+(``tclsh logic/flow.tcl`` on this commit, the six-bit register: setup 6.589 ns (slow), hold
+0.109 ns (fast), 0 violations, 1045 um2 (synthesis: 12 flip-flops, 724 um2 before placement),
+55 s wall; the five-bit register gave 6.587 ns, 0.113 ns, 0 violations and 889 um2). The SDC's
+0.65 pF load stands on every output, EN's included, though EN drives no cell yet. The flow's `make lvs` is not run (it fails as installed).
 benches/cosim.tcl runs the register in the amplifier: logic/pa_ctrl_cosim.sv (pa_ctrl
-unchanged, its ports in the order d_cosim maps them: inputs as declared, then T4..T0, MSB
-first) is compiled by iverilog -g2012 into the run folder, and benches/cosim.sp runs it in
+unchanged, its ports in the order d_cosim maps them: inputs as declared, then EN, then T4..T0,
+MSB first, so an instance sees [en t4 t3 t2 t1 t0]) is compiled by iverilog -g2012 into the run folder, and benches/cosim.sp runs it in
 Icarus through d_cosim inside bight_relay at the corner. The register's pins come from PWL
 sources through adc_bridges at VDD/2 (20 ns clock, reset from 10 to 50 ns, after time zero),
 its T4..T0 go to the DAC through dac_bridges at 0 and VDD. Code 5 is shifted in MSB first and
@@ -385,7 +398,10 @@ under a 300 s time-out, and a port count that Icarus does not match fails. Rows 
 glitches, 16.902 and 25.131 mA against 16.902 and 25.131 mA static, settled within 0.1 % 0.43
 and 0.61 us after the loads; about 15 s wall and CPU (``signoff sim signoff/pa.toml cosim
 --corner typ``). With logic_load_ignored it counts 12 glitches, reads 0 after both loads and
-exits 1.
+exits 1. These figures are the five-bit register's: benches/cosim.sp still gives the
+register five outputs and shifts five bits, so its instance no longer matches the six-output
+wrapper's port count (not run on this commit; cosim.tcl fails on such a mismatch) until the
+deck takes [en t4 t3 t2 t1 t0].
 
 ## The model and its EVM
 
