@@ -91,13 +91,15 @@ proc model::sim {vvp log args} {
 
 # header and table extent, as the model read them
 proc model::facts {text} {
-    if {![regexp -line {^header code (\d+) g_ss_db (\S+) idd_ma (\S+) p1db_dbm (\S+)$} $text -> code g idd p1]} {
+    if {![regexp -line {^header code (\d+) g_ss_db (\S+) idd_ma (\S+) p1db_dbm (\S+) iso_db (\S+) wake_us (\S+)$} $text \
+              -> code g idd p1 iso wake]} {
         error "model: the bench printed no header line"
     }
     if {![regexp -line {^table rows (\d+) pin_first (\S+) pin_last (\S+)$} $text -> rows first last]} {
         error "model: the bench printed no table line"
     }
-    dict create code $code g_ss_db $g idd_ma $idd p1db_dbm $p1 rows $rows pin_first $first pin_last $last
+    dict create code $code g_ss_db $g idd_ma $idd p1db_dbm $p1 iso_db $iso wake_us $wake \
+        rows $rows pin_first $first pin_last $last
 }
 
 proc model::header {table args} {
@@ -389,6 +391,51 @@ proc model::through {table li lq args} {
     if {[llength $li] != [llength $lq] || [llength $li] == 0} { error "model: x_i and x_q differ in length or are empty" }
     inwork [dict get $o -work] {
         through_vvp [build $table $dir] $dir $li $lq
+    }
+}
+
+# ---- en stepped ----
+
+# steps {t_ns en x_i x_q} in rising time from 1 ns: y as {t_ns y_i y_q}, read once each time settles
+proc model::gate {table steps args} {
+    set o [opts $args {-work ""}]
+    if {[llength $steps] == 0} { error "model: no steps" }
+    set prev 1.0
+    foreach s $steps {
+        if {[llength $s] != 4} { error "model: the step '$s' is not t_ns en x_i x_q" }
+        lassign $s t en xi xq
+        number t_ns $t; number x_i $xi; number x_q $xq
+        if {$en ne "0" && $en ne "1"} { error "model: en '$en' is not 0 or 1" }
+        if {$t <= $prev} { error "model: the step at $t ns is not after $prev ns" }
+        set prev $t
+    }
+    inwork [dict get $o -work] {
+        set vvp [build $table $dir]
+        set fin [file join $dir steps.txt]
+        set fout [file join $dir gate.txt]
+        file delete $fout
+        set f [open $fin w]
+        foreach s $steps { puts $f [format "%.3f %d %.12e %.12e" {*}$s] }
+        close $f
+        set text [sim $vvp [file join $dir gate.log] +gate +in=$fin +out=$fout]
+        if {![regexp -line {^steps = (\d+)$} $text -> n] || $n != [llength $steps]} {
+            error "model: the bench took [expr {[info exists n] ? $n : "no"}] steps of [llength $steps]"
+        }
+        if {![file exists $fout]} { error "model: the bench wrote no $fout" }
+        set f [open $fout]; set lines [split [string trimright [read $f] \n] \n]; close $f
+        if {[llength $lines] != [llength $steps]} {
+            error "model: $fout has [llength $lines] lines for [llength $steps] steps"
+        }
+        set out {}
+        foreach line $lines s $steps {
+            set ok [expr {[llength $line] == 3}]
+            foreach v $line { if {![string is double -strict $v]} { set ok 0 } }
+            if {!$ok || abs([lindex $line 0] - [lindex $s 0]) > 5e-4} {
+                error "model: $fout has the line '$line' for the step '$s'"
+            }
+            lappend out $line
+        }
+        set out
     }
 }
 

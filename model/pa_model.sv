@@ -4,6 +4,7 @@
 module pa_model #(
     parameter string TABLE = ""          // pin_dbm pout_dbm phase_deg rows under a corner header
 ) (
+    input  logic       en,               // 1 on, 0 muted
     input  real        x_i,              // input envelope: V peak across 100 ohm differential
     input  real        x_q,
     output real        y_i,              // output envelope: same reference
@@ -24,6 +25,11 @@ module pa_model #(
     real   a_top;                        // last row's output amplitude: the limiter
     int    rows = 0;
     logic  loaded = 1'b0;
+
+    // muted: header figures
+    real   iso_db;                       // S21 with the amplifier muted
+    real   wake_us;                      // rise of en to the table's response
+    real   g_iso;                        // 10^(iso_db/20)
 
     // one line's words
     string tok[$];
@@ -80,7 +86,7 @@ module pa_model #(
                 v = tok[i + 1];
                 return;
             end
-        $fatal(1, "pa_model: %s line %0d: the header has no key '%s' (wants corner code g_ss_db idd_ma p1db_dbm)",
+        $fatal(1, "pa_model: %s line %0d: the header has no key '%s' (wants corner code g_ss_db idd_ma p1db_dbm iso_db wake_us)",
                TABLE, ln, key);
     endtask
 
@@ -126,6 +132,13 @@ module pa_model #(
                 header_value("p1db_dbm", ln, v);
                 if (!is_number(v)) $fatal(1, "pa_model: %s line %0d: p1db_dbm '%s' is not a number", TABLE, ln, v);
                 p1db_dbm = v.atoreal();
+                header_value("iso_db", ln, v);
+                if (!is_number(v)) $fatal(1, "pa_model: %s line %0d: iso_db '%s' is not a number", TABLE, ln, v);
+                iso_db = v.atoreal();
+                header_value("wake_us", ln, v);
+                if (!is_number(v) || v.atoreal() < 0)
+                    $fatal(1, "pa_model: %s line %0d: wake_us '%s' is not a number of 0 or more", TABLE, ln, v);
+                wake_us = v.atoreal();
                 continue;
             end
             // a row: pin, pout, phase
@@ -147,10 +160,11 @@ module pa_model #(
         end
         $fclose(fd);
         if (header == 0)
-            $fatal(1, "pa_model: %s: no header line '# corner .. code .. g_ss_db .. idd_ma .. p1db_dbm ..'", TABLE);
+            $fatal(1, "pa_model: %s: no header line '# corner .. code .. g_ss_db .. idd_ma .. p1db_dbm .. iso_db .. wake_us ..'", TABLE);
         if (rows < 2)
             $fatal(1, "pa_model: %s: fewer than 2 rows (%0d)", TABLE, rows);
         a_top = amp(pin_db[rows - 1] + gain_db[rows - 1]);
+        g_iso = $pow(10.0, iso_db/20.0);
         loaded = 1'b1;
     end
 
@@ -165,7 +179,26 @@ module pa_model #(
         return lo;
     endfunction
 
-    // y = G(|x|) exp(j Phi(|x|)) x/|x|
+    // on: en high, and wake_us past its last rise
+    logic  on = 1'b0;
+    int    rises = 0;                    // rises of en after time zero
+    int    woke = 0;                     // the rise whose wake_us has passed
+    initial begin : wake
+        logic was;
+        was = 1'b0;
+        wait (loaded);                   // wake_us read
+        forever begin
+            if (en === 1'b1 && !was && $realtime > 0) begin  // en high at time zero: on from the start
+                rises++;
+                woke <= #(wake_us*1000.0) rises;  // timescale 1 ns; a later rise supersedes it
+            end
+            was = en === 1'b1;
+            on = was && woke == rises;   // a fall (or x, z) mutes at once
+            @(en or woke);
+        end
+    end
+
+    // y = G(|x|) exp(j Phi(|x|)) x/|x| on, y = 10^(iso_db/20) x muted
     always @* begin : envelope
         real a, p, t, b, phi, c, s;
         int  k;
@@ -173,6 +206,9 @@ module pa_model #(
         if (!loaded || a == 0.0) begin
             y_i = 0.0;
             y_q = 0.0;
+        end else if (!on) begin
+            y_i = g_iso*x_i;             // a real gain: no AM-PM muted
+            y_q = g_iso*x_q;
         end else begin
             p = dbm(a);
             // |y| and Phi: the first row's gain below the table, the last row's output above it

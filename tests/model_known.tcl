@@ -64,7 +64,7 @@ proc ramp {table} {
 # --- header and samples ---
 set lin [case model_linear.tbl]
 set h [call "header" {} { model::header $lin -work $work }]
-foreach {k v} {code 16 g_ss_db 10 idd_ma 20 p1db_dbm 10 rows 16 pin_first -20 pin_last 10} {
+foreach {k v} {code 16 g_ss_db 10 idd_ma 20 p1db_dbm 10 iso_db -42 wake_us 1.1 rows 16 pin_first -20 pin_last 10} {
     set ok [expr {[dict exists $h $k] && abs([dict get $h $k] - $v) < 1e-9}]
     verdict $ok "header: $k = $v[expr {[dict exists $h $k] ? "" : " (missing)"}]"
 }
@@ -161,6 +161,53 @@ foreach pin {-5.0 3.3 -20.0} {
 set l [at $lv 14.0]
 verdict [expr {$l ne "" && abs([lindex $l 2] - 8.0) <= 0.001}] "rise: over the table held at +8 deg: [lindex $l 2]"
 
+# --- mute and wake: -37.5 dB muted, on 1.25 us after en rises, 10 dB and +5 deg on ---
+set mu [case model_mute.tbl]
+set h [call "mute header" {} { model::header $mu -work $work }]
+verdict [expr {$h ne "" && [dict get $h iso_db] == -37.5 && [dict get $h wake_us] == 1.25}] \
+    "mute: header iso_db -37.5, wake_us 1.25: [expr {$h ne "" ? "[dict get $h iso_db], [dict get $h wake_us]" : "none"}]"
+set x1 {0.3 -0.2}                         ;# -1.9 dBm, inside the table
+set x2 {2.0 1.0}                          ;# 14 dBm, over it: on would limit
+set g_iso [expr {pow(10, -37.5/20.0)}]
+set g_on [expr {sqrt(10.0)}]
+set ph [expr {5.0*acos(-1)/180.0}]
+proc muted {x} { lmap v $x { expr {$::g_iso*$v} } }
+proc table_on {x} {
+    lassign $x i q
+    list [expr {$::g_on*(cos($::ph)*$i - sin($::ph)*$q)}] [expr {$::g_on*(sin($::ph)*$i + cos($::ph)*$q)}]
+}
+# t_ns en x, and the answer; en is high from time zero
+set plan [list \
+    10       1 $x1 on    "on from time zero" \
+    100      0 $x1 muted "en falls: muted at once" \
+    200      0 $x2 muted "muted over the table: no limiter" \
+    300      1 $x1 muted "en rises at 300 ns: still muted" \
+    1549.999 1 $x1 muted "1 ps before the wake (1550 ns)" \
+    1550     1 $x1 on    "at the wake" \
+    1550.001 1 $x1 on    "1 ps after the wake" \
+    2000     0 $x1 muted "en falls: muted at once" \
+    2100     1 $x1 muted "en rises at 2100 ns" \
+    2400     0 $x1 muted "falls at 2400 ns" \
+    2500     1 $x1 muted "rises again at 2500 ns" \
+    3350     1 $x1 muted "the first rise's wake: superseded" \
+    3749.999 1 $x1 muted "1 ps before the second rise's wake (3750 ns)" \
+    3750.001 1 $x1 on    "1 ps after it" \
+]
+set steps {}
+foreach {t en x state what} $plan { lappend steps [list $t $en {*}$x] }
+set ys [call "gate" {} { model::gate $mu $steps -work $work }]
+set n 0
+foreach {t en x state what} $plan {
+    set y [lindex $ys $n]
+    incr n
+    set want [expr {$state eq "muted" ? [muted $x] : [table_on $x]}]
+    lassign $want wi wq
+    # 1e-9 of |y|: a factor of 2, a sign or a phase is far outside
+    set ok [expr {[llength $y] == 3 && abs([lindex $y 0] - $t) < 5e-4
+                  && hypot([lindex $y 1] - $wi, [lindex $y 2] - $wq) <= 1e-9*hypot($wi, $wq)}]
+    verdict $ok "mute: $t ns, en $en, $state ($what): y [lrange $y 1 2], want [format "%.9e %.9e" $wi $wq]"
+}
+
 # --- the EVM measure alone ---
 set w [model::waveform 2000 1]
 set wi [dict get $w wi]
@@ -193,6 +240,11 @@ refused model_bad_extra.tbl {pa_model: \S+model_bad_extra\.tbl line 6: 4 columns
 refused model_bad_number.tbl {pa_model: \S+model_bad_number\.tbl line 6: '-6\.0x0' is not a number}
 refused model_bad_order.tbl {pa_model: \S+model_bad_order\.tbl line 7: pin -16\.000 dBm does not rise}
 refused model_bad_key.tbl {pa_model: \S+model_bad_key\.tbl line 2: the header has no key 'p1db_dbm'}
+refused model_bad_key_iso.tbl {pa_model: \S+model_bad_key_iso\.tbl line 2: the header has no key 'iso_db'}
+refused model_bad_key_wake.tbl {pa_model: \S+model_bad_key_wake\.tbl line 2: the header has no key 'wake_us'}
+refused model_bad_iso.tbl {pa_model: \S+model_bad_iso\.tbl line 2: iso_db '-42dB' is not a number}
+refused model_bad_wake.tbl {pa_model: \S+model_bad_wake\.tbl line 2: wake_us '1\.1\.0' is not a number}
+refused model_bad_wake_sign.tbl {pa_model: \S+model_bad_wake_sign\.tbl line 2: wake_us '-1\.10' is not a number of 0 or more}
 refused model_bad_header.tbl {pa_model: \S+model_bad_header\.tbl: no header line}
 refused model_bad_rows.tbl {pa_model: \S+model_bad_rows\.tbl: fewer than 2 rows \(1\)}
 refused model_absent.tbl {pa_model: cannot open the table '\S+model_absent\.tbl'}
