@@ -187,9 +187,11 @@ through the OpenROAD flow (about a minute).
 
 The model: `make evm CORNER=typ` runs model/pa_model.sv in Icarus on the committed table
 model/tables/pa_typ.tbl and prints its P1dB and its 64-QAM EVM at 6 dB below the
-transistors' P1dB (seconds). `make model CORNER=fast` remakes that corner's table from a
-staircase of its own (the model bench, about 25 minutes; model/fit.tcl keeps the levels 1 dB
-apart). `make curves` runs the datasheet's sweeps at the five corners (a few minutes), then
+transistors' P1dB (seconds). The model has an input en (0 mutes it); the committed tables'
+mute figures (iso_db -42 dB, wake_us 1.1 us) are provisional. `make model CORNER=fast` remakes
+that corner's table from a staircase of its own (the model bench, about 25 minutes;
+model/fit.tcl keeps the levels 1 dB apart), but the bench stops at once with "no mute bench
+yet" until a mute bench gives it iso_db and wake_us. `make curves` runs the datasheet's sweeps at the five corners (a few minutes), then
 `make datasheet` redraws doc/plots/ from them and from `make evm`. doc/datasheet.md is the
 datasheet.
 

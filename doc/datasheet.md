@@ -210,8 +210,13 @@ y = G(|x|) exp(j Phi(|x|)) x / |x|, with x and y the envelopes in volts peak acr
 differential reference (P = |x|^2 / 200). G and Phi come from the corner's table
 (model/tables/pa_CORNER.tbl: available input power, output power and phase at the staircase's
 1 dB levels), linear in dB of drive between rows, linear below the table and held (a limiter)
-above it. Its header gives the ports g_ss_db, idd_ma, p1db_dbm and code. Instantiate it with
-`pa_model #(.TABLE("model/tables/pa_typ.tbl"))`; it runs in Icarus (`iverilog -g2012`).
+above it. Its header gives the ports g_ss_db, idd_ma, p1db_dbm and code, and the mute figures
+iso_db and wake_us. The input en (1 on, 0 muted) mutes it: muted, y = 10^(iso_db/20) x; a fall
+mutes at once, and after a rise the output stays muted for wake_us, then follows the table. en
+tied high from time zero is on from the start. The committed tables' iso_db (-42 dB) and
+wake_us (1.1 us) are provisional, not measured. Instantiate it with
+`pa_model #(.TABLE("model/tables/pa_typ.tbl")) pa (.en(en), .x_i(x_i), .x_q(x_q), ...)`; it runs
+in Icarus (`iverilog -g2012`).
 
 | corner | code | small-signal gain | IDD at the lowest level | P1dB, staircase | P1dB, model | EVM at P1dB - 6 dB |
 |---|---|---|---|---|---|---|

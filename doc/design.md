@@ -395,18 +395,38 @@ power, delivered output power and phase. Gain in dB and phase are linear in inpu
 dBm between rows; below the first row the model is linear with that row's gain, above the
 last row the output amplitude and phase are held, as a limiter. The table's header gives the
 corner, the tester's code, the small-signal gain, the 1.2 V rail's current at the lowest level
-and the staircase's P1dB, which the model puts out on ports. A table with a missing or extra
-column, a non-number, a drive axis that does not rise, fewer than two rows or a missing header
-key stops the model with a message naming the file and line.
+and the staircase's P1dB, which the model puts out on ports, then iso_db (the differential S21
+with the amplifier muted, dB) and wake_us (microseconds from a rise of en to the table's
+response):
+
+    # corner C code N g_ss_db X idd_ma X p1db_dbm X iso_db X wake_us X
+
+The input en mutes the model: with en low, y = 10^(iso_db/20) x, a real gain with no AM-PM and
+no limiter. A fall of en mutes at once (in the same time step); after a rise the output stays
+muted until wake_us has passed (timescale 1 ns, so wake_us x 1000 ns), then follows the table.
+A second rise within the wake starts it again. en high at time zero is on from the start, so a
+bench that ties en high sees the table's response as before; en at x or z mutes. A table with a
+missing or extra column, a non-number, a drive axis that does not rise, fewer than two rows, a
+missing header key (iso_db and wake_us included) or a wake_us below zero stops the model with a
+message naming the file and line.
 
 model/fit.tcl makes a corner's table from one p1db staircase: it reads the deck's level lines
 (pin, gain, phase and the rest a level), keeps the levels a whole number of dB above the
 lowest (within 0.02 dB; the overdrive level left out) and fails unless they are 1 dB apart with
 no gap, at least eight, and reach past the P1dB drive. On the delivered staircase they are the
 eleven coarse levels and fine levels 0, 4, 8 and 12: fifteen rows from about P1dB - 14 dB to
-P1dB + 1.5 dB of drive. The committed tables (model/tables) come from the p1db staircases of
-the clean-clone CI run of 1ce7feb (`tclsh model/fit.tcl LOG CORNER TABLE` on each corner's
-log; the junction-neutralised pair); `make model CORNER=c` remakes one from the model bench's own staircase.
+P1dB + 1.5 dB of drive. It writes iso_db and wake_us, both required, into the header from the
+mute bench (`tclsh model/fit.tcl LOG CORNER TABLE ISO_DB WAKE_US`), and its first line names the
+staircase and the mute bench as the sources. `tclsh model/fit.tcl -stamp TABLE ISO_DB WAKE_US`
+(fit::stamp) rewrites a generated table's two mute keys in place and says in the first line that
+they were stamped. The committed tables (model/tables) come from the p1db staircases of the
+clean-clone CI run of 1ce7feb (`tclsh model/fit.tcl LOG CORNER TABLE` on each corner's log, before
+the mute keys; the junction-neutralised pair). Their iso_db (-42 dB) and wake_us (1.1 us) are
+provisional figures stamped by fit::stamp, not measured: no mute bench exists yet, and the tables
+are to be regenerated when one does. Their rows are unchanged, and `make evm` gives the same P1dB
+and EVM on them as before the stamp at all five corners. `make model CORNER=c` would remake one
+from the model bench's own staircase, but the bench now stops at its start with "no mute bench
+yet" (benches/model.tcl, mute_figure) until a mute bench gives it the two figures.
 
 model/model.tcl measures the model. P1dB: a 0.01 dB amplitude ramp from 10 dB below the
 table to 6 dB above it, the output where the gain is 1 dB below the ramp's first level's. EVM:
@@ -424,13 +444,17 @@ reruns), writes the table from its 1 dB levels into its run folder, and prints p
 (the model's P1dB against the staircase's own 0.25 dB P1dB, as a magnitude), model_p1db_dbm,
 staircase_p1db_dbm, evm_pct and the table's rows. The row model_agreement reads it at typ.
 
-Known answers (tests/model_known.tcl, 34 checks, about 6 s): a linear table is flat to 0.001
+Known answers (tests/model_known.tcl, 56 checks, about 7 s): a linear table is flat to 0.001
 dB and gives EVM below 0.1 %; a hard limiter gives its own level as P1dB and the EVM of the
 same waveform clipped directly in Tcl; a constant +5 deg AM-PM reads +5 deg on the ramp and
 vanishes from the EVM; a rising AM-PM reads the table's interpolated phase with its sign; an
 IQ image of 0.02 applied to the shaped waveform reads 2.00 % EVM; the bad tables above are
-refused with their messages. The planted fault model_ampm_sign (the AM-PM term's sign
-flipped) fails four of them.
+refused with their messages. With en stepped (model::gate, on tests/cases/model_mute.tbl: 10 dB,
++5 deg, iso_db -37.5, wake_us 1.25), the output, read as each time step settles, is the table's
+answer with en high from time zero, 10^(-37.5/20) x (within 1e-9 of |y|) at once after a fall
+and also over the table's top, still muted 1 ps before the wake and the table's answer at it and
+1 ps after; a second rise within the wake moves it. The planted fault model_ampm_sign (the AM-PM
+term's sign flipped) fails eight of them.
 
 ## Trim procedure
 
