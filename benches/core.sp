@@ -9,13 +9,14 @@
 .include cells/pa_leads.spice
 
 * core and its leads, DC feeds
-XCORE b_p b_n c_p c_n e_p e_n nb_p nb_n nc_p nc_n vb_p vb_n vddb iref t4 t3 t2 t1 t0 0 pa_core
+XCORE b_p b_n c_p c_n e_p e_n nb_p nb_n nc_p nc_n vb_p vb_n vddb iref en enb t4 t3 t2 t1 t0 0 pa_core
 XLEAD bo_p bo_n vcc vcc b_p b_n c_p c_n e_p e_n nb_p nb_n nc_p nc_n 0 pa_leads
 RFP vb_p bo_p 0.14          $ the input inductor's DC resistance
 RFN vb_n bo_n 0.14
 VCC  vcc  0 {vdd}
 VDDB vddb 0 {vddb}
 IREF vddb iref 10u
+VEN  en   0 {vdd}   $ EN high: the amplifier on
 VT4 t4 0 {vdd*b4}
 VT3 t3 0 {vdd*b3}
 VT2 t2 0 {vdd*b2}

@@ -1,4 +1,4 @@
-# cosim: the trim register in Icarus loading two codes into the amplifier
+# cosim: the trim register in Icarus loading two codes into the amplifier, muting and waking it
 
 source [file join [file dirname [info script]] tester.tcl]
 set deck benches/cosim.sp
@@ -35,7 +35,8 @@ set tester::guard {}
 if {[regexp -line {^.*mismatched XSPICE/co-simulator.*$} [tester::slurp [file join $dir cosim.log]] line]} {
     tester::fail "the register's ports do not match the deck: $line"
 }
-tester::want $figs cosim {glitches code_reset code_a code_b idd_a_ma idd_b_ma settle_a_pct settle_b_pct}
+tester::want $figs cosim {glitches code_reset en_reset code_a code_b code_m en_m code_w en_w idd_a_ma idd_b_ma idd_w_ma idd_m_ua
+    settle_a_pct settle_b_pct settle_w_pct wake_us}
 if {[dict get $figs code_reset] != 16} { tester::fail "code [format %g [dict get $figs code_reset]] after the reset, not 16" }
 
 # the trim deck at each code, same corner
@@ -65,8 +66,20 @@ tester::figure idd_b_static_ma $static(b)
 tester::figure settle_a_pct [dict get $figs settle_a_pct]
 tester::figure settle_b_pct [dict get $figs settle_b_pct]
 
+# the mute: EN low from the reset and the mute's load, high after the wake; code B held through both
+set held 0
+foreach {name want} [list en_reset 0 en_m 0 en_w 1 code_m $codeb code_w $codeb] {
+    if {[dict get $figs $name] != $want} { incr held }
+    tester::figure ${name}_seen [dict get $figs $name]
+}
+tester::figure mute_errors $held
+tester::figure idd_muted_ua [dict get $figs idd_m_ua]
+tester::figure idd_woken_ma [dict get $figs idd_w_ma]
+tester::figure wake_us [dict get $figs wake_us]
+tester::figure woken_error_pct [expr {100.0*abs([dict get $figs idd_w_ma] - $static(b))/$static(b)}]
+
 # each load read back from T4..T0, its IDD settled
-foreach key {a b} code [list $codea $codeb] {
+foreach key {a b w} code [list $codea $codeb $codeb] {
     if {[dict get $figs code_$key] != $code} {
         tester::fail "load $key: T4..T0 read [format %g [dict get $figs code_$key]], not the $code loaded"
     }

@@ -1,10 +1,11 @@
 pa_dac bench: all 32 codes into the bias stack, figures of the transfer
 .include cells/bight_relay.spice
 
-XDUT rfin_p rfin_n rfout_p rfout_n vcc vddb iref t4 t3 t2 t1 t0 0 bight_relay
+XDUT rfin_p rfin_n rfout_p rfout_n vcc vddb iref en t4 t3 t2 t1 t0 0 bight_relay
 VCC   vcc 0 {vdd}
 VDDB  vddb 0 {vddb}
 IREF  vddb iref 10u
+VEN   en   0 {vdd}   $ EN high: the amplifier on
 VCODE code 0 0
 BT4 t4 0 V = {vdd} * (floor((v(code)+0.5)/16) - 2*floor((v(code)+0.5)/32))
 BT3 t3 0 V = {vdd} * (floor((v(code)+0.5)/8)  - 2*floor((v(code)+0.5)/16))

@@ -4,13 +4,17 @@ source [file join [file dirname [info script]] staircase.tcl]
 source [file join [file dirname [info script]] .. model fit.tcl]
 source [file join [file dirname [info script]] .. model model.tcl]
 
-# the mute figures: no bench gives them yet, so this bench stops here
-proc mute_figure {name} { tester::fail "no mute bench yet: the table's $name has no source" }
-set iso_db [mute_figure iso_db]
-set wake_us [mute_figure wake_us]
-
 set names {p1db_dbm pin1db_dbm gain_db ampm_deg window_ok}
 set figs [staircase::run $names]
+
+# the mute figures at the staircase's code: isolation from sp with EN low, wake from the mute deck
+set off [tester::run benches/sp.sp code $staircase::code enable 0]
+tester::want $off model_sp_muted {s21_db}
+set iso_db [format %.2f [dict get $off s21_db]]
+set wake [tester::run benches/mute.sp code $staircase::code]
+tester::want $wake model_mute {wake_us wake_ok}
+if {![dict get $wake wake_ok]} { tester::fail "the wake did not settle in the mute deck's window" }
+set wake_us [format %.3f [dict get $wake wake_us]]
 
 # the table from this staircase's 1 dB levels
 set corner [tester::need SIGNOFF_CORNER]
@@ -33,3 +37,5 @@ tester::figure symbols [dict get $evm symbols]
 tester::figure table_rows [llength [fit::steps [fit::levels $staircase::log]]]
 tester::figure reruns $staircase::n
 tester::figure code $staircase::code
+tester::figure iso_db $iso_db
+tester::figure wake_us $wake_us

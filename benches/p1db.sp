@@ -9,10 +9,11 @@ p1db bench: 30 GHz compression staircase of bight-relay
 .include cells/bight_relay.spice
 .option klu                  $ sparse solver: about 5 % less time a point than Sparse 1.3, same figures
 
-XDUT rfin_p rfin_n rfout_p rfout_n vcc vddb iref t4 t3 t2 t1 t0 0 bight_relay
+XDUT rfin_p rfin_n rfout_p rfout_n vcc vddb iref en t4 t3 t2 t1 t0 0 bight_relay
 VCC  vcc  0 {vdd}
 VDDB vddb 0 {vddb}
 IREF vddb iref 10u
+VEN  en   0 {vdd}   $ EN high: the amplifier on
 VT4  t4 0 {vdd*b4}
 VT3  t3 0 {vdd*b3}
 VT2  t2 0 {vdd*b2}

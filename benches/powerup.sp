@@ -6,6 +6,7 @@ powerup bench: bight-relay's supplies ramped in both orders
 .param tgap = 0.5u           $ from the first supply up to the second ramp: the first alone reaches its state
 .param tobs = 1u             $ watched after the last supply is up
 .param tmax = 1n             $ step bound: thermal loop about 12 ns, ramps 1 us
+.param enable = 1            $ EN through the ramps: 1 on, 0 muted (the quiescent runs have it high)
 .param b4 = {floor(code/16) - 2*floor(code/32)}
 .param b3 = {floor(code/8) - 2*floor(code/16)}
 .param b2 = {floor(code/4) - 2*floor(code/8)}
@@ -13,7 +14,7 @@ powerup bench: bight-relay's supplies ramped in both orders
 .param b0 = {code - 2*floor(code/2)}
 .include cells/bight_relay.spice
 
-XDUT rfin_p rfin_n rfout_p rfout_n vcc vddb iref t4 t3 t2 t1 t0 0 bight_relay
+XDUT rfin_p rfin_n rfout_p rfout_n vcc vddb iref en t4 t3 t2 t1 t0 0 bight_relay
 
 * supply ramps, first and second
 .param ta = {t1}
@@ -26,6 +27,7 @@ XDUT rfin_p rfin_n rfout_p rfout_n vcc vddb iref t4 t3 t2 t1 t0 0 bight_relay
 VCC  vcc  0 PWL(0 {hold*vdd} {tvcc} {hold*vdd} {tvcc + tramp} {vdd})
 VDDB vddb 0 PWL(0 {hold*vddb} {tvddb} {hold*vddb} {tvddb + tramp} {vddb})
 IREF vddb iref PWL(0 {hold*10u} {tvddb} {hold*10u} {tvddb + tramp} 10u)   $ the reference comes up with VDDB
+VEN  en   0 {vdd*max(hold, enable)}   $ EN held from the start, as the register holds the code
 .csparam tup = {tup}
 .csparam tend = {tend}
 .csparam tmax = {tmax}

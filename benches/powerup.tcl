@@ -16,3 +16,9 @@ if {![dict get $figs settled_all]} {
 }
 tester::relay $figs
 tester::figure code $code
+
+# muted: EN low through both orders, the part stays off
+set off [tester::run $deck code $code enable 0]
+tester::want $off powerup_muted {ic_peak_ratio idd_end_bf_ma idd_end_cf_ma}
+tester::figure muted_peak_ratio [dict get $off ic_peak_ratio]
+tester::figure muted_idd_end_ua [expr {1000*max(abs([dict get $off idd_end_bf_ma]), abs([dict get $off idd_end_cf_ma]))}]

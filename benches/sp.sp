@@ -7,15 +7,18 @@
 .param b0 = {code - 2*floor(code/2)}
 * every drawn L of the leads: 1 as drawn, 0.5 and 2 for k_drawn_l
 .param lscale = 1
+* EN: 1 on, 0 muted (mute_iso_db)
+.param enable = 1
 .include cells/bight_relay.spice
 
 * the amplifier, four 50 ohm ports
-XDUT rfin_p rfin_n rfout_p rfout_n vcc vddb iref t4 t3 t2 t1 t0 0 bight_relay lscale={lscale}
+XDUT rfin_p rfin_n rfout_p rfout_n vcc vddb iref en t4 t3 t2 t1 t0 0 bight_relay lscale={lscale}
 * supply through its lead: stiff here, stepped over 0.03 to 5 nH below
 VCC  vsup 0 {vdd}
 LSUP vsup vcc 1e-15
 VDDB vddb 0 {vddb}
 IREF vddb iref 10u
+VEN  en   0 {vdd*enable}
 VT4 t4 0 {vdd*b4}
 VT3 t3 0 {vdd*b3}
 VT2 t2 0 {vdd*b2}

@@ -18,6 +18,13 @@ tester::relay $figs
 tester::relay $core
 tester::figure code $code
 
+# muted: EN low, the code held
+set off [tester::run benches/sp.sp code $code enable 0]
+tester::want $off sp_muted {s21_db s11_max_db s22_db}
+tester::figure mute_iso_db [dict get $off s21_db]
+tester::figure mute_s11_db [dict get $off s11_max_db]
+tester::figure mute_s22_db [dict get $off s22_db]
+
 # drawn inductances at x0.5 and x2
 foreach scale {0.5 2} tag {x0p5 x2} {
     set amp [tester::run benches/sp.sp code $code lscale $scale]

@@ -11,15 +11,16 @@
 
 * core with its trap and leads, ports on the base and collector pins; as XDUT, so the tester's
 * quiescent readings (trim.sp's probes) run on this same netlist
-.subckt core_leads B_P B_N C_P C_N VB_P VB_N VDDB IREF T4 T3 T2 T1 T0 GND lscale=1
-XCORE BI_P BI_N CI_P CI_N E_P E_N NB_P NB_N NC_P NC_N VB_P VB_N VDDB IREF T4 T3 T2 T1 T0 GND pa_core
+.subckt core_leads B_P B_N C_P C_N VB_P VB_N VDDB IREF EN T4 T3 T2 T1 T0 GND lscale=1
+XCORE BI_P BI_N CI_P CI_N E_P E_N NB_P NB_N NC_P NC_N VB_P VB_N VDDB IREF EN ENB T4 T3 T2 T1 T0 GND pa_core
 XLEAD B_P B_N C_P C_N BI_P BI_N CI_P CI_N E_P E_N NB_P NB_N NC_P NC_N GND pa_leads lscale={lscale}
 XTRAP B_P B_N GND pa_trap
 .ends core_leads
-XDUT b_p b_n c_p c_n vb_p vb_n vddb iref t4 t3 t2 t1 t0 0 core_leads lscale={lscale}
+XDUT b_p b_n c_p c_n vb_p vb_n vddb iref en t4 t3 t2 t1 t0 0 core_leads lscale={lscale}
 VCC  vcc  0 {vdd}
 VDDB vddb 0 {vddb}
 IREF vddb iref 10u
+VEN  en   0 {vdd}   $ EN high: the amplifier on
 VT4 t4 0 {vdd*b4}
 VT3 t3 0 {vdd*b3}
 VT2 t2 0 {vdd*b2}

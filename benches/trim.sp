@@ -2,12 +2,13 @@
 .param code = 16
 .include cells/bight_relay.spice
 
-XDUT rfin_p rfin_n rfout_p rfout_n vcc vddb iref t4 t3 t2 t1 t0 0 bight_relay
+XDUT rfin_p rfin_n rfout_p rfout_n vcc vddb iref en t4 t3 t2 t1 t0 0 bight_relay
 
 * supplies and reference
 VCC  vcc  0 {vdd}
 VDDB vddb 0 {vddb}
 IREF vddb iref 10u
+VEN  en   0 {vdd}   $ EN high: the amplifier on
 
 * code bits at the logic level
 .param b4 = {floor(code/16) - 2*floor(code/32)}

@@ -1,5 +1,5 @@
 * pa_bias: shared replica bias of the power pair
-.subckt pa_bias IB VB_P VB_N VDDB GND
+.subckt pa_bias IB VB_P VB_N VDDB EN IBG GND
 .param wn = 500u lg = 2u   $ diode and followers alike: 1000 um2, L 2 um keeps the follower flat above 0.5 V of VDS
 * replica: six single-emitter units at the pair's density (3.2 mA at code 16: 3 x IB)
 XQR1 X RB GND GND npn13G2 Nx=1   $ six draws: 4.1 % of the 10 % area spread
@@ -19,7 +19,10 @@ XMCN VDDB VC DN GND sg13_hv_nmos w=1000u l=0.5u ng=50 m=1
 * cascode gate: two NMOS diodes from VDDB, about 2.65 V
 XRC  VDDB VC GND rppd w=1u l=100u   $ 26 kohm, about 25 uA
 XMR1 VC VC VR GND sg13_hv_nmos w=6u l=4u ng=1 m=1
-XMR2 VR VR GND GND sg13_hv_nmos w=6u l=4u ng=1 m=1
+XMR2 VR VR VF GND sg13_hv_nmos w=6u l=4u ng=1 m=1
+* mute: the divider opened at its foot, IB clamped
+XMRS VF EN GND GND sg13_hv_nmos w=4u l=0.45u ng=1 m=1   $ gated by EN directly: 25 uA at 1.14 V with under 50 mV across it
+XMIB IB IBG GND GND sg13_hv_nmos w=40u l=0.5u ng=4 m=1  $ wide: holds IB under the followers' threshold against the DAC's full output until IBG falls to about 0.9 V
 * feed a side: DC path only, the input network's inductor takes it to the base
 XRP  X VB_P GND rppd w=4u l=4.3u   $ 296 ohm: the side's base current in it degenerates the common heating (loop gain 0.148 at fast)
 XRN  X VB_N GND rppd w=4u l=4.3u

@@ -1,6 +1,6 @@
 * pa_match_out: output match of bight-relay
 .include cells/ind_q15.spice
-.subckt pa_match_out C_P C_N RFOUT_P RFOUT_N VCC GND
+.subckt pa_match_out C_P C_N RFOUT_P RFOUT_N VCC MUTE GND
 * collector feed from the centre tap
 XLCP  VCT C_P ind_q15 L=118p                   $ resonates the extracted core's collector (the dummies' collector-substrate included), 25 fF tap and 47 fF series arm near 30 GHz; S22 -13.6 dB at slow_hot (124.7 pH: -12.3)
 XLCN  VCT C_N ind_q15 L=118p
@@ -14,4 +14,6 @@ XRY   Y GND GND rppd w=10u l=2u                $ 59 ohm: common-mode loss only
 * centre-tap choke, damped for common mode
 XLCH  VCC VCT ind_q15 L=400p                   $ carries 20 mA, 0.16 ohm
 XRCH  VCC VCT GND rppd w=10u l=0.5u            $ 20 ohm: common-mode loss, no differential current
+* mute: the collectors shorted together, the residual of the neutralisation shunted
+XMSW  C_P MUTE C_N GND sg13_hv_nmos w=80u l=0.45u ng=8   $ VDDB on its gate in mute: about 10 ohm across the collectors, S21 -35 dB; off with EN high (gate near 0 V)
 .ends pa_match_out

@@ -39,7 +39,7 @@ LSN E_N GND 5p
 XPATH NB_P NB_N VB_P VB_N p1db_paths
 .ends p1db_leads
 
-.subckt bight_relay RFIN_P RFIN_N RFOUT_P RFOUT_N VCC VDDB IREF T4 T3 T2 T1 T0 GND
+.subckt bight_relay RFIN_P RFIN_N RFOUT_P RFOUT_N VCC VDDB IREF EN T4 T3 T2 T1 T0 GND
 RIP RFIN_P GND 50             $ matched input, 50 ohm a pin
 RIN RFIN_N GND 50
 XLAW RFIN_P RFIN_N op on GND p1db_law
@@ -57,6 +57,7 @@ XDC VCC C_P C_N E_P E_N T4 T3 T2 T1 T0 GND p1db_dc
 * 1 mA from VDDB
 IDB VDDB GND 1m
 RREF IREF GND 10k
+RME  EN GND 1meg
 EVBP VB_P GND VDDB GND 0.25
 EVBN VB_N GND VDDB GND 0.25
 XLEAD VB_P VB_N B_P B_N NB_P NB_N E_P E_N GND p1db_leads

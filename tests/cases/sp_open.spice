@@ -1,11 +1,12 @@
 * sp_open: outputs not connected, so no figure exists
-.subckt bight_relay RFIN_P RFIN_N RFOUT_P RFOUT_N VCC VDDB IREF T4 T3 T2 T1 T0 GND lscale=1
+.subckt bight_relay RFIN_P RFIN_N RFOUT_P RFOUT_N VCC VDDB IREF EN T4 T3 T2 T1 T0 GND lscale=1
 RSP RFIN_P XP 10
 RSN RFIN_N XN 10
 RX  RFOUT_P RFOUT_N 200
 RV  VCC GND 1k
 RB  VDDB GND 1k
 RI  IREF GND 1k
+RME EN GND 1meg
 R4  T4 GND 1k
 R3  T3 GND 1k
 R2  T2 GND 1k
@@ -13,7 +14,7 @@ R1  T1 GND 1k
 R0  T0 GND 1k
 .ends bight_relay
 * the same network between bases and collectors, so the core's K is 1.200 too
-.subckt pa_core B_P B_N C_P C_N E_P E_N NC_P1 NC_N1 NC_P2 NC_N2 VB_P VB_N VDDB IREF T4 T3 T2 T1 T0 GND
+.subckt pa_core B_P B_N C_P C_N E_P E_N NC_P1 NC_N1 NC_P2 NC_N2 VB_P VB_N VDDB IREF EN ENB T4 T3 T2 T1 T0 GND
 RSP B_P C_P 10
 RSN B_N C_N 10
 RX  C_P C_N 200
@@ -27,6 +28,7 @@ RP2 NC_P2 GND 1k
 RN2 NC_N2 GND 1k
 RB  VDDB GND 1k
 RI  IREF GND 1k
+RME EN GND 1meg
 R4  T4 GND 1k
 R3  T3 GND 1k
 R2  T2 GND 1k
