@@ -4,7 +4,7 @@ TEMP   ?=
 CONFIG := signoff/pa.toml
 AT     := $(if $(TEMP),--at temp=$(TEMP),)
 
-.PHONY: sp p1db op dac powerup trimbench trim test test-trim test-measure test-model signoff layout lef plot lvs pex extraction model evm curves datasheet logic flow
+.PHONY: sp p1db op dac powerup mute trimbench trim test test-trim test-measure test-model signoff layout lef plot lvs pex extraction model evm curves datasheet logic flow
 
 MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 GDS    := build/layout/pa_core.gds
@@ -13,7 +13,7 @@ LEF    := build/layout/pa_core.lef
 EXTRACTED := build/extracted/pa_core.spice
 
 # one bench at one corner on the drawn core: make sp CORNER=slow TEMP=-40
-sp p1db op dac powerup: $(EXTRACTED)
+sp p1db op dac powerup mute: $(EXTRACTED)
 	signoff sim $(CONFIG) $@ --corner $(CORNER) $(AT)
 
 trimbench: $(EXTRACTED)

@@ -182,18 +182,20 @@ layout/merge.tcl; it then runs sp and p1db on it at CORNER. `make signoff` runs 
 sign-offs without the tests. `make plot` draws doc/pa_core_layout.png from the GDS.
 
 Other everyday commands: `make sp CORNER=slow TEMP=-40`, `make op`, `make dac`,
-`make powerup`, `make trimbench`, `make trim IDD0=17.7 IDD31=24.8` (prints 10). The crossing
-corners run like any other: `make sp CORNER=ffx_cold`.
+`make powerup`, `make mute`, `make trimbench`, `make trim IDD0=17.7 IDD31=24.8` (prints 10). The
+crossing corners run like any other: `make sp CORNER=ffx_cold`. `make mute` runs the mute
+bench: the muted operating point, the wake from it and the mute again, at the tester's code and
+at codes 0 and 31.
 `make logic` runs the trim register's bench (logic/pa_ctrl.sv, Icarus) and `make flow` takes it
 through the OpenROAD flow (about a minute).
 
 The model: `make evm CORNER=typ` runs model/pa_model.sv in Icarus on the committed table
 model/tables/pa_typ.tbl and prints its P1dB and its 64-QAM EVM at 6 dB below the
-transistors' P1dB (seconds). The model has an input en (0 mutes it); the committed tables'
-mute figures (iso_db -42 dB, wake_us 1.1 us) are provisional. `make model CORNER=fast` remakes
-that corner's table from a staircase of its own (the model bench, about 25 minutes;
-model/fit.tcl keeps the levels 1 dB apart), but the bench stops at once with "no mute bench
-yet" until a mute bench gives it iso_db and wake_us. `make curves` runs the datasheet's sweeps at the five corners (a few minutes), then
+transistors' P1dB (seconds). The model has an input en (0 mutes it), its isolation and wake
+time from the table's header. `make model CORNER=fast` remakes that corner's table from a
+staircase of its own (the model bench, about 25 minutes; model/fit.tcl keeps the levels 1 dB
+apart), with iso_db from the sp deck muted and wake_us from the mute deck at the staircase's
+code. `make curves` runs the datasheet's sweeps at the five corners (a few minutes), then
 `make datasheet` redraws doc/plots/ from them and from `make evm`. doc/datasheet.md is the
 datasheet.
 

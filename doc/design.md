@@ -339,6 +339,53 @@ with VCE 2.226 V and AM-PM 0.53 deg at that drive, inside every design target; i
 small-signal gain is the highest of the six after fast. The staircase rows stay pinned to the
 specification's five corners.
 
+## Mute
+
+EN low takes the bias down with the code held, and brings the part back with the trim it had.
+A 1.2 V EN cannot drive an inverter on VDDB: an hv inverter's PMOS sees 2.1 V of VSG with EN
+high, its output stays near VDDB and the part never unmutes. So the core has one ratioed
+stage (cells/pa_mute.spice): an NMOS gated by EN (XMEN, 12 um x 0.45 um) against a long PMOS
+load with its gate on GND (XMLD, 1 um x 8 um). Its output ENB is under 5 mV with EN high at
+every corner and crossing (row mute_enb, at most 0.1 V), and near VDDB with EN low or
+unpowered, so a reset or unpowered register leaves the part muted. Its load current, counted
+in IDDB, flows only with EN high.
+
+- ENB clamps the DAC's reference gate NG to GND (XMNG in pa_dac, 2 um x 1 um): every mirror leg,
+  the cascode bias and the PMOS output mirror carry nothing. IREF, an input, keeps flowing
+  and is sunk to GND by the clamp; the rows count it apart.
+- The cascode-gate divider (XRC, XMR1, XMR2 in pa_bias, about 25 uA) opens at its foot
+  through an NMOS gated by EN itself (XMRS, 4 um x 0.45 um).
+- IB is clamped to GND (XMIB in pa_bias, 40 um x 0.5 um) so that the followers are off; its
+  gate IBG follows ENB through 260 kohm of rppd (five bars of 52 kohm) onto a 3.5 pF gate
+  capacitor (XCD, 40 um x 20 um), tau about 0.9 us.
+- The collectors are shorted together by an NMOS in the output network (XMSW in pa_match_out,
+  80 um x 0.45 um, gate ENB through the core's pin ENB): with the pair off, the crossed
+  junctions no longer cancel the pair's Cbc differentially (they cancel it in operation with
+  the pair's Miller and base resistance, not as bare capacitances), and without the switch
+  S21 muted reads -23.4 dB at typ (failure 47).
+
+The wake is sequenced in the core. In a long mute VCP and NSUM float up to VDDB less a few
+hundred millivolts; on a wake IREF's 10 uA recharges NG (about 15 pF of mirror gates) in about
+0.4 us, and VCP's 9.7 uA slews the 1360 um2 of cascode gate down to its value in about 1 us
+more. Released with NG, the IB clamp lets the DAC's unsettled output into the replica and
+the collector current peaks at 2.3 times Iq (failure 46). With the RC, IBG falls to about
+0.9 V, where the 40 um clamp stops holding the DAC's full output, about 1.1 us after EN rises,
+by which time VCP is within a few percent of its value; VCC's current is then within 1 % of
+its trimmed value 1.1 to 2.0 us after EN rises. The delay is an RC of rppd and gate oxide, so
+it is longest where the passives are slow and the transistors fast (ffx), the corner where the
+DAC settles soonest: there the wake is longest, not the peak.
+
+Schematic runs on bcb1d02 (`signoff sim signoff/pa.toml mute --corner ... --schematic` and
+`sp`, nine corners; the extraction's figures are in the CI run):
+
+Wake and peak are the worst of the tester's code and codes 0 and 31; S21 muted at the tester's code.
+
+| figure | typ | slow | slow_hot | fast | fast_hot | ffx_cold | ffx_hot | ssx_cold | ssx_hot |
+|---|---|---|---|---|---|---|---|---|---|
+| wake (us) | 1.50 | 1.40 | 1.53 | 1.47 | 1.60 | 1.80 | 1.96 | 1.15 | 1.25 |
+| wake peak (x Iq) | 1.03 | 1.04 | 1.01 | 1.08 | 1.02 | 1.09 | 1.03 | 1.07 | 1.01 |
+| S21 muted (dB) | -34.9 | -35.4 | -32.6 | -37.9 | -34.9 | -38.0 | -35.0 | -35.2 | -32.3 |
+
 ## Trim register and its flow
 
 logic/pa_ctrl.sv is the serial register that the tester writes: on each rising clock edge sdi

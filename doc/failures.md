@@ -349,3 +349,31 @@ Each design failure met, with its cause and fix, oldest first.
     misses at 8 of 36 runs with no run lost, and dac, cosim, op and the staircases' readings,
     AC run and first operating point ran clean at the five corners (`signoff sim` on 9093079's
     tree with the option); op at slow, which errored before, runs.
+46. **The first mute woke with the collector current at 2.3 times Iq** (`signoff sim
+    signoff/pa.toml mute --corner typ --schematic` on the first cut of the mute): wake_peak 2.02
+    at the tester's code and 2.32 at code 31, wake 1.0 us. The IB clamp's gate followed ENB
+    through 104 kohm onto a gate capacitor that read about 1.6 pF, not the 4 pF meant (tau 0.17
+    us), and a 10 um clamp let go at 1.25 V on its gate: IB was released 0.3 us after EN rose,
+    while IREF was still charging NG and VCP was still 1.3 V above its value, and the DAC's
+    unsettled output overshot the replica. Fix: 260 kohm (five rppd bars of 0.5 um x 100 um)
+    and 3.5 pF (40 um x 20 um), tau 0.9 us, and a 40 um clamp that holds the DAC's full output
+    until its gate falls to about 0.9 V: released about 1.1 us after EN, wake_peak 1.01 to
+    1.09 at the nine corners (schematic, bcb1d02).
+47. **With the pair off the junction neutralisation leaves S21 at -23.4 dB** (`signoff sim
+    signoff/pa.toml sp --corner typ --schematic`, the muted run: mute_iso_db -23.4 dB against
+    its -30 dB limit). The crossed dummies match the pair's feedback in operation, where the
+    pair's Miller effect and base resistance take part; as bare junctions with the pair off
+    they leave a differential residual (common-mode S21 -11.8 dB). Attempts, each a scratch
+    copy of the muted sp deck at typ, S21 muted and on at 30 GHz: both VB feeds clamped to GND
+    (bases at 0 V against 0.35 V) -23.5 dB, no better; an NMOS across the bases, 20 um -29.6 dB
+    (on: 10.81 dB against 11.09 dB), 80 um -38.1 dB (on: 10.20 dB, 0.9 dB of gain spent); an
+    NMOS across the collectors, 40 um -31.1 dB, 80 um -35.6 dB (on: 11.25 dB, no gain spent).
+    Kept: the 80 um collector switch in pa_match_out, its gate on the core's ENB: -32.3 to
+    -38.0 dB at the nine corners on the schematic (bcb1d02), every sp row still met. The design
+    target of -40 dB is not met; a wider switch or one at both ports would spend gain or S11.
+48. **The wake is over its 1.5 us target at six corners** (mute, nine corners on the
+    schematic, bcb1d02): 1.53 to 1.96 us at slow_hot, fast_hot and the ffx corners (limit 2 us,
+    met). The release is an RC of rppd and gate oxide, longest where the passives are slow, and
+    the DAC's settling (IREF recharging NG, 9.7 uA slewing VCP) sets how early it may come: at
+    ssx_cold, with fast passives and slow transistors, the wake is 1.15 us and the peak already
+    1.07. A shorter RC trades the ffx corners' wake against the ssx corners' peak; not mended.
