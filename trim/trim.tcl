@@ -24,8 +24,8 @@ proc reading {name value} {
 
 set given [dict create]
 foreach arg $argv {
-    if {![regexp {^(idd0|idd31|target|iddv)=(.*)$} $arg -> key value]} {
-        fail "unknown argument '$arg' (want idd0=, idd31=, target=, iddv=)"
+    if {![regexp {^(idd0|idd31|target|iddv|out)=(.*)$} $arg -> key value]} {
+        fail "unknown argument '$arg' (want idd0=, idd31=, target=, iddv=, out=)"
     }
     if {[dict exists $given $key]} { fail "$key given twice" }
     dict set given $key $value
@@ -36,6 +36,9 @@ foreach key {idd0 idd31} {
 
 set idd0  [reading idd0  [dict get $given idd0]]
 set idd31 [reading idd31 [dict get $given idd31]]
+set out code
+if {[dict exists $given out]} { set out [dict get $given out] }
+if {$out ni {code word}} { fail "out: '$out' is neither code nor word" }
 set target 20.0
 if {[dict exists $given target]} { set target [reading target [dict get $given target]] }
 
@@ -65,5 +68,6 @@ if {[dict exists $given iddv]} {
     }
 }
 
-puts $code
+# the code, or the register's word: EN 1, then T4..T0
+if {$out eq "word"} { puts 1[format %05b $code] } else { puts $code }
 exit 0

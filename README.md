@@ -201,11 +201,12 @@ datasheet.
 
 ## Trim procedure
 
-    tclsh trim/trim.tcl idd0=MA idd31=MA [target=MA] [iddv=MA]
+    tclsh trim/trim.tcl idd0=MA idd31=MA [target=MA] [iddv=MA] [out=code|word]
 
 Readings at codes 0 and 31 (27 C, nominal supplies) give
 code = round(31 (target - idd0) / (idd31 - idd0)), target 20 mA by default, computed once.
-It prints the code alone. A missing or garbled reading, a swapped pair, a span outside
+It prints the code alone, or with out=word the register's six-bit word, EN 1 then T4..T0
+(code 13 gives 101101). A missing or garbled reading, a swapped pair, a span outside
 7.0 to 16.0 mA, a code outside 0 to 31, or a third reading iddv further than 0.5 LSB plus
 0.15 LSB of INL from the target is refused with a message on stderr, nothing on stdout and
 exit status 2. The tester then writes the code into the trim register: six clocks of sdi,
