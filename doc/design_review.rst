@@ -3,7 +3,8 @@ Design review
 
 One line for each finding of the plan's review (R1-R15), of its second review (cases
 1-3), of the review of the whole amplifier before drawing (R16-R27) and of the review of the
-drawn core (R28-R34) and of the finished specification and the crossings plan (R35-R43), with
+drawn core (R28-R34), of the finished specification and the crossings plan (R35-R43) and of
+the mute's plan (R44-R47), with
 what shows it on
 this design and its status. R1-R15 were shown on the schematic, before the core was drawn;
 R16-R27 on the drawn core. Figures name the run that made
@@ -315,4 +316,20 @@ again on 0d63f46 and read as below.
    * - R43
      - the benches' probes miss the dummies' DC path
      - op, powerup and p1db take a side's base and collector current as the bus lead's less the junctions' path; the compressor's known answer splits its 50 uA base current 40 / 10 between the two (tests/p1db_known.tcl, 39 passed); powerup at ssx_cold on 506d3a8 reads ib_peak_p_bf 0.324 mA (0.189 with the cmim)
+     - fixed
+   * - R44
+     - a wake from a long mute overshoots, and a short mute bench hides it
+     - the mute bench starts each wake from the operating point solved with EN low, at the tester's code and codes 0 and 31; NG released at once, the IB clamp about 1.1 us later (RC on its gate, failure 46): wake_peak 1.01 to 1.09 at the nine corners, wake 1.15 to 1.96 us (mute, schematic, bcb1d02); rows wake_peak (at most 1.2) and wake_us (at most 2 us)
+     - fixed; the 1.5 us target missed at six corners (failure 48)
+   * - R45
+     - a 1.2 V EN cannot drive an inverter on VDDB
+     - the divider's foot switch is gated by EN itself; the clamps by one ratioed stage (XMEN 12 um x 0.45 um against XMLD 1 um x 8 um, gate on GND): ENB 3.4 to 4.7 mV with EN high at the nine corners, EN at 1.14 V at the slow ones (mute, schematic, bcb1d02); row mute_enb (at most 0.1 V)
+     - fixed
+   * - R46
+     - iq_off read soon after the mute measures a discharge, and the planned circuit fault sits where DC does not see it
+     - iq_off_ua from the operating point solved with EN low, IREF from a source of its own: 0.0002 to 0.032 uA at the nine corners (mute, schematic, bcb1d02); the planted fault layout_ng_clamp_wrong_node takes the NG clamp's drain off NG in the drawing, so the DAC runs muted (row iq_off_ua)
+     - fixed
+   * - R47
+     - the model's en switches at once, the transistors in 0.7 to 1 us
+     - pa_model holds the isolation until the header's wake_us has passed after en rises; the model bench takes wake_us from the mute deck and iso_db from the muted sp deck at the staircase's code; known answers at 1 ps either side of the wake (tests/model_known.tcl)
      - fixed

@@ -53,6 +53,7 @@ compression rows run at the five.
 | VCC | supply | 1.2 V -+ 5 % | the pair's collectors through the output network; 20 mA trimmed |
 | VDDB | supply | 3.3 V -+ 5 % | the bias and the DAC; 3.14 mA at typ (CI run, trim at typ) |
 | IREF | in | 10 uA into the pin | the DAC's reference; Iq follows its drift |
+| EN | in | 1.2 V CMOS | 1 on, 0 muted (bias down, code held), from pa_ctrl; unpowered or low is muted |
 | T4..T0 | in | 1.2 V CMOS, T4 the MSB | the trim code, from pa_ctrl |
 | GND | ground | | one substrate ground for every tap |
 
@@ -66,8 +67,11 @@ spread against the MOS: ffx_cold and ffx_hot (ff MOS, hbt bcs, res and cap wcs, 
 
 The trim register logic/pa_ctrl.sv (synthesised and routed in the kit's standard cells, 1045
 um2) has clk, rst_n (asynchronous, active low), sdi and ld in, EN (1 amplifier on, 0 muted)
-and T4..T0 out. The amplifier's cells have no mute input yet: EN reaches no cell of this
-macro.
+and T4..T0 out; EN drives the core's pin EN.
+
+The core pa_core has, beside the macro's pins, ENB: a VDDB-level output (near VDDB muted, near
+0 V on) that the level above takes to the gate of the collectors' mute switch in
+pa_match_out, as bight_relay does.
 
 ## Specification table
 
@@ -167,9 +171,11 @@ CORNER=typ`).
 A tester trims each part at 27 C with nominal supplies (1.2 V, 3.3 V, IREF 10 uA):
 
 1. Reset the register (rst_n low, then high): EN = 0 (muted), T4..T0 = 16. Load EN 1 with
-   code 0, wait 2 us, read IDD (IDD0); load EN 1 with code 31, wait 2 us, read IDD (IDD31).
+   code 0, wait 3 us (the first load wakes the part), read IDD (IDD0); load EN 1 with code
+   31, wait 2 us, read IDD (IDD31).
 2. `tclsh trim/trim.tcl idd0=IDD0 idd31=IDD31` prints the code,
-   round(31 (20 - IDD0) / (IDD31 - IDD0)). Example: 17.7 and 24.8 mA give 10.
+   round(31 (20 - IDD0) / (IDD31 - IDD0)). Example: 17.7 and 24.8 mA give 10. With out=word
+   it prints the register's six-bit word to shift in, EN 1 first, then T4..T0 (101010 there).
 3. Load EN 1 with the code, wait 2 us, read IDD (IDDV) and run the procedure again with iddv=IDDV: it
    accepts the part when IDDV is within 0.5 LSB plus 0.15 LSB of INL of 20 mA.
 4. The procedure refuses, with a message on stderr, nothing on stdout and exit status 2: a
@@ -197,6 +203,41 @@ bit shifted in the clock before it: 0 after a reset with sdi held low.
 | sdi, ld valid after the clock edge that launches them | <= 2 ns (20 % of the period) |
 | EN, T4..T0 valid after the loading edge | 2 ns before the next edge at 100 MHz, 0.65 pF load |
 | worst slack, slow and fast Liberty, 5 % derate | setup 6.59 ns, hold 0.109 ns (tclsh logic/flow.tcl on the six-bit register, not yet a CI run) |
+
+## Mute
+
+EN low (register bit EN = 0) mutes the amplifier: the DAC's reference and the bias are
+clamped to GND, the cascode divider opens, the pair carries nothing, and the collectors are
+shorted together by a switch in the output network; T4..T0 and the register's code are held.
+EN high brings it back with the trim it had. Reset leaves EN low (muted, code 16), so no
+untrimmed carrier leaves the chip before the system writes it; an unpowered EN is muted too.
+
+| parameter | value |
+|---|---|
+| EN level | 1.2 V CMOS: on at 1.14 V or more; the ratioed stage's output under 5 mV with EN high |
+| current muted, VCC and VDDB (IREF's 10 uA apart, sunk in the core) | MUTE_IQOFF |
+| S21 muted, 30 GHz, differential | MUTE_ISO |
+| wake: EN rising until VCC's current is within 1 % of its trimmed value | MUTE_WAKE |
+| collector current through the wake | MUTE_PEAK |
+| peak VCE through wake and mute | MUTE_VCE |
+| mute: EN falling until the bias is clamped | NG at once (ENB rises in about 0.1 us), IB after about 1 us |
+
+The wake is sequenced in the core: EN releases the DAC's reference at once and the bias
+clamp about 1.1 us later (an RC on its gate), once the DAC's cascode bias has settled; a
+release of both at once from a long mute peaked the collector current at 2.3 times Iq. The
+register needs nothing for it: write EN 1 and wait 2 us. The mixed-signal run (pa_ctrl in
+Icarus through d_cosim, the extraction at typ) mutes with code 27 held and wakes in
+MUTE_COSIM.
+
+## LEF
+
+`make lef` writes build/layout/pa_core.lef from the drawing (Magic's lef write, -pinonly): a
+CLASS BLOCK macro of the core's size, each of its 22 pins the drawn rectangle of its label on
+its own metal, every other shape under OBS. It is built, not committed; the sign-off's lef
+check judges it (size, pins on their own nets, all metal covered). The dummies' pads NB_P,
+NB_N, NC_P and NC_N are pins; the spines under them, to which the top level joins them
+(README, Integration), are under OBS: the top level draws its via arrays over the pads as the
+Integration table gives them, through the core's own OBS there.
 
 ## Supplies and decoupling
 
