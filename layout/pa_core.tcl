@@ -54,7 +54,7 @@ proc extblock_gds {file sizes} {
 }
 # half sizes: the resistor's poly (heads included) and 0.18 um
 file mkdir build/layout
-extblock_gds build/layout/pa_core_extb.gds {EXTB_RP 2.18 2.76 EXTB_RRB 2.18 8.71 EXTB_RC 0.68 50.61}
+extblock_gds build/layout/pa_core_extb.gds {EXTB_RP 2.18 2.76 EXTB_RRB 2.18 8.71 EXTB_RC 0.68 50.61 EXTB_RD 0.43 50.61}
 gds read build/layout/pa_core_extb.gds
 load pa_core
 
@@ -538,12 +538,11 @@ rect via2 -59.4 [expr {$sy1-0.25}] -58.6 [expr {$sy1+0.25}]
 set gy2 [dict get $rr2 gy]
 rect metal3 -59.4 [expr {$gy2+0.05}] -58.6 [expr {$sy1+0.25}]
 track $rr2 VR -59.4 -53.6
-# XMR2's source to GND
+# VF: XMR2's source west to XMRS's drain (drawn with the mute)
 set sy2 [dict get $rr2 sy]
 rect metal2 -53.7 [expr {$sy2-0.25}] -52.6 [expr {$sy2+0.25}]
 rect via2 -53.4 [expr {$sy2-0.25}] -52.6 [expr {$sy2+0.25}]
-rect metal3 -53.4 [expr {$sy2-0.25}] -42.6 [expr {$sy2+0.25}]
-rect via3 -43.4 [expr {$sy2-0.25}] -42.6 [expr {$sy2+0.25}]
+rect metal3 -63.4 [expr {$sy2-0.25}] -52.6 [expr {$sy2+0.25}]
 
 # XRC
 # 26 kohm, 100 um straight, laid along x under the cascodes: VC west, VDDB east
@@ -559,9 +558,10 @@ vias 2 4 50.6 [expr {$yc-0.43}] 51.4 [expr {$yc+0.43}]
 
 # ---------------------------------------------------------------- DAC
 # Net spines (Metal4) west of the DAC rows; IB, GND and VDDB come down from the bias
-set sn {T4 T3 T2 T1 T0 IREF NG VCP NSUM GND D0 IB DB0 DB1 DB2 DB3 DB4 DBB PXD PXP PXN VDDB}
+# the mute's three west of T4
+set sn {IBG ENB EN T4 T3 T2 T1 T0 IREF NG VCP NSUM GND D0 IB DB0 DB1 DB2 DB3 DB4 DBB PXD PXP PXN VDDB}
 set spine [dict create]
-for {set i 0} {$i < [llength $sn]} {incr i} { dict set spine [lindex $sn $i] [expr {-124.0 + 1.5*$i}] }
+for {set i 0} {$i < [llength $sn]} {incr i} { dict set spine [lindex $sn $i] [expr {-128.5 + 1.5*$i}] }
 foreach {net xb yb} {IB -39.5 -172.8 GND -43.0 -173.8 VDDB 51.0 -174.8} {
   set xs [dict get $spine $net]
   rect metal3 [expr {$xs-0.4}] $yb [expr {$xb+0.4}] [expr {$yb+0.6}]
@@ -677,22 +677,69 @@ dpair {sg13_hv_pmos 20 0.5 {NSUM 4} VCP PXD} [list sg13_hv_pmos 1 4 {VCP 4} VCP 
 drow sg13_hv_pmos 20 1 {PXP 22 PXN 22 PXD 4 PXP 22 PXN 22 PXP 22 PXN 22} NSUM VDDB
 # XMPCP, XMPCN: cascodes to IB, drawn source up (S and D of a MOS are alike)
 drow sg13_hv_pmos 20 0.5 {PXP 22 PXN 22 PXP 22 PXN 22 PXP 22 PXN 22} VCP IB
+
+# Mute rows
+# XMNG, the reference's clamp (gate ENB), west with XMEN, the level shift's pull-down (gate
+# EN), east; XMIB, the IB clamp, west with the gate capacitor XCD (drain and source GND)
+# east, both gates IBG; XMLD, the level shift's load from VDDB (gate GND), last
+dpair {sg13_hv_nmos 2 1 {NG 1} ENB GND} [list sg13_hv_nmos 6 0.45 {ENB 2} EN GND $xe 5]
+dpair {sg13_hv_nmos 10 0.5 {IB 4} IBG GND} [list sg13_hv_nmos 10 20 {GND 4} IBG GND $xe 5]
+drow sg13_hv_pmos 1 8 {ENB 1} GND VDDB
 set ybot $ytop
 foreach net $sn {
   set xs [dict get $spine $net]
   rect metal4 [expr {$xs-0.4}] [expr {$ybot+0.5}] [expr {$xs+0.4}] -172.2
 }
 
+# ---------------------------------------------------------------- mute
+# XMRS
+# the divider's foot switch west of XMR2: drain VF (XMR2's source), gate EN, source GND
+set rrs [mrow sg13_hv_nmos 4 0.45 -66.0 -153.0 {VF 1}]
+hvptap -66.0 -159.0 -64.6 -158.6
+set yvf [track $rrs VF -66.2 -62.6]
+rect metal3 -63.4 [expr {$sy2-0.25}] -62.6 [expr {$yvf+0.3}]
+set gyrs [dict get $rrs gy]
+tie 3 EN [expr {$gyrs+0.05}] [expr {$gyrs+0.75}] 3 -67.35 -66.55
+set syrs [dict get $rrs sy]
+tie 3 GND [expr {$syrs-0.25}] [expr {$syrs+0.25}] 2 -67.4 -66.0
+
+# XRD1-XRD5
+# five 52 kohm bars upright between the spines and XMRS, in series by Metal2 straps at their
+# heads: ENB at the first's foot, IBG at the fifth's top
+set rd [mkdev rppd {w 0.5 l 100 bar 0 guard 0}]
+set yd -112.0
+set xd {-84.0 -82.0 -80.0 -78.0 -76.0}
+foreach x $xd {
+  at $rd $x $yd
+  at EXTB_RD $x $yd
+}
+foreach {i s} {0 1 1 -1 2 1 3 -1} {
+  set yh [expr {$yd + $s*50.24}]   ;# head contact's centre
+  rect metal2 [expr {[lindex $xd $i]-0.18}] [expr {$yh-0.185}] [expr {[lindex $xd [expr {$i+1}]]+0.18}] [expr {$yh+0.185}]
+}
+foreach {net x s} [list ENB [lindex $xd 0] -1 IBG [lindex $xd end] 1] {
+  set y1 [expr {$yd + $s*50.1}] ; set y2 [expr {$yd + $s*51.6}]
+  rect metal2 [expr {$x-0.3}] $y1 [expr {$x+0.3}] $y2
+  rect via2 [expr {$x-0.3}] [expr {$y2 - $s*0.6}] [expr {$x+0.3}] $y2
+  tie 3 $net [expr {$y2 - $s*0.6}] $y2 3 0 [expr {$x+0.3}]
+}
+
+# Spines carried up from the DAC: EN and GND to XMRS, ENB and IBG to the bars
+foreach {net yend} [list EN [expr {$gyrs+0.75}] GND [expr {$syrs+0.25}] ENB [expr {$yd-51.0}] IBG [expr {$yd+51.6}]] {
+  set xs [dict get $spine $net]
+  rect metal4 [expr {$xs-0.4}] -172.2 [expr {$xs+0.4}] $yend
+}
+
 # ---------------------------------------------------------------- pins and output
 # Inner nets for probes
 pin X metal1 -41.0 [expr {$yr+4.5}] -36.0 [expr {$yr+5.5}]
 pin IB metal4 -39.9 -171.0 -39.1 -170.0
-foreach net {NG NSUM VCP} {
+foreach net {NG NSUM VCP IBG} {
   set xs [dict get $spine $net]
   pin $net metal4 [expr {$xs-0.4}] -176.0 [expr {$xs+0.4}] -175.0
 }
-# Ports: the DAC's at the foot of their spines
-foreach net {VDDB IREF T4 T3 T2 T1 T0 GND} {
+# Ports: the DAC's and the mute's at the foot of their spines
+foreach net {VDDB IREF EN ENB T4 T3 T2 T1 T0 GND} {
   set xs [dict get $spine $net]
   pin $net metal4 [expr {$xs-0.4}] [expr {$ybot+0.5}] [expr {$xs+0.4}] [expr {$ybot+1.5}]
 }
