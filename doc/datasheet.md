@@ -26,7 +26,7 @@ compression rows run at the five.
   code at typ, from 15.01 mA (code 0) to 26.61 mA (code 31).
 - The input and output matching networks (cap_cmim with lumped inductor and line models of
   Q = 15), the base trap, the leads and the VCC decoupling sit outside the drawn core.
-- The drawn core pa_core (pair, bias, DAC) is 244.5 x 534.2 um.
+- The drawn core pa_core (pair, bias, DAC, mute) is 249.0 x 574.9 um.
 
 ```
  VDDB 3.3 V, IREF 10 uA, T4..T0 (1.2 V CMOS)                               VCC 1.2 V

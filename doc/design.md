@@ -198,7 +198,7 @@ leads scaled).
 ## The drawn core
 
 layout/pa_core.tcl (Magic Tcl, `make layout`, 2.4 s) draws pa_core and writes
-build/layout/pa_core.gds and build/layout/pa_core_leads.spice; neither is committed. The core is 244.5 x 534.2 um (the script's own
+build/layout/pa_core.gds and build/layout/pa_core_leads.spice; neither is committed. The core is 249.0 x 574.9 um (the script's own
 print): the pair along the top, the bias stack below its centre, the DAC below
 that (doc/pa_core_layout.png, made by `make plot` from the same GDS).
 
@@ -230,9 +230,17 @@ that (doc/pa_core_layout.png, made by `make plot` from the same GDS).
 - DAC: eleven NMOS mirror rows, units spread evenly along each row, a GND-tied dummy at both ends
   of every row; cascodes and bit switches two to a band; the two PMOS rows interleaved; every
   terminal to a Metal4 spine on the west side.
+- Mute: three more spines west of T4 (IBG, ENB, EN). At the DAC's foot, two bands and a row:
+  XMNG (NG clamp, gate ENB) with XMEN (ENB pull-down, gate EN), XMIB (IB clamp) with the gate
+  capacitor XCD (both gates IBG), then the PMOS load XMLD. XMRS stands west of XMR2, its drain
+  on XMR2's source (VF), its gate and source on the EN and GND spines carried up from the DAC.
+  The five 100 um rppd bars XRD1-XRD5 stand upright between the spines and XMRS, in series by
+  Metal2 straps at their heads, ENB at the first's foot and IBG at the fifth's top, each on its
+  spine carried up. XMIB and XCD, drawn as four fingers each, and the other rows keep the
+  schematic's sizes.
 - One substrate ground (GND) for every tap; every NMOS and npn body on GND, every PMOS well on
-  VDDB. All sixteen ports and the inner nets IB, X, NG, NSUM and VCP are labelled on metal in
-  the top cell.
+  VDDB. All twenty-two ports and the inner nets IB, X, NG, NSUM, VCP and IBG are labelled on
+  metal in the top cell.
 - Magic writes no EXTBlock (111/0) over rppd: the script writes a small GDS of 111/0 boxes, one
   a resistor size, and places it read-only over each resistor.
 
@@ -240,15 +248,17 @@ Checks: `signoff run signoff/pa_core.toml` (kind analog) runs the kit's KLayout 
 extra rules), LVS by Magic and netgen, the C-only extraction, and the core's own row core_iq
 (the core alone at the mid code from DC feeds, 16 to 25 mA; benches/core.sp). On 8799394:
 drc 0 markers, lvs matched, wiring 6189 fF (`signoff run signoff/pa_core.toml --only
-drc,lvs,pex`, on the commit that set the DAC's offset at 38.5 LSB).
+drc,lvs,pex`, on the commit that set the DAC's offset at 38.5 LSB). With the mute drawn, `make
+lvs` (the whole of signoff/pa_core.toml): SIGNOFF PASS, drc and lvs passed, 68 devices a side
+in netgen's match, wiring 6681 fF, core_iq 21.16 mA at typ, the LEF's 22 pins.
 
-Extraction for the benches. Magic writes a device a gate stripe: 805 instances, of which 753
+Extraction for the benches. Magic writes a device a gate stripe: 825 instances, of which 766
 MOS stripes (22 of them GND-tied dummies). Every drawn device is an instance in every bench,
 so `make extraction` takes Magic's flat netlist from `signoff extract signoff/pa_core.toml`
 and layout/merge.tcl joins the stripes of a MOS (same model, length, gate, bulk and either
 order of drain and source) into one device whose w and junction terms are the stripes' sums
-and whose ng counts them, and drops the dummies: 30 MOS, 50 npn13G2 (the four neutralising
-junctions of nx=7 among them, each given selft=0) and 4 rppd, against the schematic's 43 MOS
+and whose ng counts them, and drops the dummies: 36 MOS, 50 npn13G2 (the four neutralising
+junctions of nx=7 among them, each given selft=0) and 9 rppd, against the schematic's 44 MOS
 (the split mirror legs merge) and the same npn and rppd.
 The kit's mismatch draw of a MOS scales with 1/sqrt(w l), so one merged device spreads as its
 parallel parts together. signoff/pa.toml names this netlist as the core's `extracted`, and
