@@ -9,5 +9,5 @@ XRD2 IBA IBB GND rppd w=0.5u l=100u
 XRD3 IBB IBC GND rppd w=0.5u l=100u
 XRD4 IBC IBD GND rppd w=0.5u l=100u
 XRD5 IBD IBG GND rppd w=0.5u l=100u
-XCD  GND IBG GND GND sg13_hv_nmos w=40u l=20u ng=4   $ gate capacitor, about 3.5 pF: tau 0.9 us, the clamp lets IB go 1.1 us after EN, when VCP has settled
+XCD  GND IBG GND GND sg13_hv_nmos w=80u l=10u ng=8   $ gate capacitor, about 3.5 pF (L at the model's 10 um bound): tau 0.9 us, the clamp lets IB go 1.1 us after EN, when VCP has settled
 .ends pa_mute

@@ -683,7 +683,7 @@ drow sg13_hv_pmos 20 0.5 {PXP 22 PXN 22 PXP 22 PXN 22 PXP 22 PXN 22} VCP IB
 # EN), east; XMIB, the IB clamp, west with the gate capacitor XCD (drain and source GND)
 # east, both gates IBG; XMLD, the level shift's load from VDDB (gate GND), last
 dpair {sg13_hv_nmos 2 1 {NG 1} ENB GND} [list sg13_hv_nmos 6 0.45 {ENB 2} EN GND $xe 5]
-dpair {sg13_hv_nmos 10 0.5 {IB 4} IBG GND} [list sg13_hv_nmos 10 20 {GND 4} IBG GND $xe 5]
+dpair {sg13_hv_nmos 10 0.5 {IB 4} IBG GND} [list sg13_hv_nmos 10 10 {GND 8} IBG GND $xe 5]
 drow sg13_hv_pmos 1 8 {ENB 1} GND VDDB
 set ybot $ytop
 foreach net $sn {
