@@ -1,5 +1,5 @@
 * pa_dac: 5-bit bias current DAC
-.subckt pa_dac IREF T4 T3 T2 T1 T0 IB_P IB_N VDDB ENB GND
+.subckt pa_dac IREF T4 T3 T2 T1 T0 IB_P IB_N VDDB ENB IBG GND
 * IB_P = IB_N = (38.5 + code) LSB; code 16 = 54.5 LSB = 0.54 mA an output
 * NMOS unit a finger of w=2u l=8u at 0.303 uA; an LSB is two units (32 um2) for INL
 * mirror legs drawn as 2 or 3 devices of equal fingers, interleaved; cascodes one device each
@@ -10,6 +10,8 @@ XMNR3  NG   NG   GND  GND  sg13_hv_nmos w=22u l=8u ng=11
 XMNCR  IREF IREF NG   GND  sg13_hv_nmos w=132u l=1u ng=11  $ weak inversion: leaves the bit mirrors 0.36 V at a 1.14 V high
 * mute: the reference gate clamped, IREF sunk
 XMNG   NG   ENB  GND  GND  sg13_hv_nmos w=2u l=1u ng=1    $ takes IREF's 10 uA at 20 mV: every leg and the output mirror off
+* wake timer: a leg of the reference discharges the IB clamp's gate, so the release follows the DAC's own settling
+XMNI   IBG  NG   GND  GND  sg13_hv_nmos w=72u l=8u ng=18  $ 36 units, 10.9 uA: the wake 1.48 to 1.53 us at every corner and crossing, the rest the DAC's own settling
 * offset leg I0: 38.5 LSB
 XMN0A  D0   NG   GND  GND  sg13_hv_nmos w=76u l=8u ng=38   $ 77 units in all: with the output mirror, codes 0 and 31 either side of the trim split
 XMN0B  D0   NG   GND  GND  sg13_hv_nmos w=78u l=8u ng=39

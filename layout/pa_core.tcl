@@ -54,7 +54,7 @@ proc extblock_gds {file sizes} {
 }
 # half sizes: the resistor's poly (heads included) and 0.18 um
 file mkdir build/layout
-extblock_gds build/layout/pa_core_extb.gds {EXTB_RP 2.18 2.76 EXTB_RRB 2.18 8.71 EXTB_RC 0.68 50.61 EXTB_RD 0.43 50.61}
+extblock_gds build/layout/pa_core_extb.gds {EXTB_RP 2.18 2.76 EXTB_RRB 2.18 8.71 EXTB_RC 0.68 50.61}
 gds read build/layout/pa_core_extb.gds
 load pa_core
 
@@ -681,10 +681,12 @@ drow sg13_hv_pmos 20 0.5 {PXP 22 PXN 22 PXP 22 PXN 22 PXP 22 PXN 22} VCP IB
 # Mute rows
 # XMNG, the reference's clamp (gate ENB), west with XMEN, the level shift's pull-down (gate
 # EN), east; XMIB, the IB clamp, west with the gate capacitor XCD (drain and source GND)
-# east, both gates IBG; XMLD, the level shift's load from VDDB (gate GND), last
+# east, both gates IBG; XMNI, the wake timer's leg (gate NG), its own row; XMLD, the level
+# shift's load from VDDB (gate GND), west with XMPU, IBG's follower from VDDB (gate ENB), east
 dpair {sg13_hv_nmos 2 1 {NG 1} ENB GND} [list sg13_hv_nmos 6 0.45 {ENB 2} EN GND $xe 5]
-dpair {sg13_hv_nmos 10 0.5 {IB 4} IBG GND} [list sg13_hv_nmos 10 10 {GND 8} IBG GND $xe 5]
-drow sg13_hv_pmos 1 8 {ENB 1} GND VDDB
+dpair {sg13_hv_nmos 10 0.5 {IB 4} IBG GND} [list sg13_hv_nmos 10 10 {GND 4} IBG GND $xe 5]
+drow sg13_hv_nmos 4 8 {IBG 18} NG GND
+dpair {sg13_hv_pmos 1 8 {ENB 1} GND VDDB} [list sg13_hv_nmos 2 1 {IBG 1} ENB VDDB $xe 5]
 set ybot $ytop
 foreach net $sn {
   set xs [dict get $spine $net]
@@ -703,29 +705,8 @@ tie 3 EN [expr {$gyrs+0.05}] [expr {$gyrs+0.75}] 3 -67.35 -66.55
 set syrs [dict get $rrs sy]
 tie 3 GND [expr {$syrs-0.25}] [expr {$syrs+0.25}] 2 -67.4 -66.0
 
-# XRD1-XRD5
-# five 52 kohm bars upright between the spines and XMRS, in series by Metal2 straps at their
-# heads: ENB at the first's foot, IBG at the fifth's top
-set rd [mkdev rppd {w 0.5 l 100 bar 0 guard 0}]
-set yd -112.0
-set xd {-84.0 -82.0 -80.0 -78.0 -76.0}
-foreach x $xd {
-  at $rd $x $yd
-  at EXTB_RD $x $yd
-}
-foreach {i s} {0 1 1 -1 2 1 3 -1} {
-  set yh [expr {$yd + $s*50.24}]   ;# head contact's centre
-  rect metal2 [expr {[lindex $xd $i]-0.18}] [expr {$yh-0.185}] [expr {[lindex $xd [expr {$i+1}]]+0.18}] [expr {$yh+0.185}]
-}
-foreach {net x s} [list ENB [lindex $xd 0] -1 IBG [lindex $xd end] 1] {
-  set y1 [expr {$yd + $s*50.1}] ; set y2 [expr {$yd + $s*51.6}]
-  rect metal2 [expr {$x-0.3}] $y1 [expr {$x+0.3}] $y2
-  rect via2 [expr {$x-0.3}] [expr {$y2 - $s*0.6}] [expr {$x+0.3}] $y2
-  tie 3 $net [expr {$y2 - $s*0.6}] $y2 3 0 [expr {$x+0.3}]
-}
-
-# Spines carried up from the DAC: EN and GND to XMRS, ENB and IBG to the bars
-foreach {net yend} [list EN [expr {$gyrs+0.75}] GND [expr {$syrs+0.25}] ENB [expr {$yd-51.0}] IBG [expr {$yd+51.6}]] {
+# Spines carried up from the DAC: EN and GND to XMRS
+foreach {net yend} [list EN [expr {$gyrs+0.75}] GND [expr {$syrs+0.25}]] {
   set xs [dict get $spine $net]
   rect metal4 [expr {$xs-0.4}] -172.2 [expr {$xs+0.4}] $yend
 }
