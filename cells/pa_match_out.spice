@@ -2,8 +2,8 @@
 .include cells/ind_q15.spice
 .subckt pa_match_out C_P C_N RFOUT_P RFOUT_N VCC MUTE GND
 * collector feed from the centre tap
-XLCP  VCT C_P ind_q15 L=118p                   $ resonates the extracted core's collector (the dummies' collector-substrate included), 25 fF tap and 47 fF series arm near 30 GHz; S22 -13.6 dB at slow_hot (124.7 pH: -12.3)
-XLCN  VCT C_N ind_q15 L=118p
+XLCP  VCT C_P ind_q15 L=100p                   $ resonates the extracted core's collector (the dummies' collector-substrate and the mute switch's off capacitance included), 25 fF tap and 47 fF series arm near 30 GHz; S22 -16.4 dB or less at typ, slow_hot, fast and ssx_hot (118 pH: -9.4 dB at slow_hot)
+XLCN  VCT C_N ind_q15 L=100p
 * DC blocks, series arm: 50 to 80 ohm
 XCOP  C_P RFOUT_P cap_cmim w=10.73u l=10.73u   $ 174 fF; with the feed's loss (352 ohm) 57 ohm, and with the core's own 2.5 mS 50 ohm at the collector
 XCON  C_N RFOUT_N cap_cmim w=10.73u l=10.73u
