@@ -15,5 +15,5 @@ XRY   Y GND GND rppd w=10u l=2u                $ 59 ohm: common-mode loss only
 XLCH  VCC VCT ind_q15 L=400p                   $ carries 20 mA, 0.16 ohm
 XRCH  VCC VCT GND rppd w=10u l=0.5u            $ 20 ohm: common-mode loss, no differential current
 * mute: the collectors shorted together, the residual of the neutralisation shunted
-XMSW  C_P MUTE C_N GND sg13_hv_nmos w=80u l=0.45u ng=8   $ VDDB on its gate in mute: about 10 ohm across the collectors, S21 -35 dB; off with EN high (gate near 0 V)
+XMSW  C_P MUTE C_N GND sg13_hv_nmos w=80u l=0.45u ng=8   $ VDDB on its gate in mute: about 10 ohm across the collectors, S21 muted -40 to -47 dB; off with EN high (gate near 0 V)
 .ends pa_match_out

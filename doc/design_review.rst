@@ -319,15 +319,15 @@ again on 0d63f46 and read as below.
      - fixed
    * - R44
      - a wake from a long mute overshoots, and a short mute bench hides it
-     - the mute bench starts each wake from the operating point solved with EN low, at the tester's code and codes 0 and 31; NG released at once, the IB clamp about 1.1 us later (RC on its gate, failure 46): wake_peak 1.01 to 1.09 at the nine corners, wake 1.15 to 1.96 us (mute, schematic, bcb1d02); rows wake_peak (at most 1.2) and wake_us (at most 2 us)
-     - fixed; the 1.5 us target missed at six corners (failure 48)
+     - the mute bench starts each wake from the operating point solved with EN low, at the tester's code and codes 0 and 31; NG released at once, the IB clamp once a leg of the DAC's reference has discharged its gate (failures 46 and 48): wake_peak 1.015 to 1.079 at the nine corners, wake 1.48 to 1.53 us (mute on the extraction of 6798f9c); rows wake_peak (at most 1.2) and wake_us (at most 2 us)
+     - fixed; the 1.5 us target missed by up to 0.03 us at four corners (failure 48)
    * - R45
      - a 1.2 V EN cannot drive an inverter on VDDB
-     - the divider's foot switch is gated by EN itself; the clamps by one ratioed stage (XMEN 12 um x 0.45 um against XMLD 1 um x 8 um, gate on GND): ENB 3.4 to 4.7 mV with EN high at the nine corners, EN at 1.14 V at the slow ones (mute, schematic, bcb1d02); row mute_enb (at most 0.1 V)
+     - the divider's foot switch is gated by EN itself; the clamps by one ratioed stage (XMEN 12 um x 0.45 um against XMLD 1 um x 8 um, gate on GND): ENB 3.4 to 4.7 mV with EN high at the nine corners, EN at 1.14 V at the slow ones (mute on the extraction of 6798f9c); row mute_enb (at most 0.1 V)
      - fixed
    * - R46
      - iq_off read soon after the mute measures a discharge, and the planned circuit fault sits where DC does not see it
-     - iq_off_ua from the operating point solved with EN low, IREF from a source of its own: 0.0002 to 0.032 uA at the nine corners (mute, schematic, bcb1d02); the planted fault layout_ng_clamp_wrong_node takes the NG clamp's drain off NG in the drawing, so the DAC runs muted (row iq_off_ua)
+     - iq_off_ua from the operating point solved with EN low, IREF from a source of its own: 0.17 to 19.8 nA at the nine corners (mute on the extraction of 6798f9c); the planted fault layout_ng_clamp_wrong_node moves the NG clamp's drain one track, onto VCP, in the drawing and the schematic: 1536 uA at typ on a patched copy (row iq_off_ua)
      - fixed
    * - R47
      - the model's en switches at once, the transistors in 0.7 to 1 us

@@ -26,7 +26,7 @@ compression rows run at the five.
   code at typ, from 15.01 mA (code 0) to 26.61 mA (code 31).
 - The input and output matching networks (cap_cmim with lumped inductor and line models of
   Q = 15), the base trap, the leads and the VCC decoupling sit outside the drawn core.
-- The drawn core pa_core (pair, bias, DAC, mute) is 249.0 x 574.9 um.
+- The drawn core pa_core (pair, bias, DAC, mute) is 249.0 x 585.8 um.
 
 ```
  VDDB 3.3 V, IREF 10 uA, T4..T0 (1.2 V CMOS)                               VCC 1.2 V
@@ -212,22 +212,25 @@ shorted together by a switch in the output network; T4..T0 and the register's co
 EN high brings it back with the trim it had. Reset leaves EN low (muted, code 16), so no
 untrimmed carrier leaves the chip before the system writes it; an unpowered EN is muted too.
 
+Figures: mute and sp on the extraction of 6798f9c at the nine corners (every corner and
+crossing; wake and peak the worst of the tester's code and codes 0 and 31).
+
 | parameter | value |
 |---|---|
 | EN level | 1.2 V CMOS: on at 1.14 V or more; the ratioed stage's output under 5 mV with EN high |
-| current muted, VCC and VDDB (IREF's 10 uA apart, sunk in the core) | MUTE_IQOFF |
-| S21 muted, 30 GHz, differential | MUTE_ISO |
-| wake: EN rising until VCC's current is within 1 % of its trimmed value | MUTE_WAKE |
-| collector current through the wake | MUTE_PEAK |
-| peak VCE through wake and mute | MUTE_VCE |
+| current muted, VCC and VDDB (IREF's 10 uA apart, sunk in the core) | 20 nA at most (fast_hot), 0.55 nA at typ |
+| S21 muted, 30 GHz, differential | -39.8 dB at most (ssx_hot), -42.9 dB at typ |
+| wake: EN rising until VCC's current is within 1 % of its trimmed value | 1.48 to 1.53 us |
+| collector current through the wake | 1.08 times Iq at most (fast) |
+| peak VCE through wake and mute | VCC: 1.264 V at most (ffx_cold) |
 | mute: EN falling until the bias is clamped | NG at once (ENB rises in about 0.1 us), IB after about 1 us |
 
 The wake is sequenced in the core: EN releases the DAC's reference at once and the bias
-clamp about 1.1 us later (an RC on its gate), once the DAC's cascode bias has settled; a
-release of both at once from a long mute peaked the collector current at 2.3 times Iq. The
-register needs nothing for it: write EN 1 and wait 2 us. The mixed-signal run (pa_ctrl in
-Icarus through d_cosim, the extraction at typ) mutes with code 27 held and wakes in
-MUTE_COSIM.
+clamp once a leg of that reference has discharged the clamp's gate, which tracks the DAC's
+own settling; a release of both at once from a long mute peaked the collector current at 2.3
+times Iq. The register needs nothing for it: write EN 1 and wait 2 us. The mixed-signal run
+(pa_ctrl in Icarus through d_cosim, the extraction at typ, on 6798f9c) mutes with code 27 held
+and wakes in 1.40 us from the load.
 
 ## LEF
 

@@ -198,7 +198,7 @@ leads scaled).
 ## The drawn core
 
 layout/pa_core.tcl (Magic Tcl, `make layout`, 2.4 s) draws pa_core and writes
-build/layout/pa_core.gds and build/layout/pa_core_leads.spice; neither is committed. The core is 249.0 x 574.9 um (the script's own
+build/layout/pa_core.gds and build/layout/pa_core_leads.spice; neither is committed. The core is 249.0 x 585.8 um (the script's own
 print): the pair along the top, the bias stack below its centre, the DAC below
 that (doc/pa_core_layout.png, made by `make plot` from the same GDS).
 
@@ -230,14 +230,12 @@ that (doc/pa_core_layout.png, made by `make plot` from the same GDS).
 - DAC: eleven NMOS mirror rows, units spread evenly along each row, a GND-tied dummy at both ends
   of every row; cascodes and bit switches two to a band; the two PMOS rows interleaved; every
   terminal to a Metal4 spine on the west side.
-- Mute: three more spines west of T4 (IBG, ENB, EN). At the DAC's foot, two bands and a row:
-  XMNG (NG clamp, gate ENB) with XMEN (ENB pull-down, gate EN), XMIB (IB clamp) with the gate
-  capacitor XCD (both gates IBG), then the PMOS load XMLD. XMRS stands west of XMR2, its drain
-  on XMR2's source (VF), its gate and source on the EN and GND spines carried up from the DAC.
-  The five 100 um rppd bars XRD1-XRD5 stand upright between the spines and XMRS, in series by
-  Metal2 straps at their heads, ENB at the first's foot and IBG at the fifth's top, each on its
-  spine carried up. XMIB and XCD, drawn as four fingers each, and the other rows keep the
-  schematic's sizes.
+- Mute: three more spines west of T4 (IBG, ENB, EN). At the DAC's foot, two bands and two
+  rows: XMNG (NG clamp, gate ENB) with XMEN (ENB pull-down, gate EN); XMIB (IB clamp) with the
+  gate capacitor XCD (both gates IBG); XMNI, the wake timer's 18 fingers of 4 um x 8 um (gate
+  NG, drain IBG); then the PMOS load XMLD with XMPU (IBG's follower, gate ENB, from VDDB).
+  XMRS stands west of XMR2, its drain on XMR2's source (VF), its gate and source on the EN and
+  GND spines carried up from the DAC. Every row keeps the schematic's sizes.
 - One substrate ground (GND) for every tap; every NMOS and npn body on GND, every PMOS well on
   VDDB. All twenty-two ports and the inner nets IB, X, NG, NSUM, VCP and IBG are labelled on
   metal in the top cell.
@@ -365,9 +363,11 @@ in IDDB, flows only with EN high.
   and is sunk to GND by the clamp; the rows count it apart.
 - The cascode-gate divider (XRC, XMR1, XMR2 in pa_bias, about 25 uA) opens at its foot
   through an NMOS gated by EN itself (XMRS, 4 um x 0.45 um).
-- IB is clamped to GND (XMIB in pa_bias, 40 um x 0.5 um) so that the followers are off; its
-  gate IBG follows ENB through 260 kohm of rppd (five bars of 52 kohm) onto a 3.5 pF gate
-  capacitor (XCD, 40 um x 20 um), tau about 0.9 us.
+- IB is clamped to GND (XMIB in pa_bias, 40 um x 0.5 um) so that the followers are off. Its
+  gate IBG is held up in mute by a follower from VDDB whose gate is ENB (XMPU, 2 um x 1 um:
+  IBG at ENB less a threshold), and awake it is discharged by a leg of the DAC's reference,
+  XMNI (36 units of the mirror, 10.9 uA once NG is up), onto a 1.8 pF gate capacitor (XCD,
+  40 um x 10 um).
 - The collectors are shorted together by an NMOS in the output network (XMSW in pa_match_out,
   80 um x 0.45 um, gate ENB through the core's pin ENB): with the pair off, the crossed
   junctions no longer cancel the pair's Cbc differentially (they cancel it in operation with
@@ -378,23 +378,29 @@ The wake is sequenced in the core. In a long mute VCP and NSUM float up to VDDB 
 hundred millivolts; on a wake IREF's 10 uA recharges NG (about 15 pF of mirror gates) in about
 0.4 us, and VCP's 9.7 uA slews the 1360 um2 of cascode gate down to its value in about 1 us
 more. Released with NG, the IB clamp lets the DAC's unsettled output into the replica and
-the collector current peaks at 2.3 times Iq (failure 46). With the RC, IBG falls to about
-0.9 V, where the 40 um clamp stops holding the DAC's full output, about 1.1 us after EN rises,
-by which time VCP is within a few percent of its value; VCC's current is then within 1 % of
-its trimmed value 1.1 to 2.0 us after EN rises. The delay is an RC of rppd and gate oxide, so
-it is longest where the passives are slow and the transistors fast (ffx), the corner where the
-DAC settles soonest: there the wake is longest, not the peak.
+the collector current peaks at 2.3 times Iq (failure 46). The release therefore waits on the
+DAC itself: IBG starts to fall only once NG is up, and falls at a current that is a fixed
+share of IREF onto a gate capacitance, as VCP does; both are IREF into gate oxide, so the
+delay follows the DAC's settling over process, supply and temperature. An RC of rppd and gate
+oxide did not (failure 48): it was longest where the passives are slow and the transistors
+fast, and shortest where the DAC settles last. With the timer the wake is 1.48 to 1.53 us at
+every corner and crossing on the extraction, the collector current peaks at 1.08 times Iq or
+less, and the rest of the wake is the DAC's own settling: a timer of 24, 28 and 36 units gave
+1.50-1.58, 1.48-1.54 and 1.48-1.53 us.
 
-Schematic runs on bcb1d02 (`signoff sim signoff/pa.toml mute --corner ... --schematic` and
-`sp`, nine corners; the extraction's figures are in the CI run):
-
-Wake and peak are the worst of the tester's code and codes 0 and 31; S21 muted at the tester's code.
+Runs on the extraction of 6798f9c (`signoff sim signoff/pa.toml mute --corner ...` and `sp`,
+nine corners: the 36-unit timer and the 100 pH output feed); wake and peak are the worst of
+the tester's code and codes 0 and 31, S21 muted at the tester's code:
 
 | figure | typ | slow | slow_hot | fast | fast_hot | ffx_cold | ffx_hot | ssx_cold | ssx_hot |
 |---|---|---|---|---|---|---|---|---|---|
-| wake (us) | 1.50 | 1.40 | 1.53 | 1.47 | 1.60 | 1.80 | 1.96 | 1.15 | 1.25 |
-| wake peak (x Iq) | 1.03 | 1.04 | 1.01 | 1.08 | 1.02 | 1.09 | 1.03 | 1.07 | 1.01 |
-| S21 muted (dB) | -34.9 | -35.4 | -32.6 | -37.9 | -34.9 | -38.0 | -35.0 | -35.2 | -32.3 |
+| wake (us) | 1.50 | 1.48 | 1.53 | 1.49 | 1.52 | 1.49 | 1.52 | 1.48 | 1.53 |
+| wake peak (x Iq) | 1.036 | 1.050 | 1.016 | 1.079 | 1.029 | 1.078 | 1.029 | 1.050 | 1.015 |
+| current muted (nA) | 0.55 | 0.17 | 3.15 | 1.01 | 19.77 | 1.01 | 19.77 | 0.17 | 3.15 |
+| ENB, EN high (mV) | 4.1 | 4.4 | 4.7 | 3.4 | 4.0 | 3.4 | 4.0 | 4.4 | 4.7 |
+| S21 muted (dB) | -42.9 | -43.0 | -40.1 | -46.4 | -43.4 | -46.6 | -43.7 | -42.6 | -39.8 |
+| S21 on (dB) | 10.65 | 10.12 | 8.24 | 13.30 | 11.44 | 12.68 | 10.79 | 10.73 | 8.87 |
+| S11 worst (dB) | -9.99 | -9.85 | -9.49 | -10.83 | -10.27 | -10.78 | -10.43 | -9.77 | -9.23 |
 
 ## Trim register and its flow
 

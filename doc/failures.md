@@ -355,25 +355,34 @@ Each design failure met, with its cause and fix, oldest first.
     through 104 kohm onto a gate capacitor that read about 1.6 pF, not the 4 pF meant (tau 0.17
     us), and a 10 um clamp let go at 1.25 V on its gate: IB was released 0.3 us after EN rose,
     while IREF was still charging NG and VCP was still 1.3 V above its value, and the DAC's
-    unsettled output overshot the replica. Fix: 260 kohm (five rppd bars of 0.5 um x 100 um)
-    and 3.5 pF (40 um x 20 um), tau 0.9 us, and a 40 um clamp that holds the DAC's full output
-    until its gate falls to about 0.9 V: released about 1.1 us after EN, wake_peak 1.01 to
-    1.09 at the nine corners (schematic, bcb1d02).
+    unsettled output overshot the replica. Fix, first: 260 kohm and 3.5 pF (tau 0.9 us) and a
+    40 um clamp that holds the DAC's full output until its gate falls to about 0.9 V, wake_peak
+    1.01 to 1.09 at the nine corners on the schematic (bcb1d02); that RC then failed the wake
+    on the extraction (failure 48) and gave way to the wake timer.
 47. **With the pair off the junction neutralisation leaves S21 at -23.4 dB** (`signoff sim
     signoff/pa.toml sp --corner typ --schematic`, the muted run: mute_iso_db -23.4 dB against
     its -30 dB limit). The crossed dummies match the pair's feedback in operation, where the
     pair's Miller effect and base resistance take part; as bare junctions with the pair off
     they leave a differential residual (common-mode S21 -11.8 dB). Attempts, each a scratch
-    copy of the muted sp deck at typ, S21 muted and on at 30 GHz: both VB feeds clamped to GND
-    (bases at 0 V against 0.35 V) -23.5 dB, no better; an NMOS across the bases, 20 um -29.6 dB
-    (on: 10.81 dB against 11.09 dB), 80 um -38.1 dB (on: 10.20 dB, 0.9 dB of gain spent); an
-    NMOS across the collectors, 40 um -31.1 dB, 80 um -35.6 dB (on: 11.25 dB, no gain spent).
-    Kept: the 80 um collector switch in pa_match_out, its gate on the core's ENB: -32.3 to
-    -38.0 dB at the nine corners on the schematic (bcb1d02), every sp row still met. The design
-    target of -40 dB is not met; a wider switch or one at both ports would spend gain or S11.
-48. **The wake is over its 1.5 us target at six corners** (mute, nine corners on the
-    schematic, bcb1d02): 1.53 to 1.96 us at slow_hot, fast_hot and the ffx corners (limit 2 us,
-    met). The release is an RC of rppd and gate oxide, longest where the passives are slow, and
-    the DAC's settling (IREF recharging NG, 9.7 uA slewing VCP) sets how early it may come: at
-    ssx_cold, with fast passives and slow transistors, the wake is 1.15 us and the peak already
-    1.07. A shorter RC trades the ffx corners' wake against the ssx corners' peak; not mended.
+    copy of the muted sp deck at typ on the schematic, S21 muted and on at 30 GHz: both VB
+    feeds clamped to GND (bases at 0 V against 0.35 V) -23.5 dB, no better; an NMOS across the
+    bases, 20 um -29.6 dB (on: 10.81 dB against 11.09 dB), 80 um -38.1 dB (on: 10.20 dB, 0.9 dB
+    of gain spent); an NMOS across the collectors, 40 um -31.1 dB, 80 um -35.6 dB (on: 11.25
+    dB, no gain spent). Kept: the 80 um collector switch in pa_match_out, its gate on the
+    core's ENB, and the output feed retuned from 118 to 100 pH on its off capacitance (at 118
+    pH S22 read -9.4 dB and S21 7.99 dB at slow_hot). On the extraction of 6798f9c, nine
+    corners: S21 muted -39.8 (ssx_hot) to -46.6 dB, so the -40 dB design target is missed by
+    0.2 dB at ssx_hot alone (limit -30 dB, met); every sp row still met.
+48. **An RC wake delay follows the passives, not the DAC** (mute at the nine corners): with
+    260 kohm of rppd on 3.5 pF of gate the wake read 1.15 (ssx_cold) to 1.96 us (ffx_hot) on
+    the schematic of bcb1d02 and 2.05 us at ffx_hot on its extraction (limit 2 us, missed):
+    the RC is longest where the passives are slow and the transistors fast, where the DAC
+    settles soonest. Attempt: 20 % less capacitance (a scratch edit of the schematic and the
+    extraction) brought ffx_hot to 1.68 us but let IB go before the DAC settled at ssx_cold,
+    wake_peak 1.25 (limit 1.2). Fix: the delay taken from the DAC itself, a follower holding
+    the clamp's gate up in mute and a leg of the reference discharging it once NG is up, so
+    the release waits on NG and then runs on a share of IREF into gate oxide, as VCP's slew
+    does. Timers of 24, 28 and 36 units read 1.50-1.58, 1.48-1.54 and 1.48-1.53 us at the nine
+    corners on the extraction, wake_peak 1.08 at most in each. The 1.5 us target is missed by
+    up to 0.03 us at slow_hot, fast_hot, ffx_hot and ssx_hot: after the release the rest is the
+    DAC's and the bias's own settling, which a larger timer no longer shortens.
