@@ -413,8 +413,7 @@ EN is 1 for the amplifier on, 0 for muted. The asynchronous reset (rst_n low) se
 (muted) and T4..T0 to code 16, the DAC's middle, and clears the shift register, so no
 untrimmed carrier leaves the chip before the system writes the register. A five-clock write,
 the five-bit register's sequence, loads as EN the bit shifted in the clock before it: 0 after
-a reset with sdi held low (the cleared bit).
-The amplifier's cells have no mute input yet: EN reaches no cell of this macro.
+a reset with sdi held low (the cleared bit). EN drives the core's pin EN (Mute, above).
 
 logic/pa_ctrl_tb.sv checks it in Icarus (526 checks, each of EN and T4..T0 together): no X or
 Z and EN 0 with code 16 after a reset released after time zero; every code 0 to 31 loaded with
