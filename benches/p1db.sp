@@ -7,7 +7,6 @@ p1db bench: 30 GHz compression staircase of bight-relay
 .param b1 = {floor(code/2) - 2*floor(code/4)}
 .param b0 = {code - 2*floor(code/2)}
 .include cells/bight_relay.spice
-.option klu                  $ sparse solver: about 5 % less time a point than Sparse 1.3, same figures
 
 XDUT rfin_p rfin_n rfout_p rfout_n vcc vddb iref en t4 t3 t2 t1 t0 0 bight_relay
 VCC  vcc  0 {vdd}

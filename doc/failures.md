@@ -386,3 +386,12 @@ Each design failure met, with its cause and fix, oldest first.
     corners on the extraction, wake_peak 1.08 at most in each. The 1.5 us target is missed by
     up to 0.03 us at slow_hot, fast_hot, ffx_hot and ssx_hot: after the release the rest is the
     DAC's and the bias's own settling, which a larger timer no longer shortens.
+49. **The staircase's operating point failed at slow_hot with the collector switch**
+    (`signoff sim signoff/pa.toml p1db --corner slow_hot` on 6798f9c): the AC deck at the
+    tester's code ran dynamic gmin stepping into a singular matrix at IB, then true gmin and
+    source stepping failed, and the bench stopped. The same deck with the 80 um mute switch
+    taken out of pa_match_out converged, and so did the deck unchanged without `.option klu`
+    (scratch runs of the run folder's deck): KLU's pivoting met the switch between the two
+    collectors, both at VCC with its gate near 0 V, as a near-singular pair. Fix: the p1db deck
+    uses ngspice's default sparse solver again, about 5 % more time a point (the reason klu
+    was taken).
