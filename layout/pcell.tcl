@@ -42,6 +42,11 @@ set f [open $script w]; puts -nonewline $f $macro; close $f
 
 # One PCell a run
 set ::env(KLAYOUT_PATH) [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout]
+# a temporary folder of its own: the kit's PCell library writes its preprocessed code under a fixed name there
+set tmp [file normalize [file join $dir tmp]]
+file delete -force $tmp
+file mkdir $tmp
+set ::env(TMPDIR) $tmp
 foreach nx $nxs {
   set out [file join $dir npn13G2_x$nx.gds]
   file delete $out
@@ -49,3 +54,4 @@ foreach nx $nxs {
   if {![file exists $out] || [file size $out] == 0} { fail "Nx=$nx: KLayout wrote no $out: $log" }
   puts "pcell: npn13G2 Nx=$nx in $out"
 }
+file delete -force $tmp

@@ -395,3 +395,12 @@ Each design failure met, with its cause and fix, oldest first.
     collectors, both at VCC with its gate near 0 V, as a near-singular pair. Fix: the p1db deck
     uses ngspice's default sparse solver again, about 5 % more time a point (the reason klu
     was taken).
+50. **Two planted layout faults went unbuilt in the clean-clone run of 0519286** (SIGNOFF FAIL on
+    faults; every one of the 40 spec items met): layout_cap_path_long's build stopped in the
+    kit's PCell library with "No such file or directory: '/tmp/ptap1_code_pre.py'" and
+    layout_ng_clamp_wrong_node's with "no SG13_dev library". The library writes each module's
+    preprocessed code to one fixed name in the temporary folder and deletes it after the
+    import, so the six layout faults, built side by side, removed one another's files; the new
+    sixth fault made the collision likely. Fix: layout/pcell.tcl gives KLayout a temporary
+    folder of its own under the build folder (TMPDIR); six runs side by side then all wrote
+    their PCell.
