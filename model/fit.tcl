@@ -69,7 +69,7 @@ proc fit::steps {levels} {
     return $rows
 }
 
-# the mute bench's figures: S21 muted in dB, the wake in us, plain decimals
+# the mute figures: S21 muted in dB (sp with EN low), the wake in us (the mute bench), plain decimals
 proc fit::mute {iso_db wake_us} {
     set decimal {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     if {![regexp $decimal $iso_db]} { fail "iso_db '$iso_db' is not a number" }
@@ -94,7 +94,7 @@ proc fit::table {log corner iso_db wake_us} {
     set pin1db [printed $log pin1db_dbm]
     if {$top < $pin1db} { fail "$log: the 1 dB levels end at $top dBm, below the P1dB drive $pin1db dBm" }
     set low [lindex $levels 0]
-    set out [list [made $corner "from the mute bench"]]
+    set out [list [made $corner "from the muted sp deck and the mute bench"]]
     lappend out [format "# corner %s code %d g_ss_db %.4f idd_ma %.4f p1db_dbm %.4f %s" \
                      $corner [code $log] [dict get $low gain] [dict get $low idd_ma] $p1db $mute]
     lappend out "# pin_dbm pout_dbm phase_deg"

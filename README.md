@@ -5,14 +5,15 @@ for the transmit path of a 64-QAM point-to-point millimetre-wave link. It is an 
 pseudo-differential common-emitter pair with no tail (20 single-emitter units a side,
 neutralised by crossed dummy npn13G2 junctions), one replica bias stack shared by both sides on
 the 3.3 V rail, a 5-bit trim DAC, a stabilising trap and damping at the base pins, input and
-output matching networks, the VCC decoupling, a production trim procedure, a serial trim
+output matching networks, the VCC decoupling, a mute (EN low takes the bias down with the code
+held, and the wake is sequenced in the core), a production trim procedure, a serial trim
 register and a SystemVerilog complex-envelope model. Its user drops it into a transmitter and
-trims its quiescent current on a tester. The core (pair, bias, DAC) is drawn in Magic Tcl
+trims its quiescent current on a tester. The core (pair, bias, DAC, mute) is drawn in Magic Tcl
 (layout/pa_core.tcl) and every bench simulates its extraction; the networks around it are
 schematic cells.
 
 ```
- VDDB 3.3 V, IREF 10 uA, T4..T0 (1.2 V CMOS)                               VCC 1.2 V
+ VDDB 3.3 V, IREF 10 uA, EN and T4..T0 (1.2 V CMOS)                        VCC 1.2 V
        |                                                                        |
  +-----|---------- pa_core: drawn (layout/pa_core.tcl), extracted ----------+   |
  |  [pa_dac 5 bit] -- IB --> [pa_bias] one replica stack (6 units),         |   |
@@ -50,9 +51,11 @@ spread apart (doc/design.md, Crossings of process).
 | VCC | 1.2 V -+ 5 % | the pair's collectors through the output network; 20 mA trimmed |
 | VDDB | 3.3 V -+ 5 % | the bias and the DAC |
 | IREF | 10 uA into the pin | the DAC's reference; Iq follows its drift |
+| EN | 1.2 V CMOS | 1 on, 0 muted with the code held; from the trim register, whose reset mutes |
 | T4..T0 | 1.2 V CMOS, T4 the MSB | the trim code, from the trim register (clk, rst_n, sdi, ld in) |
 | GND | | one substrate ground for every tap |
 | NB_P, NB_N, NC_P, NC_N | pa_core only | the dummies' bases and collectors, joined at the top level (Integration) |
+| ENB | pa_core only, out, VDDB level | the mute's gate drive, taken to the collectors' mute switch in pa_match_out (bight_relay does) |
 
 ## Integration
 
@@ -88,54 +91,62 @@ IREF is 10 uA into the pin; Iq follows its drift.
 Every row is judged on the drawn core: the sign-off simulates Magic's extraction of
 layout/pa_core.tcl (C only, MOS stripes merged) inside the schematic networks around it, with
 every drawn L and R of the leads and the neutralisation's paths from the drawing.
-The figures below are the worst corner of the clean-clone `.ci/run` of 1ce7feb (2026-12-24, 53 minutes on 8 cores).
+The figures below are the worst corner of the clean-clone `.ci/run` of 4c514c6 (2026-12-24, 59 minutes on 8 cores).
 Corners: typ (tt, 1.2 V, 27 C), slow (ss, 1.14 V, -40 C), slow_hot (ss, 1.14 V, 85 C), fast
 (ff, 1.26 V, -40 C), fast_hot (ff, 1.26 V, 85 C), with res, cap and hbt at wcs for ss and bcs
-for ff; and four crossings of process of the project's own, where the small-signal, trim and
-power-up rows run too: ffx_cold and ffx_hot (MOS at ff, HBT at bcs, res and cap at wcs; 1.26 V
+for ff; and four crossings of process of the project's own, where the small-signal, trim,
+power-up and mute rows run too: ffx_cold and ffx_hot (MOS at ff, HBT at bcs, res and cap at wcs; 1.26 V
 and 3.465 V; -40 and 85 C) and ssx_cold and ssx_hot (MOS at ss, res and cap at bcs, HBT at
 wcs; 1.14 V and 3.135 V; -40 and 85 C). The compression rows run at the five. Every RF and
 trim figure is at the code that the trim procedure gives from the part's own readings.
 
 | row | limit | extracted, worst corner | bench |
 |---|---|---|---|
-| s21 | >= 6 dB | 8.45 dB (slow_hot) | sp |
-| s11 | <= -8 dB | -9.18 dB (ssx_hot) | sp |
-| k_dm | > 1 | 4.75 (fast) | sp |
+| s21 | >= 6 dB | 8.24 dB (slow_hot) | sp |
+| s11 | <= -8 dB | -9.23 dB (ssx_hot) | sp |
+| k_dm | > 1 | 5.08 (fast) | sp |
 | delta_dm | < 1 | 0.863 (slow_hot) | sp |
-| k_cm | > 1 | 1.97 (fast) | sp |
+| k_cm | > 1 | 2.01 (fast) | sp |
 | delta_cm | < 1 | 0.804 (ffx_cold) | sp |
 | k_core (own row) | >= 1 | 2.82 (fast_hot) | sp |
-| k_core_mismatch (own row) | >= 1, 30 samples | 2.49 (ffx_hot, sample 23) | kcore |
-| k_drawn_l (own row) | >= 1 | 1.67 (fast) | sp |
-| p1db | >= 5 dBm | 8.93 dBm (slow_hot) | p1db |
-| vce_peak | < 2.4 V | 2.262 V (fast) | p1db |
-| ampm | <= 6 deg | 0.97 deg (fast_hot) | p1db |
-| pae (stretch) | >= 15 % | 16.58 % (slow_hot) | p1db |
-| idd_trim | <= 5 % | 2.44 % (ffx_cold, 1.14 V and 3.135 V) | trim |
-| idd_trim_mismatch | <= 5 % | 3.28 % (fast_hot, 30 samples) | trim |
-| idd_untrimmed (reported) | mean -+ 3 sigma | 18.06 to 24.25 mA (fast, 30 samples; the widest) | trim |
+| k_core_mismatch (own row) | >= 1, 30 samples | 2.47 (ffx_hot, sample 23) | kcore |
+| k_drawn_l (own row) | >= 1 | 1.71 (fast) | sp |
+| p1db | >= 5 dBm | 8.75 dBm (slow_hot) | p1db |
+| vce_peak | < 2.4 V | 2.258 V (fast) | p1db |
+| ampm | <= 6 deg | 1.20 deg (fast_hot) | p1db |
+| pae (stretch) | >= 15 % | 15.66 % (slow_hot) | p1db |
+| idd_trim | <= 5 % | 2.46 % (fast_hot, 1.26 V and 3.465 V) | trim |
+| idd_trim_mismatch | <= 5 % | 3.34 % (fast_hot, 30 samples) | trim |
+| idd_untrimmed (reported) | mean -+ 3 sigma, upper | 24.76 mA (fast_hot, 30 samples) | trim |
 | imbalance (own row) | 3 sigma <= 12 % | 8.25 % (fast, 30 samples) | trim |
-| dc_power | <= 54 mW | 34.25 mW (typ) | trim |
-| trim split (own rows) | code 0 <= 15.3 mA, code 31 >= 26.4 mA | 15.01 mA, 26.61 mA (typ) | trim |
-| dac_inl, dac_dnl (own rows) | <= 0.15 LSB, <= 0.5 LSB | 0.103 LSB, 0.170 LSB (typ, 30 samples) | dac |
-| powerup_peak (own row) | <= 2 | 1.19 (ssx_cold) | powerup |
-| powerup_settle (own row) | <= 10 us | 0.71 us (slow_hot) | powerup |
-| core_iq (pa_core.toml) | 16 to 25 mA | SIGNOFF PASS, DRC 0, LVS matched | core |
-| logic, flow | 0 failures, 231 checks; slack >= 0; 0 DRC; <= 1330 um2 | 0 of 231; setup 6.59 ns, hold 0.113 ns; 0; 889 um2 | logic, flow |
-| model_agreement, evm | <= 0.5 dB, <= 3 % (stretch) | 0.080 dB, 1.42 % (typ) | model |
-| cosim_idd, cosim_glitches (own rows) | <= 2 %, 0 | 0.0004 %, 0 (typ) | cosim |
+| dc_power | <= 54 mW | 34.30 mW (typ) | trim |
+| trim split (own rows) | code 0 <= 15.3 mA, code 31 >= 26.4 mA | 15.02 mA, 26.63 mA (typ) | trim |
+| dac_inl, dac_dnl (own rows) | <= 0.15 LSB, <= 0.5 LSB | 0.098 LSB, 0.135 LSB (typ, 30 samples) | dac |
+| powerup_peak (own row) | <= 2 | 1.13 (ssx_cold) | powerup |
+| powerup_settle (own row) | <= 10 us | 0.90 us (slow_hot) | powerup |
+| powerup_muted (own row) | <= 0.01 | 2.7e-5 (slow_hot) | powerup |
+| iq_off_ua (own row) | <= 10 uA | 0.020 uA (fast_hot) | mute |
+| wake_us (own row) | <= 2 us (target 1.5) | 1.53 us (slow_hot) | mute |
+| wake_peak (own row) | <= 1.2 | 1.079 (fast) | mute |
+| mute_vce (own row) | <= 2.4 V | 1.264 V (ffx_cold) | mute |
+| mute_enb (own row) | <= 0.1 V | 4.7 mV (slow_hot) | mute |
+| mute_iso_db (own row) | <= -30 dB (target -40) | -39.8 dB (ssx_hot) | sp |
+| core_iq, lef (pa_core.toml) | 16 to 25 mA; LEF true of the drawing | SIGNOFF PASS, DRC 0, LVS matched, LEF 22 pins | core |
+| logic, flow | 0 failures, 526 checks; slack >= 0; 0 DRC; <= 1330 um2 | 0 of 526; setup 6.59 ns, hold 0.109 ns; 0; 1045 um2 | logic, flow |
+| model_agreement, evm | <= 0.5 dB, <= 3 % (stretch) | 0.088 dB, 1.45 % (typ) | model |
+| cosim_idd, cosim_glitches, cosim_mute, cosim_wake (own rows) | <= 2 %, 0, 0, <= 2 us | 0.0017 %, 0, 0, 1.40 us (typ) | cosim |
 
 Of the planted faults in that run, layout_rrb_strap (idd_trim), layout_neut_same_side (s21),
-layout_cbus_m4_over_bbus (s11), trap_same_base (k_core) and logic_load_ignored
-(logic_failures) were caught, and trim_truncates and model_ampm_sign by the procedure's and
-the model's own tests (7 of 9); layout_cbus_over_bbus and layout_cap_path_long were not and
-are listed misses in signoff/pending. `signoff run signoff/pa_core.toml` ended SIGNOFF PASS and
+layout_cbus_m4_over_bbus (s11), layout_ng_clamp_wrong_node (iq_off_ua), trap_same_base
+(k_core), logic_load_ignored and logic_strobe_ignores_en (logic_failures) were caught, and
+trim_truncates and model_ampm_sign by the procedure's and the model's own tests (9 of 11);
+layout_cbus_over_bbus and layout_cap_path_long were not and are listed misses in
+signoff/pending. `signoff run signoff/pa_core.toml` ended SIGNOFF PASS and
 `signoff run signoff/pa.toml` SIGNOFF OPEN with only those two open; every row of the
-specification and of the project met at every corner it runs at (31 of 31). The run took 53
-minutes on 8 cores and 261 CPU-minutes, over the 150 CPU-minute budget and the 30-minute aim
-(signoff/pending, ci_cpu and ci_time); its record and the earlier runs' are in doc/design.md
-(CI runs).
+specification and of the project met at every corner it runs at (40 of 40). The run took
+59 minutes on 8 cores and 301 CPU-minutes, over the 150 CPU-minute budget and the
+30-minute aim (signoff/pending, ci_cpu and ci_time); its record and the earlier runs' are in
+doc/design.md (CI runs).
 
 Every inductance that the extraction drops is in the netlist: the buses', straps' and the
 neutralisation dummies' paths, each computed by layout/pa_core.tcl from what it draws

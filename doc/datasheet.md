@@ -1,13 +1,13 @@
 # bight-relay datasheet
 
 30 GHz differential class-A power amplifier, hard macro on IHP SG13G2, for the transmit path of
-a 64-QAM point-to-point millimetre-wave link. Output P1dB 8.93 dBm or more at the worst corner
-on the extracted core, 8.45 dB or more of gain, stable wherever the kit's MIM and HBT corners
+a 64-QAM point-to-point millimetre-wave link. Output P1dB 8.75 dBm or more at the worst corner
+on the extracted core, 8.24 dB or more of gain, stable wherever the kit's MIM and HBT corners
 spread apart, a 5-bit quiescent-current trim with its production procedure, a serial trim
-register, and a SystemVerilog complex-envelope model for the chip's simulations.
+register with a mute bit, and a SystemVerilog complex-envelope model for the chip's simulations.
 
 Every figure here names the run that made it. "CI run" is `make test` as `.ci/run` runs it on
-a clean clone of 1ce7feb (2026-12-24, exit 0): the circuit, layout, benches and model as
+a clean clone of 4c514c6 (2026-12-24, exit 0): the circuit, layout, benches and model as
 delivered, every row at its corners on the extraction. The sign-off's corners are the
 specification's five and four crossings of process of the project's own (below); the
 compression rows run at the five.
@@ -29,7 +29,7 @@ compression rows run at the five.
 - The drawn core pa_core (pair, bias, DAC, mute) is 249.0 x 585.8 um.
 
 ```
- VDDB 3.3 V, IREF 10 uA, T4..T0 (1.2 V CMOS)                               VCC 1.2 V
+ VDDB 3.3 V, IREF 10 uA, EN and T4..T0 (1.2 V CMOS)                        VCC 1.2 V
        |                                                                         |
  +-----|---------- pa_core: drawn, extracted --------------------------------+   |
  |  [pa_dac 5 bit] -- IB --> [pa_bias] one replica stack (6 units),         |   |
@@ -76,39 +76,38 @@ pa_match_out, as bight_relay does.
 ## Specification table
 
 The worst corner of each row on the extracted core (CI run), over the corners the row runs at:
-the nine for the small-signal, trim and power-up rows, the five for the compression rows.
+the nine for the small-signal, trim, power-up and mute rows, the five for the compression rows.
 
 | row | limit | extracted, worst corner (CI run) |
 |---|---|---|
-| S21 at 30 GHz | >= 6 dB | 8.45 dB (slow_hot) |
-| S11, 28.5-31.5 GHz | <= -8 dB | -9.18 dB (ssx_hot) |
-| K dm, 1-60 GHz | > 1 | 4.75 (fast) |
+| S21 at 30 GHz | >= 6 dB | 8.24 dB (slow_hot) |
+| S11, 28.5-31.5 GHz | <= -8 dB | -9.23 dB (ssx_hot) |
+| K dm, 1-60 GHz | > 1 | 5.08 (fast) |
 | abs(Delta) dm | < 1 | 0.863 (slow_hot) |
-| K cm, 1-60 GHz | > 1 | 1.97 (fast) |
+| K cm, 1-60 GHz | > 1 | 2.01 (fast) |
 | abs(Delta) cm | < 1 | 0.804 (ffx_cold) |
-| output P1dB at 30 GHz | >= 5 dBm | 8.93 dBm (slow_hot) |
-| VCE peak at the P1dB drive | < 2.4 V | 2.262 V (fast) |
-| AM-PM at P1dB | <= 6 deg | 0.97 deg (fast_hot) |
-| Iq trimmed, supply extremes | within 5 % of 20 mA | 2.44 % (ffx_cold, 1.14 V and 3.135 V) |
-| Iq trimmed, 30 mismatch samples | within 5 % | 3.28 % (fast_hot, 30 samples) |
-| Iq untrimmed at code 16 (reported) | mean -+ 3 sigma | 18.06 to 24.25 mA (fast, 30 samples; the widest) |
-| DC power, both rails | <= 54 mW | 34.25 mW (typ) |
-| PAE at P1dB (stretch) | >= 15 % | 16.58 % (slow_hot) |
-| model P1dB against the 0.25 dB staircase | <= 0.5 dB | 0.080 dB (typ) |
-| 64-QAM EVM from the model (stretch) | <= 3 % | 1.42 % (typ) |
+| output P1dB at 30 GHz | >= 5 dBm | 8.75 dBm (slow_hot) |
+| VCE peak at the P1dB drive | < 2.4 V | 2.258 V (fast) |
+| AM-PM at P1dB | <= 6 deg | 1.20 deg (fast_hot) |
+| Iq trimmed, supply extremes | within 5 % of 20 mA | 2.46 % (fast_hot, 1.26 V and 3.465 V) |
+| Iq trimmed, 30 mismatch samples | within 5 % | 3.34 % (fast_hot, 30 samples) |
+| Iq untrimmed at code 16 (reported) | mean + 3 sigma | 24.76 mA (fast_hot, 30 samples) |
+| DC power, both rails | <= 54 mW | 34.30 mW (typ) |
+| PAE at P1dB (stretch) | >= 15 % | 15.66 % (slow_hot) |
+| model P1dB against the 0.25 dB staircase | <= 0.5 dB | 0.088 dB (typ) |
+| 64-QAM EVM from the model (stretch) | <= 3 % | 1.45 % (typ) |
 
 The project's own rows (CI run): the core alone K 2.82 or more over 10-60 GHz at the nine
-corners, and 2.49 or more over 30 mismatch samples at each of the ff crossings; with
-every drawn inductance at half and twice its value, K 1.67 or more; the DAC's INL 0.103 LSB
-and DNL 0.170 LSB over 30 samples; the two sides' emitter currents within 8.25 % (fast) (3 sigma);
-power-up peak collector current 1.19 times quiescent and settled within 0.71 us in either supply
-order; the trim register's bench 0 failures of 231 checks, its flow setup slack 6.59 ns and hold 0.113 ns at 100
-MHz, 0 routing violations (the five-bit register of 1ce7feb; the six-bit register with EN, not
-yet in a CI run: 0 failures of 526 checks, setup 6.59 ns, hold 0.109 ns, 0 violations, 1045 um2,
-from tclsh logic/logic.tcl and tclsh logic/flow.tcl on its commit). The mixed-signal run (pa_ctrl in Icarus through d_cosim, the
-extracted core at typ) loads codes 5 and 27 with IDD within 0.0004 % of the trim deck's static
-values and 0 code changes on T4..T0 while shifting (the five-bit register; its deck does not
-yet take the six-bit register's EN output).
+corners, and 2.47 or more over 30 mismatch samples at each of the ff crossings; with
+every drawn inductance at half and twice its value, K 1.71 or more; the DAC's INL 0.098 LSB
+and DNL 0.135 LSB over 30 samples; the two sides' emitter currents within 8.25 % (fast) (3 sigma);
+power-up peak collector current 1.13 times quiescent and settled within 0.90 us in either supply
+order, and with EN held low through either order the collector current under 3e-5 of Iq; the
+mute rows at the nine corners (Mute, below); the trim register's bench 0 failures of 526 checks,
+its flow setup slack 6.59 ns and hold 0.109 ns at 100 MHz, 0 routing violations, 1045 um2. The
+mixed-signal run (pa_ctrl in Icarus through d_cosim, the extracted core at typ) loads codes 5
+and 27 with EN 1, IDD within 0.0017 % of the trim deck's static values, 0 changes of EN or the
+code on the core's pins while shifting, then mutes with code 27 held and wakes in 1.40 us.
 
 The p1db bench's numerical offset, measured on the cmim-neutralised circuit of af8486a and not
 repeated on the junctions. benches/p1db_ref.tcl reruns the P1dB drive in a short
@@ -130,8 +129,8 @@ levels whose settling the bench refused, 1.34 and 1.42 of tolerance; reltol 1e-5
 1e-4 moved the figures 0.003 dB and 0.003 deg at 128 and 256.) So the bench's P1dB is at
 least 0.11 dB high at typ and 0.23 dB high at fast_hot, bounds and not offsets; its AM-PM
 reads 0.17 deg low at typ and 0.63 deg high at fast_hot against 512 points. The worst corner's
-P1dB now, 8.93 dBm, keeps 3.93 dB over the limit, and the worst AM-PM, 0.97 deg,
-keeps 5.03 deg.
+P1dB now, 8.75 dBm, keeps 3.75 dB over the limit, and the worst AM-PM, 1.20 deg,
+keeps 4.80 deg.
 The converged reference is still open (signoff/pending, p1db_reference).
 
 ## Curves
@@ -141,7 +140,7 @@ Each plot is made by doc/plots.tcl (`make curves datasheet`) from the runs named
 ![Sdd21 and Sdd11](plots/sparam.png)
 
 Sdd21 and Sdd11, five corners, stiff supply, at the tester's code (`signoff sim
-signoff/pa.toml curves` at the five corners on 1ce7feb, extracted core; the sp deck's wide sweep, 0.5 GHz steps).
+signoff/pa.toml curves` at the five corners on 4c514c6, extracted core; the sp deck's wide sweep, 0.5 GHz steps).
 
 ![K](plots/stability.png)
 
@@ -159,7 +158,7 @@ model/fit.tcl from the CI run's staircases).
 ![IDD](plots/idd.png)
 
 IDD against the trim code at 27 C and nominal supplies, and the trimmed IDD (code 13) from
--40 to 85 C (the curves run at typ): 19.70 to 20.06 mA, within 1.5 % of 20 mA.
+-40 to 85 C (the curves run at typ): 19.71 to 20.07 mA, within 1.5 % of 20 mA.
 
 ![constellation](plots/constellation.png)
 
@@ -212,8 +211,8 @@ shorted together by a switch in the output network; T4..T0 and the register's co
 EN high brings it back with the trim it had. Reset leaves EN low (muted, code 16), so no
 untrimmed carrier leaves the chip before the system writes it; an unpowered EN is muted too.
 
-Figures: mute and sp on the extraction of 6798f9c at the nine corners (every corner and
-crossing; wake and peak the worst of the tester's code and codes 0 and 31).
+Figures: the CI run's mute and sp rows at the nine corners (every corner and crossing; wake and
+peak the worst of the tester's code and codes 0 and 31).
 
 | parameter | value |
 |---|---|
@@ -229,8 +228,8 @@ The wake is sequenced in the core: EN releases the DAC's reference at once and t
 clamp once a leg of that reference has discharged the clamp's gate, which tracks the DAC's
 own settling; a release of both at once from a long mute peaked the collector current at 2.3
 times Iq. The register needs nothing for it: write EN 1 and wait 2 us. The mixed-signal run
-(pa_ctrl in Icarus through d_cosim, the extraction at typ, on 6798f9c) mutes with code 27 held
-and wakes in 1.40 us from the load.
+(pa_ctrl in Icarus through d_cosim, the extraction at typ, CI run) mutes with code 27 held and
+wakes in 1.40 us from the load.
 
 ## LEF
 
@@ -248,8 +247,10 @@ Integration table gives them, through the core's own OBS there.
   pa_decap gives 21.7 pF (16 cap_cmim of 30 x 30 um behind 1.0 ohm of rsil). With it, K cm
   stays 1.64 or more at every corner for any supply lead from stiff to 5 nH (README,
   Integration). An undamped ideal 10 pF gives K cm 0.93 at slow.
-- VDDB and IREF may come up in either order with VCC: the collector current peaks at 1.19
-  times its quiescent value and settles within 0.71 us (CI run, powerup rows, nine corners).
+- VDDB and IREF may come up in either order with VCC: the collector current peaks at 1.13
+  times its quiescent value and settles within 0.90 us (CI run, powerup rows, nine corners).
+  With EN held low the part stays off through either order (collector current under 3e-5 of
+  Iq).
 - Iq moves 0.68 % for VCC -+ 5 % and 0.23 % for VDDB -+ 5 % at the trimmed code (CI run,
   trim at typ).
 - The top level must draw the four via bridges of the neutralisation (README, Integration):
@@ -265,21 +266,21 @@ differential reference (P = |x|^2 / 200). G and Phi come from the corner's table
 above it. Its header gives the ports g_ss_db, idd_ma, p1db_dbm and code, and the mute figures
 iso_db and wake_us. The input en (1 on, 0 muted) mutes it: muted, y = 10^(iso_db/20) x; a fall
 mutes at once, and after a rise the output stays muted for wake_us, then follows the table. en
-tied high from time zero is on from the start. The committed tables' iso_db (-42 dB) and
-wake_us (1.1 us) are provisional, not measured. Instantiate it with
+tied high from time zero is on from the start. Each committed table's iso_db is the CI run's
+muted S21 at that corner and its wake_us the CI run's wake at the tester's code. Instantiate it with
 `pa_model #(.TABLE("model/tables/pa_typ.tbl")) pa (.en(en), .x_i(x_i), .x_q(x_q), ...)`; it runs
 in Icarus (`iverilog -g2012`).
 
 | corner | code | small-signal gain | IDD at the lowest level | P1dB, staircase | P1dB, model | EVM at P1dB - 6 dB |
 |---|---|---|---|---|---|---|
-| typ | 13 | 10.84 dB | 20.33 mA | 10.41 dBm | 10.33 dBm | 1.42 % |
-| slow | 14 | 10.26 dB | 20.06 mA | 9.73 dBm | 9.68 dBm | 1.50 % |
-| slow_hot | 14 | 8.38 dB | 20.28 mA | 8.93 dBm | 8.90 dBm | 1.45 % |
-| fast | 13 | 13.53 dB | 20.58 mA | 11.28 dBm | 11.22 dBm | 1.35 % |
-| fast_hot | 13 | 11.70 dB | 21.10 mA | 11.02 dBm | 10.95 dBm | 1.21 % |
+| typ | 13 | 10.59 dB | 20.38 mA | 10.25 dBm | 10.17 dBm | 1.46 % |
+| slow | 14 | 10.06 dB | 20.09 mA | 9.53 dBm | 9.47 dBm | 1.53 % |
+| slow_hot | 14 | 8.18 dB | 20.31 mA | 8.75 dBm | 8.73 dBm | 1.46 % |
+| fast | 13 | 13.23 dB | 20.67 mA | 11.16 dBm | 11.11 dBm | 1.41 % |
+| fast_hot | 13 | 11.39 dB | 21.18 mA | 10.91 dBm | 10.84 dBm | 1.25 % |
 
-(Tables generated by model/fit.tcl from the staircases of the CI run; the model's P1dB and
-EVM by `make evm CORNER=...` on them.)
+(Tables generated by model/fit.tcl from the staircases of the CI run, with its muted S21 and
+wake at each corner; the model's P1dB and EVM by `make evm CORNER=...` on them.)
 
 ## What is not met
 
@@ -288,5 +289,9 @@ signoff/pending lists it, with the best figure: the two planted layout faults th
 over the 30-minute aim (ci_cpu, ci_time), the converged P1dB reference, not reached by 512
 points a period (p1db_reference), and the trim split at the slow-against-fast crossings, where
 code 31 reads 26.34 mA against the 26.4 mA that the split asks at typ; the part trims there
-(trim_split_crossings). S11 at ssx_hot, -9.18 dB, meets its limit but not the design's own
+(trim_split_crossings). S11 at ssx_hot, -9.23 dB, meets its limit but not the design's own
 target of -9.5 dB (doc/failures.md 43).
+Two mute figures meet their limits but not the design's own targets: the wake, 1.48 to 1.53 us
+against a 1.5 us target (slow_hot, fast_hot, ffx_hot and ssx_hot over it by up to 0.03 us;
+doc/failures.md 48), and the muted S21 at ssx_hot, -39.8 dB against a -40 dB target
+(doc/failures.md 47).

@@ -498,13 +498,11 @@ mute bench (`tclsh model/fit.tcl LOG CORNER TABLE ISO_DB WAKE_US`), and its firs
 staircase and the mute bench as the sources. `tclsh model/fit.tcl -stamp TABLE ISO_DB WAKE_US`
 (fit::stamp) rewrites a generated table's two mute keys in place and says in the first line that
 they were stamped. The committed tables (model/tables) come from the p1db staircases of the
-clean-clone CI run of 1ce7feb (`tclsh model/fit.tcl LOG CORNER TABLE` on each corner's log, before
-the mute keys; the junction-neutralised pair). Their iso_db (-42 dB) and wake_us (1.1 us) are
-provisional figures stamped by fit::stamp, not measured: no mute bench exists yet, and the tables
-are to be regenerated when one does. Their rows are unchanged, and `make evm` gives the same P1dB
-and EVM on them as before the stamp at all five corners. `make model CORNER=c` would remake one
-from the model bench's own staircase, but the bench now stops at its start with "no mute bench
-yet" (benches/model.tcl, mute_figure) until a mute bench gives it the two figures.
+clean-clone CI run of 4c514c6 (`tclsh model/fit.tcl LOG CORNER TABLE ISO_DB WAKE_US` on each
+corner's staircase log, with that run's mute_iso_db from sp and its wake at the tester's code
+from the mute bench at the same corner). `make model CORNER=c` remakes one from the model
+bench's own staircase, with iso_db from the sp deck muted and wake_us from the mute deck at the
+staircase's code.
 
 model/model.tcl measures the model. P1dB: a 0.01 dB amplitude ramp from 10 dB below the
 table to 6 dB above it, the output where the gain is 1 dB below the ramp's first level's. EVM:
@@ -670,8 +668,29 @@ P1dB at least 0.11 dB high at typ and 0.23 dB at fast_hot.
 
 `.ci/run` installs the Debian packages the tests use and runs `make test` with an empty HOME on
 a clean clone. The README's and the datasheet's figures are the worst corner of the run of
-1ce7feb, the first two runs below, on the junction-neutralised pair; the three after them had the
-pair neutralised by crossed cap_cmim.
+4c514c6, the first below, with the mute; the four after it are on the junction-neutralised pair
+before the mute; the three after them had the pair neutralised by crossed cap_cmim.
+
+4c514c6 (2026-12-24; the mute, the LEF, the six-bit register, the PCell's own temporary
+folder): exit 0, `signoff run signoff/pa_core.toml` SIGNOFF PASS with its lef check (22 pins, every
+metal covered), `signoff run signoff/pa.toml` SIGNOFF OPEN with only the two listed fault misses
+open (layout_cbus_over_bbus, layout_cap_path_long); spec 40 of 40 met, the spec check 3052 s,
+faults 9 of 11 in 220 s (layout_ng_clamp_wrong_node caught by iq_off_ua, logic_strobe_ignores_en
+by logic_failures), every staircase once and settled with no overdrive rerun. 59 minutes on 8
+cores (09:01 to 10:00 UTC), 301 CPU-minutes (294 min user, 6.3 min sys); the datasheet's
+curves bench (one minute) ran beside it. Its figures equal 0519286's run to the printed digit.
+
+0519286 (2026-12-24; the mute and the LEF): exit 2, SIGNOFF FAIL on faults alone, every spec
+item met (40 of 40, the same figures as 4c514c6's run), `signoff run signoff/pa_core.toml`
+SIGNOFF PASS with its lef check; two layout faults went unbuilt because the kit's PCell library
+shares one temporary file name between builds side by side (doc/failures.md 50). 50 minutes on
+8 cores (07:23 to 08:13 UTC), 253 CPU-minutes (247 min user, 5.3 min sys), with a few minutes
+of other simulations at its start.
+
+c9ddb44 (2026-12-24; the crossings as closed, before the mute): exit 0, `signoff run
+signoff/pa_core.toml` SIGNOFF PASS, `signoff run signoff/pa.toml` SIGNOFF OPEN with only the
+two listed fault misses open (7 of 9 faults). 51 minutes on 8 cores (06:23 to 07:15 UTC), 227
+CPU-minutes (222 min user, 5.9 min sys), with helpers' RTL, model and schematic runs on the machine at the same time.
 
 1f3391d (2026-12-24; the junctions, the crossing corners and the refitted P1dB estimate):
 exit 2, SIGNOFF FAIL on faults alone. Every row met at every corner (the same figures as the
