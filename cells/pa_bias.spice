@@ -21,7 +21,7 @@ XRC  VDDB VC GND rppd w=1u l=100u   $ 26 kohm, about 25 uA
 XMR1 VC VC VR GND sg13_hv_nmos w=6u l=4u ng=1 m=1
 XMR2 VR VR VF GND sg13_hv_nmos w=6u l=4u ng=1 m=1
 * mute: the divider opened at its foot, IB clamped
-XMRS VF EN GND GND sg13_hv_nmos w=4u l=0.45u ng=1 m=1   $ gated by EN directly: 25 uA at 1.14 V with under 50 mV across it
+XMRS VF EN GND GND sg13_hv_nmos w=4u l=0.45u ng=1 m=1   $ gated by EN directly: a 1.2 V EN cannot drive an inverter on VDDB; carries the divider's 25 uA
 XMIB IB IBG GND GND sg13_hv_nmos w=40u l=0.5u ng=4 m=1  $ wide: holds IB under the followers' threshold against the DAC's full output until IBG falls to about 0.9 V
 * feed a side: DC path only, the input network's inductor takes it to the base
 XRP  X VB_P GND rppd w=4u l=4.3u   $ 296 ohm: the side's base current in it degenerates the common heating (loop gain 0.148 at fast)

@@ -9,7 +9,7 @@ XMNR2  NG   NG   GND  GND  sg13_hv_nmos w=22u l=8u ng=11
 XMNR3  NG   NG   GND  GND  sg13_hv_nmos w=22u l=8u ng=11
 XMNCR  IREF IREF NG   GND  sg13_hv_nmos w=132u l=1u ng=11  $ weak inversion: leaves the bit mirrors 0.36 V at a 1.14 V high
 * mute: the reference gate clamped, IREF sunk
-XMNG   NG   ENB  GND  GND  sg13_hv_nmos w=2u l=1u ng=1    $ takes IREF's 10 uA at 20 mV: every leg and the output mirror off
+XMNG   NG   ENB  GND  GND  sg13_hv_nmos w=2u l=1u ng=1    $ takes IREF's 10 uA: every leg and the output mirror off
 * wake timer: a leg of the reference discharges the IB clamp's gate, so the release follows the DAC's own settling
 XMNI   IBG  NG   GND  GND  sg13_hv_nmos w=72u l=8u ng=18  $ 36 units, 10.9 uA: the wake 1.48 to 1.53 us at every corner and crossing, the rest the DAC's own settling
 * offset leg I0: 38.5 LSB

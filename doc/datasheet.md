@@ -222,7 +222,7 @@ peak the worst of the tester's code and codes 0 and 31).
 | wake: EN rising until VCC's current is within 1 % of its trimmed value | 1.48 to 1.53 us |
 | collector current through the wake | 1.08 times Iq at most (fast) |
 | peak VCE through wake and mute | VCC: 1.264 V at most (ffx_cold) |
-| mute: EN falling until the bias is clamped | NG at once (ENB rises in about 0.1 us), IB after about 1 us |
+| mute: EN falling | ENB rises and closes both clamps (the follower takes IBG up with it); not timed by a row |
 
 The wake is sequenced in the core: EN releases the DAC's reference at once and the bias
 clamp once a leg of that reference has discharged the clamp's gate, which tracks the DAC's
