@@ -4,7 +4,7 @@ cosim bench: the trim register in Icarus loading, muting and waking bight-relay
 .param tclk = 20n            $ register clock: half of it clears a load (2.5 ns through the bridges) from the windows
 .param tedge = 0.1n          $ edges of the register's pins
 .param nshift_a = 4          $ first shift edge of code A: one idle edge after the reset ends
-.param nwait = 75            $ clocks from a code load to the next shift, 1.5 us: IDD within 0.1 % in 0.6 us (typ)
+.param nwait = 75            $ clocks from a code load to the next shift, 1.5 us: IDD settled within 0.1 % by its windows
 .param nwake = 150           $ clocks from a wake to the next shift, 3 us: the wake ends in about 1.5 us (typ)
 .param twin = 0.3u           $ IDD window; two of them end each settled stretch
 .param tmax = 1n             $ step bound: thermal loop about 12 ns

@@ -17,7 +17,7 @@ if {![dict get $figs settled_all]} {
 tester::relay $figs
 tester::figure code $code
 
-# muted: EN low through both orders, the part stays off
+# muted: EN low through both orders
 set off [tester::run $deck code $code enable 0]
 tester::want $off powerup_muted {ic_peak_ratio idd_end_bf_ma idd_end_cf_ma}
 tester::figure muted_peak_ratio [dict get $off ic_peak_ratio]

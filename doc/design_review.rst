@@ -4,7 +4,7 @@ Design review
 One line for each finding of the plan's review (R1-R15), of its second review (cases
 1-3), of the review of the whole amplifier before drawing (R16-R27) and of the review of the
 drawn core (R28-R34), of the finished specification and the crossings plan (R35-R43) and of
-the mute's plan (R44-R47), with
+the mute's plan (R44-R47) and of the datasheet (R48), with
 what shows it on
 this design and its status. R1-R15 were shown on the schematic, before the core was drawn;
 R16-R27 on the drawn core. Figures name the run that made
@@ -332,4 +332,8 @@ again on 0d63f46 and read as below.
    * - R47
      - the model's en switches at once, the transistors in 0.7 to 1 us
      - pa_model holds the isolation until the header's wake_us has passed after en rises; the model bench takes wake_us from the mute deck and iso_db from the muted sp deck at the staircase's code; known answers at 1 ps either side of the wake (tests/model_known.tcl)
+     - fixed
+   * - R48
+     - the datasheet's power-up times held only for 1 us ramps; its load settling was the five-bit register's
+     - reported runs (100 ns and 20 us ramps; six-bit register), not rerun here; the words now bound them
      - fixed

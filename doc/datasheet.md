@@ -101,8 +101,7 @@ The project's own rows (CI run): the core alone K 2.82 or more over 10-60 GHz at
 corners, and 2.47 or more over 30 mismatch samples at each of the ff crossings; with
 every drawn inductance at half and twice its value, K 1.71 or more; the DAC's INL 0.098 LSB
 and DNL 0.135 LSB over 30 samples; the two sides' emitter currents within 8.25 % (fast) (3 sigma);
-power-up peak collector current 1.13 times quiescent and settled within 0.90 us in either supply
-order, and with EN held low through either order the collector current under 3e-5 of Iq; the
+the power-up rows with each supply ramped over 1 us (Supplies and decoupling, below); the
 mute rows at the nine corners (Mute, below); the trim register's bench 0 failures of 526 checks,
 its flow setup slack 6.59 ns and hold 0.109 ns at 100 MHz, 0 routing violations, 1045 um2. The
 mixed-signal run (pa_ctrl in Icarus through d_cosim, the extracted core at typ) loads codes 5
@@ -182,7 +181,7 @@ A tester trims each part at 27 C with nominal supplies (1.2 V, 3.3 V, IREF 10 uA
    IDD31 - IDD0 outside 7.0 to 16.0 mA, a code outside 0 to 31 (the part cannot be trimmed),
    an IDDV too far from 20 mA (a wrong bit order or a bad part).
 
-IDD settles within 0.1 % in 0.61 us after a load (mixed-signal run). The code is not stored
+IDD settles within 0.1 % within 1.5 us after a load (mixed-signal run). The code is not stored
 on the chip: the system writes it at every power-up.
 
 ## Trim register timing
@@ -248,9 +247,12 @@ Integration table gives them, through the core's own OBS there.
   stays 1.64 or more at every corner for any supply lead from stiff to 5 nH (README,
   Integration). An undamped ideal 10 pF gives K cm 0.93 at slow.
 - VDDB and IREF may come up in either order with VCC: the collector current peaks at 1.13
-  times its quiescent value and settles within 0.90 us (CI run, powerup rows, nine corners).
-  With EN held low the part stays off through either order (collector current under 3e-5 of
-  Iq).
+  times its quiescent value and settles within 0.90 us of the last supply when each supply
+  ramps over 1 us (CI run, powerup rows, nine corners). Faster ramps fail 0.90 us. With 100 ns
+  ramps it settles about as late as a wake from mute.
+  With EN held low through supplies ramped over 1 us the collector current stays under 3e-5
+  of Iq. Slower ramps fail that figure (20 us ramps by far), and 100 ns ramps exceed it
+  slightly, because the pair conducts briefly while VDDB rises.
 - Iq moves 0.68 % for VCC -+ 5 % and 0.23 % for VDDB -+ 5 % at the trimmed code (CI run,
   trim at typ).
 - The top level must draw the four via bridges of the neutralisation (README, Integration):

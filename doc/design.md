@@ -446,24 +446,23 @@ unchanged, its ports in the order d_cosim maps them: inputs as declared, then EN
 MSB first, so an instance sees [en t4 t3 t2 t1 t0]) is compiled by iverilog -g2012 into the run folder, and benches/cosim.sp runs it in
 Icarus through d_cosim inside bight_relay at the corner. The register's pins come from PWL
 sources through adc_bridges at VDD/2 (20 ns clock, reset from 10 to 50 ns, after time zero),
-its T4..T0 go to the DAC through dac_bridges at 0 and VDD. Code 5 is shifted in MSB first and
-loaded, then code 27, each followed by 1.5 us; IDD is the mean of VCC's current over the last
-0.3 us before the next shift or the end, and the 0.3 us before that must agree within 0.1 %.
-The deck reads the code on T4..T0 at VDD/2 after the reset (16, or it quits with status 3: a
-register that never ran leaves T4..T0 at 0), after each load, and counts every change of it
-from the reset's release to the first load and from half a clock after it to the second. The
-command then runs the trim deck's quiescent block at each code at the same corner. Figures:
+its EN and T4..T0 go to the core through dac_bridges at 0 and VDD. Four six-bit words are
+shifted in, EN first, and loaded: code 5 with EN 1, followed by 3 us (it wakes the part from
+the reset's mute); code 27 with EN 1, followed by 1.5 us; code 27 with EN 0, followed by
+1.5 us; code 27 with EN 1, followed by 3 us. IDD is the mean of VCC's current over the last
+0.3 us before the next shift or the end, and the 0.3 us before that must agree within 0.1 %,
+so IDD settles within 0.1 % within 1.5 us after a load. The deck reads the code and EN at
+VDD/2 after the reset (code 16, or it quits with status 3: a register that never ran leaves
+T4..T0 at 0) and after each load, and counts every change of them from the reset's release to
+the first load and from half a clock after each load to the next. The wake is the time from
+the last load until VCC's current stays within 1 % of code 27's. The command then
+runs the trim deck's quiescent block at each code at the same corner. Figures:
 idd_error_pct (the worse load, against the static IDD), glitches, each code loaded and read
-back (a mismatch exits 1), idd_a_ma, idd_b_ma and the static ones. The co-simulation runs
-under a 300 s time-out, and a port count that Icarus does not match fails. Rows cosim_idd
-(at most 2 %) and cosim_glitches (0), at typ. On the extraction of this commit: 0.0004 %, 0
-glitches, 16.902 and 25.131 mA against 16.902 and 25.131 mA static, settled within 0.1 % 0.43
-and 0.61 us after the loads; about 15 s wall and CPU (``signoff sim signoff/pa.toml cosim
---corner typ``). With logic_load_ignored it counts 12 glitches, reads 0 after both loads and
-exits 1. These figures are the five-bit register's: benches/cosim.sp still gives the
-register five outputs and shifts five bits, so its instance no longer matches the six-output
-wrapper's port count (not run on this commit; cosim.tcl fails on such a mismatch) until the
-deck takes [en t4 t3 t2 t1 t0].
+back (a mismatch exits 1), mute_errors (EN or the code not as loaded), wake_us, the IDDs and
+the static ones. The co-simulation runs under a 300 s time-out, and a port count that Icarus
+does not match fails. Rows cosim_idd (at most 2 %), cosim_glitches (0), cosim_mute (0) and
+cosim_wake (at most 2 us), at typ; the clean-clone CI run of 4c514c6: 0.0017 %, 0, 0 and
+1.40 us.
 
 ## The model and its EVM
 
