@@ -450,8 +450,8 @@ its EN and T4..T0 go to the core through dac_bridges at 0 and VDD. Four six-bit 
 shifted in, EN first, and loaded: code 5 with EN 1, followed by 3 us (it wakes the part from
 the reset's mute); code 27 with EN 1, followed by 1.5 us; code 27 with EN 0, followed by
 1.5 us; code 27 with EN 1, followed by 3 us. IDD is the mean of VCC's current over the last
-0.3 us before the next shift or the end, and the 0.3 us before that must agree within 0.1 %,
-so IDD settles within 0.1 % within 1.5 us after a load. The deck reads the code and EN at
+0.3 us before the next shift or the end, and the 0.3 us before that must agree within 0.1 %.
+The deck reads the code and EN at
 VDD/2 after the reset (code 16, or it quits with status 3: a register that never ran leaves
 T4..T0 at 0) and after each load, and counts every change of them from the reset's release to
 the first load and from half a clock after each load to the next. The wake is the time from
@@ -667,8 +667,16 @@ P1dB at least 0.11 dB high at typ and 0.23 dB at fast_hot.
 
 `.ci/run` installs the Debian packages the tests use and runs `make test` with an empty HOME on
 a clean clone. The README's and the datasheet's figures are the worst corner of the run of
-4c514c6, the first below, with the mute; the four after it are on the junction-neutralised pair
-before the mute; the three after them had the pair neutralised by crossed cap_cmim.
+4c514c6, the second below, with the mute; the first, of 91ca955, followed documents alone; the
+four after 4c514c6 are on the junction-neutralised pair before the mute; the three after them
+had the pair neutralised by crossed cap_cmim.
+
+91ca955 (2026-12-24; documents and comments only after 4c514c6): exit 0, `signoff run
+signoff/pa_core.toml` SIGNOFF PASS with its lef check (22 pins), `signoff run signoff/pa.toml`
+SIGNOFF OPEN with only the two listed fault misses open; spec 40 of 40 met, the spec check
+3372 s, faults 9 of 11 in 287 s; the powerup and cosim rows read as quoted from 4c514c6's run
+(settle 0.90 us at slow_hot, muted 2.7e-5, cosim wake 1.40 us). 66 minutes on 8 cores (21:13
+to 22:19 UTC), 335 CPU-minutes (328 min user, 6.9 min sys), nothing else running.
 
 4c514c6 (2026-12-24; the mute, the LEF, the six-bit register, the PCell's own temporary
 folder): exit 0, `signoff run signoff/pa_core.toml` SIGNOFF PASS with its lef check (22 pins, every
